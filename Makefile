@@ -2,14 +2,14 @@
 # Two targets do all the set-up on a fresh machine:
 #   make main   the whole DCO at typical: frequency and swing at codes 0, 64, 127
 #   make test   the measurement tests, then `signoff run` on every configuration
-# Longer runs, recorded in docs/runs/: review, codestep, crossings.
+# Longer runs, recorded in doc/runs/: review, codestep, crossings.
 SHELL := /bin/bash
 PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNERS := tt ss_hot ss_cold ff_cold
 
-.PHONY: main test deps unit signoff bank review codestep crossings clean
+.PHONY: main test deps unit signoff bank review codestep settle crossings clean
 
 deps:
 	@command -v ngspice >/dev/null || { echo "ngspice is needed (ngspice 45)"; exit 1; }
@@ -35,28 +35,49 @@ test: unit
 bank:
 	$(PYTHON) tools/gen_bank.py
 
+# The drawn bank: layout/banlo_bank.py writes build/gds/banlo_bank.gds (never
+# committed); layout/render.py redraws doc/img/banlo_bank.png from it. Both
+# need the Python with the klayout module ($$PYTHON_EXE).
+.PHONY: layout
+layout:
+	$${PYTHON_EXE:-python3} layout/banlo_bank.py
+	$${PYTHON_EXE:-python3} layout/render.py
+
 # The design review's runs and the blocks' own benches, which no row uses,
-# at every corner; outputs land in docs/runs/review/.
+# at every corner; outputs land in doc/runs/review/.
 REVIEW_BENCHES := corecap bankcap bankstep cml_block cmlcap restcap testpath restorer_loop
 review: deps
-	@mkdir -p docs/runs/review
+	@mkdir -p doc/runs/review
 	@for b in $(REVIEW_BENCHES); do \
-	  signoff sim signoff/banlo.toml $$b -j 4 --out build/signoff/review_$$b | tee docs/runs/review/$$b.txt; done
+	  signoff sim signoff/banlo.toml $$b -j 4 --out build/signoff/review_$$b | tee doc/runs/review/$$b.txt; done
 	signoff sim signoff/banlo.toml seedcut --corner ss_hot --out build/signoff/review_seedcut \
-	  | tee docs/runs/review/seedcut.txt
+	  | tee doc/runs/review/seedcut.txt
 
 # Code-step settling (R7) at ff_cold and ss_hot: long transients (hours).
 codestep: deps
-	@mkdir -p docs/runs/codestep
+	@mkdir -p doc/runs/codestep
 	signoff sim signoff/banlo.toml codestep codestep_carry --corner ff_cold,ss_hot -j 4 \
-	  --out build/signoff/codestep | tee docs/runs/codestep/codestep.txt
+	  --out build/signoff/codestep | tee doc/runs/codestep/codestep.txt
 
-# Passives crossed against transistors (ss with cap low, ff with cap high),
-# bracket at both ends of supply and temperature: outside CI, recorded.
-crossings: deps
-	@mkdir -p docs/runs
-	signoff sim benches/crossings.toml bracket --corner ss_hot_caplow,ff_cold_caphigh -j 4 \
-	  --out build/signoff/crossings | tee docs/runs/bracket_crossings.txt
+# The frequency benches' window against a 150 ns run (D8), at tt and ss_hot.
+settle: deps layout
+	@mkdir -p doc/runs
+	signoff sim signoff/banlo.toml settle --corner tt,ss_hot -j 2 --out build/signoff/settle \
+	  | tee doc/runs/settle.txt
+
+# Crossings, once outside CI: each block's shortest bench at ff 1.62 V 125 C
+# (fast and hot at low supply) and with the passives crossed against the
+# transistors (ss with res and cap low, ff with res and cap high); the bracket
+# there at both ends of supply and temperature. Recorded in doc/runs/crossings/.
+CROSS_CORNERS := ff_hot_low,ss_hot_caplow,ff_cold_caphigh
+CROSS_BENCHES := corecap bankmm bankstep cml_block restorer_loop testpath sleep
+crossings: deps layout
+	@mkdir -p doc/runs/crossings
+	@for b in $(CROSS_BENCHES); do \
+	  signoff sim benches/crossings.toml $$b --corner $(CROSS_CORNERS) -j 3 --out build/signoff/cross_$$b \
+	    | tee doc/runs/crossings/$$b.txt; done
+	signoff sim benches/crossings.toml bracket --corner $(CROSS_CORNERS) -j 4 \
+	  --out build/signoff/cross_bracket | tee doc/runs/crossings/bracket.txt
 
 clean:
 	rm -rf build

@@ -1,29 +1,34 @@
 bracket: whole DCO at codes 0 and 127, TEST low (the mission mode)
 * Figures f_code0_ghz and f_code127_ghz. signoff runs it at each process
 * corner and at both ends of supply and temperature. As in the dco bench:
-* EN at 1 ns, seed from the tank's .noise, frequency from differential
-* rising zero crossings over 32 periods after 16 ns, maxstep 3 ps.
+* from the operating point with EN high, seed from the tank's .noise,
+* frequency from differential rising zero crossings over 16 periods after
+* 10 ns, maxstep 3 ps.
 .include $ROOT/benches/lib/banlo_tank.spice
 .include $ROOT/benches/lib/cml_latch_load.spice
 .param code=0 test=0 ten=1n sig=1u
 .include $ROOT/benches/lib/banlo_top.spice
 .control
 .include $ROOT/benches/lib/seed_from_noise.ctl
+* steady state: start from the operating point with EN high (the seed is
+* sized above with EN low); the frequency is within 0.1 MHz of its final
+* value by 7 ns at tt, ss_hot and ff_cold (settle bench)
+alterparam en0 = 1
 foreach c 0 127
   alterparam code = $c
   reset
   * reset drops the save list: name the vectors again
   save v(TP) v(TN)
-  tran 3p 34n 0 3p
+  tran 3p 20n 0 3p
   let vd = v(TP)-v(TN)
-  meas tran ta when vd=0 rise=1 td=16n
-  meas tran tb when vd=0 rise=33 td=16n
+  meas tran ta when vd=0 rise=1 td=10n
+  meas tran tb when vd=0 rise=17 td=10n
   let per = tb-ta
   if per le 0
     echo "error: no frequency at code $c"
     quit 1
   end
-  let fg = 32/per/1e9
+  let fg = 16/per/1e9
   echo "f_code{$c}_ghz = $&fg"
 end
 .endc

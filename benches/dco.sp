@@ -3,21 +3,31 @@ dco: whole DCO, steady state at codes 0, 64 and 127 with TEST low, and code 64 w
 * 127, TEST low), p_mw (supply power at code 64, TEST low), f_code*_ghz,
 * f_test_shift_mhz (code 64, TEST high less TEST low; R6), cml_vpp_min
 * (smallest OUTP-OUTN swing into the PLL divider's latch pair, codes 0, 64,
-* 127), seed_ua (the start-up seed's sigma, from the tank's .noise).
-* EN rises at 1 ns; the tank is steady about 10 ns later at tt. Frequency:
-* differential rising zero crossings over 32 periods after 16 ns, maxstep
-* 3 ps (under T/100 at 2.8 GHz). Swings: peak-to-peak over 16-29 ns. Power:
-* VDD current averaged over 16-31 ns, times VDD (the 50 uA reference is
-* drawn from VDD and counted).
+* 127), trough_min_v (the smallest single-ended tank voltage, TP or TN, of
+* codes 0, 64, 127: how deep the pair's on-device is driven into triode;
+* D5), seed_ua (the start-up seed's sigma, from the tank's .noise).
+* Steady state: each run starts from the operating point with EN high (the
+* bias and the bank's off nodes already settled; the start-up from sleep is
+* the startup bench's) and the seed starts the tank; the frequency is within
+* 0.1 MHz (under 0.1 LSB) of its final value by 7 ns (settle bench, a 150 ns
+* run). Frequency: differential rising zero crossings over 16 periods after
+* 10 ns, maxstep 3 ps (under T/100 at 2.8 GHz). Swings: peak-to-peak over
+* 10-19 ns. Power: VDD current averaged over 10-19 ns, times VDD (the 50 uA
+* reference is drawn from VDD and counted).
 .include $ROOT/benches/lib/banlo_tank.spice
 .include $ROOT/benches/lib/cml_latch_load.spice
 .param code=0 test=0 ten=1n sig=1u
 .include $ROOT/benches/lib/banlo_top.spice
 .control
 .include $ROOT/benches/lib/seed_from_noise.ctl
+* steady state: start from the operating point with EN high (the seed is
+* sized above with EN low); the frequency is within 0.1 MHz of its final
+* value by 7 ns at tt, ss_hot and ff_cold (settle bench)
+alterparam en0 = 1
 setplot const
 let vppmin = 100
 let cmlmin = 100
+let troughmin = 100
 let f0 = 0
 let f64 = 0
 let f127 = 0
@@ -35,34 +45,44 @@ foreach c 0 64 127 1064
   reset
   * reset drops the save list: name the vectors again
   save v(TP) v(TN) v(OUTP) v(OUTN) i(VDD) v(VDD)
-  tran 3p 34n 0 3p
+  tran 3p 20n 0 3p
   let vd = v(TP)-v(TN)
   let vo = v(OUTP)-v(OUTN)
-  meas tran ta when vd=0 rise=1 td=16n
-  meas tran tb when vd=0 rise=33 td=16n
-  meas tran dmax max vd from=16n to=29n
-  meas tran dmin min vd from=16n to=29n
-  meas tran omax max vo from=16n to=29n
-  meas tran omin min vo from=16n to=29n
-  meas tran idd avg i(VDD) from=16n to=33n
-  meas tran vsup avg v(VDD) from=16n to=33n
+  meas tran ta when vd=0 rise=1 td=10n
+  meas tran tb when vd=0 rise=17 td=10n
+  meas tran dmax max vd from=10n to=19n
+  meas tran dmin min vd from=10n to=19n
+  meas tran tpmin min v(TP) from=10n to=19n
+  meas tran tnmin min v(TN) from=10n to=19n
+  meas tran omax max vo from=10n to=19n
+  meas tran omin min vo from=10n to=19n
+  meas tran idd avg i(VDD) from=10n to=19n
+  meas tran vsup avg v(VDD) from=10n to=19n
   let per = tb-ta
   if per le 0
     echo "error: no frequency at run $c"
     quit 1
   end
-  let fg = 32/per/1e9
+  let fg = 16/per/1e9
   let vpp = dmax-dmin
   let cml = omax-omin
+  let trough = tpmin
+  if tnmin < tpmin
+    let trough = tnmin
+  end
   echo "f_run{$c}_ghz = $&fg"
   echo "vpp_run{$c} = $&vpp"
   echo "cml_vpp_run{$c} = $&cml"
+  echo "trough_run{$c}_v = $&trough"
   if $c < 1000
     if vpp < const.vppmin
       let const.vppmin = vpp
     end
     if cml < const.cmlmin
       let const.cmlmin = cml
+    end
+    if trough < const.troughmin
+      let const.troughmin = trough
     end
   end
   if $c = 0
@@ -87,6 +107,7 @@ echo "f_code127_ghz = $&f127"
 echo "f_test_shift_mhz = $&shift"
 echo "vpp_min = $&vppmin"
 echo "cml_vpp_min = $&cmlmin"
+echo "trough_min_v = $&troughmin"
 echo "p_mw = $&p_mw"
 .endc
 .end

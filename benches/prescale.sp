@@ -1,9 +1,11 @@
 prescale: whole DCO, TEST high, codes 0 and 127: DIV16 against the tank
 * The post script (benches/post/banlo_wave.py prescale) counts the tank's
-* rising zero crossings in each DIV16 period from 20 ns on (17 or more DIV16
-* edges, 16 or more periods) and prints count_err, the largest deviation
-* from 16 of the two codes. DIV16 drives 50 fF. EN at 1 ns; the seed is the
-* tank's own noise level, sized from .noise.
+* rising zero crossings in each DIV16 period from 8 ns on (17 or more DIV16
+* edges, 16 or more periods down to 1.8 GHz) and prints count_err, the
+* largest deviation from 16 of the two codes. DIV16 drives 50 fF. Each run
+* starts from the operating point with EN high (the start-up from sleep is
+* the startup bench's); the seed is the tank's own noise level, sized from
+* .noise.
 .include $ROOT/benches/lib/banlo_tank.spice
 .include $ROOT/benches/lib/cml_latch_load.spice
 .param code=0 test=1 ten=1n sig=1u
@@ -12,18 +14,19 @@ prescale: whole DCO, TEST high, codes 0 and 127: DIV16 against the tank
 set wr_singlescale
 set wr_vecnames
 .include $ROOT/benches/lib/seed_from_noise.ctl
+alterparam en0 = 1
 foreach c 0 127
   alterparam code = $c
   reset
   * reset drops the save list: name the vectors again
   save v(TP) v(TN) v(DIV16) v(VDD)
-  tran 3p 180n 0 3p
+  tran 3p 160n 0 3p
   let vd = v(TP)-v(TN)
   let div16 = v(DIV16)
   wrdata prescale_code{$c}.dat vd div16
-  meas tran vsup avg v(VDD) from=20n to=180n
+  meas tran vsup avg v(VDD) from=8n to=160n
 end
-echo "t_from = 20e-9" > prescale.params
+echo "t_from = 8e-9" > prescale.params
 echo "vdd = $&vsup" >> prescale.params
 .endc
 .end

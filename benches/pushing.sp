@@ -8,6 +8,10 @@ pushing: whole DCO at code 64, TEST low, supply 1.62, 1.80 and 1.98 V
 .include $ROOT/benches/lib/banlo_top.spice
 .control
 .include $ROOT/benches/lib/seed_from_noise.ctl
+* steady state: start from the operating point with EN high (the seed is
+* sized above with EN low); the frequency is within 0.1 MHz of its final
+* value by 7 ns at tt, ss_hot and ff_cold (settle bench)
+alterparam en0 = 1
 setplot const
 let fs = vector(3)
 let k = 0
@@ -16,16 +20,16 @@ foreach v 1.62 1.80 1.98
   reset
   * reset drops the save list: name the vectors again
   save v(TP) v(TN)
-  tran 3p 34n 0 3p
+  tran 3p 20n 0 3p
   let vd = v(TP)-v(TN)
-  meas tran ta when vd=0 rise=1 td=16n
-  meas tran tb when vd=0 rise=33 td=16n
+  meas tran ta when vd=0 rise=1 td=10n
+  meas tran tb when vd=0 rise=17 td=10n
   let per = tb-ta
   if per le 0
     echo "error: no frequency at $v V"
     quit 1
   end
-  let fg = 32/per/1e6
+  let fg = 16/per/1e6
   echo "f_mhz_$v = $&fg"
   let const.fs[const.k] = fg
   let const.k = const.k + 1

@@ -14,11 +14,11 @@ VT0 t0src 0 0
 RT0 t0src t0 500
 VIN1 in1 0 dc 0.7 ac 1
 VIN0 in0 0 dc 0.7 ac 1
-XR1 vdd1 0 in1 clk1 t1 banlo_restorer
-XD1 vdd1 0 clk1 t1 div1 banlo_div16
+XR1 vdd1 0 in1 clk1 t1 vdd1 banlo_restorer
+XD1 vdd1 0 clk1 t1 vdd1 div1 banlo_div16
 CL1 div1 0 50f
-XR0 vdd0 0 in0 clk0 t0 banlo_restorer
-XD0 vdd0 0 clk0 t0 div0 banlo_div16
+XR0 vdd0 0 in0 clk0 t0 vdd0 banlo_restorer
+XD0 vdd0 0 clk0 t0 vdd0 div0 banlo_div16
 CL0 div0 0 50f
 .save i(VIN1) i(VIN0)
 .ac lin 1 2.44e9 2.44e9

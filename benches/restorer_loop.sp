@@ -33,8 +33,8 @@ VDDV vddv 0 {vdd}
 LV vct inv 5n
 RLV vct inv 750
 CTV inv 0 1p
-XRV vddv 0 inv clkv test banlo_restorer
-XDV vddv 0 clkv test divv banlo_div16
+XRV vddv 0 inv clkv test vddv banlo_restorer
+XDV vddv 0 clkv test vddv divv banlo_div16
 CLV divv 0 50f
 CBV xrv.b bv1 1
 RRV bv1 bv 789
@@ -44,8 +44,8 @@ VDDI vddi 0 {vdd}
 LI vct ini 5n
 RLI vct ini 750
 CTI ini 0 1p
-XRI vddi 0 ini clki test banlo_restorer
-XDI vddi 0 clki test divi banlo_div16
+XRI vddi 0 ini clki test vddi banlo_restorer
+XDI vddi 0 clki test vddi divi banlo_div16
 CLI divi 0 50f
 CBI xri.b bi1 1
 RRI bi1 bi 789

@@ -1,6 +1,7 @@
 stepcheck: the frequency measurement against halving the time step (run once)
-* The whole DCO at code 64, TEST low, as in the dco bench (maxstep 3 ps),
-* then again with maxstep 1.5 ps. Prints both frequencies and the change in
+* The whole DCO at code 64, TEST low, as in the dco bench (from the
+* operating point with EN high, 16 periods from 10 ns, maxstep 3 ps), then
+* again with maxstep 1.5 ps. Prints both frequencies and the change in
 * percent; the plan asks for less than 0.1%.
 .include $ROOT/benches/lib/banlo_tank.spice
 .include $ROOT/benches/lib/cml_latch_load.spice
@@ -8,6 +9,7 @@ stepcheck: the frequency measurement against halving the time step (run once)
 .include $ROOT/benches/lib/banlo_top.spice
 .control
 .include $ROOT/benches/lib/seed_from_noise.ctl
+alterparam en0 = 1
 setplot const
 let fr = vector(2)
 let k = 0
@@ -15,11 +17,11 @@ foreach h 3p 1.5p
   reset
   * reset drops the save list: name the vectors again
   save v(TP) v(TN)
-  tran $h 34n 0 $h
+  tran $h 20n 0 $h
   let vd = v(TP)-v(TN)
-  meas tran ta when vd=0 rise=1 td=16n
-  meas tran tb when vd=0 rise=33 td=16n
-  let const.fr[const.k] = 32/(tb-ta)/1e9
+  meas tran ta when vd=0 rise=1 td=10n
+  meas tran tb when vd=0 rise=17 td=10n
+  let const.fr[const.k] = 16/(tb-ta)/1e9
   let const.k = const.k + 1
 end
 setplot const

@@ -33,22 +33,22 @@ VDDR vddr 0 {vdd}
 VDDS vdds 0 {vdd}
 RSRC src in 750
 RTST tsrc test 500
-XR vddr 0 in clk test banlo_restorer
-XD vdds 0 clk test div16 banlo_div16
+XR vddr 0 in clk test vddr banlo_restorer
+XD vdds 0 clk test vdds div16 banlo_div16
 CL div16 0 50f
 * off-state copy
 VDDR0 vddr0 0 {vdd}
 VDDD0 vddd0 0 {vdd}
 RSRC0 src in0 750
 RTST0 0 test0 500
-XR0 vddr0 0 in0 clk0 test0 banlo_restorer
-XD0 vddd0 0 clk0 test0 div0 banlo_div16
+XR0 vddr0 0 in0 clk0 test0 vddr0 banlo_restorer
+XD0 vddd0 0 clk0 test0 vddd0 div0 banlo_div16
 CL0 div0 0 50f
 * restorer into the clock dummy
 VDDRD vddrd 0 {vdd}
 RSRCD src ind 750
 RTSTD tsrc testd 500
-XRD vddrd 0 ind clkd testd banlo_restorer
+XRD vddrd 0 ind clkd testd vddrd banlo_restorer
 XCD vddrd 0 clkd banlo_clkdummy
 .save v(clk) v(div16) i(VDDS) i(VDDR) i(VDDR0) i(VDDD0) i(VDDRD) v(clk0) v(div0)
 .csparam vdd_c={vdd}

@@ -1,11 +1,12 @@
 * banlo_bias: bias generator for the Banlo DCO.
 * Ports: VDD VSS IBIAS EN VBP VBC VBN VOFF VKP VCMB
-*   IBIAS  50 uA reference current into the macro (sunk by an NMOS diode)
-*   EN     1.8 V CMOS enable
-*   VBP    core tail gate: the gate of a cascoded low-threshold 8/0.5 PMOS
-*          reference finger at 50 uA; stays biased while EN is low, so that
-*          enabling the core never slews the tail gate (R5)
-*   VBC    core tail cascode gate, about 0.35 V under VBP
+*   IBIAS  50 uA reference current into the macro (sunk by an NMOS diode,
+*          which stays on while EN is low)
+*   EN     1.8 V CMOS enable; low puts the whole macro to sleep
+*   VBP    core tail gate: the gate of a cascoded low-threshold reference
+*          of 4 of the tail's 8/0.5 fingers at 200 uA; at VDD while EN is low
+*   VBC    core tail cascode gate, about 0.35 V under VBP; at VDD while EN
+*          is low
 *   VBN    CML tail gate: a 4/0.5 NMOS diode at 50 uA; pulled to VSS while EN
 *          is low, which turns the CML off
 *   VOFF   about 1.1 V from a PMOS source follower with its own decap: the
@@ -13,24 +14,49 @@
 *   VKP    bank keeper gate: VOFF less the VSG of a keeper replica at the
 *          keeper current (about 20 nA a keeper)
 *   VCMB   about 1.1 V from a second follower: the CML input bias
-* No output is a divided VDD. With EN low the reference, VBP, VBC, VOFF, VKP and
-* VCMB legs stay on (about 0.2 mA); the core tail and the CML tail are off.
+* No output is a divided VDD.
+* Sleep (EN low, D1): the reference leg's NMOS sink is opened and VBP is
+* pulled to VDD, so the core tail and every PMOS copy of the reference (VBN,
+* VR, VOFF and VCMB legs) are off; VR falls to VSS, the followers then let
+* VOFF and VCMB fall toward VSS, and VKP follows VOFF down, so the keepers
+* (source VOFF) carry no current against the bank's on pull-downs. Only the
+* IBIAS diode conducts, and leakage.
+* Wake (R5): VBP is pulled from VDD by a 200 uA leg (four reference
+* fingers), not by a 50 uA one, and the core tail is switched by its series
+* device as VBP settles; VOFF then rises at 50 uA into its decap and the
+* bank's off nodes follow through their 20 nA keepers.
 .subckt banlo_bias VDD VSS IBIAS EN VBP VBC VBN VOFF VKP VCMB
 * --- reference: IBIAS into a wide, long NMOS diode: low overdrive (its
 * copies stay in saturation with 0.15 V across them) and low output
 * conductance, so the copies do not move with VDD.
 XMN0 IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=4 nf=2 ad=4.64 as=9.28 pd=16.6 ps=33.2
-* --- VBP and VBC: a copy of IBIAS (50 uA) pulls through a 1/24 replica of
-* the core's enable switch, the tail's 8/0.5 low-threshold reference finger
-* (gate VBP) and its cascode (gate VBC), then a poly resistor from VBP down to
-* VBC: VBC sits about 0.35 V under VBP, which sets the reference finger's and
-* the tail's VSD to 0.3-0.38 V at every corner and supply. The reference then
-* copies the tail exactly and neither moves with VDD (2.8% over 1.62-1.98 V).
-XMN1 VBC IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=4 nf=2 ad=4.64 as=9.28 pd=16.6 ps=33.2
-XRBC VBP VBC VSS sky130_fd_pr__res_high_po w=0.69 l=11
-XMPS S1 VSS VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMP1 X1 VBP S1 VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMPC VBP VBC X1 X1 sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* --- VBP and VBC: four copies of IBIAS (200 uA) pull through a 4/24 replica
+* of the core's enable switch, four of the tail's 8/0.5 low-threshold
+* reference fingers (gate VBP) and their cascode (gate VBC), then a poly
+* resistor from VBP down to VBC: VBC sits about 0.35 V under VBP, which sets
+* the reference fingers' and the tail's VSD to 0.3-0.38 V at every corner and
+* supply. The reference then copies the tail exactly and neither moves with
+* VDD. 200 uA rather than 50: on EN the leg pulls VBP, VBC and the tail's
+* gates (about 2.2 pF) from VDD to their level within about 10 ns (R5).
+* four 32/4 sinks in one device: 16 um fingers as in the IBIAS diode (the
+* models bin by finger width), so the copy ratio is exactly 4
+XMN1 N1 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=128 l=4 nf=8 ad=18.56 as=23.2 pd=66.3 ps=82.9
+* sleep switch in the sink: opens the leg with EN low; 8/0.15 drops about
+* 20 mV at 200 uA, against the sink's 0.15 V or more of headroom
+XMN1S VBC EN N1 VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=4.58 ps=9.16
+* VBP to VBC: about 1.75 kohm (4.1 squares of 2.85 um high-res poly), 0.35 V
+* at 200 uA
+XRBC VBP VBC VSS sky130_fd_pr__res_high_po w=2.85 l=11.4
+* replica of the core's enable switch at the leg's 4/24 share of the tail:
+* 20/0.15 against the core's 120/0.15
+XMPS S1 VSS VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=11.16 ps=16.74
+* four reference fingers, the tail's own 8/0.5 low-threshold finger
+XMP1 X1 VBP S1 VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=0.5 nf=4 ad=4.64 as=6.96 pd=17.16 ps=25.74
+* their cascode, four of the tail cascode's fingers
+XMPC VBP VBC X1 X1 sky130_fd_pr__pfet_01v8_lvt w=32 l=0.5 nf=4 ad=4.64 as=6.96 pd=17.16 ps=25.74
+* sleep pull-up: holds VBP (and VBC through the resistor) at VDD with EN
+* low; minimum size, it only has to win against leakage
+XMPU VBP EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * VBP and VBC decaps to VDD: PMOS gate capacitance, 20/2 um each, about
 * 0.35 pF: they hold the tail's gates against the kick of enabling.
 XCBP VDD VBP VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=2 nf=4 ad=2.9 as=3.5 pd=7.2 ps=8.6

@@ -14,8 +14,8 @@ XDRV VDD VSS D0 D1 D2 D3 D4 D5 D6 ON0 ON1 ON2 ON3 ON4 ON5 ON6 banlo_drivers
 XBANK TP TN ON0 ON1 ON2 ON3 ON4 ON5 ON6 VSS VOFF VKP banlo_bank
 XCML VDD VSS TP TN OUTP OUTN VBN VCMB banlo_cml
 * restorers, one a tank side, so that both sides carry the same load (R6)
-XRSP VDD VSS TP CLKP TEST banlo_restorer
-XRSN VDD VSS TN CLKN TEST banlo_restorer
-XDIV VDD VSS CLKP TEST DIV16 banlo_div16
+XRSP VDD VSS TP CLKP TEST EN banlo_restorer
+XRSN VDD VSS TN CLKN TEST EN banlo_restorer
+XDIV VDD VSS CLKP TEST EN DIV16 banlo_div16
 XDUM VDD VSS CLKN banlo_clkdummy
 .ends banlo_dco

@@ -1,17 +1,24 @@
 * banlo_div16: production-test prescaler, divide by 16.
-* Ports: VDD VSS CLK TEST DIV16
+* Ports: VDD VSS CLK TEST EN DIV16
 *   CLK   full-swing clock from banlo_restorer, up to 3.3 GHz
 *   TEST  1.8 V CMOS; low resets every stage (QB low) and holds DIV16 low
+*   EN    1.8 V CMOS, the macro's enable; low resets every stage as TEST
+*         low does (D1: asleep with TEST high the restorer holds CLK low, and
+*         without the reset stage 1's output floated high and left stage 2's
+*         dynamic nodes near mid-rail, about 19 uA of crowbar current at tt)
 *   DIV16 CLK/16, drives 50 fF
 * Four true-single-phase-clock (TSPC) toggle stages; each stage's D is its
-* own QB and the next stage is clocked by QB. With TEST low and CLK low (the
-* restorer holds its OUT low) every node is driven to a rail: nothing toggles
-* and no static current flows.
-.subckt banlo_div16 VDD VSS CLK TEST DIV16
-* TEST inverter pull-down (TESTB for the resets): static, minimum size
-XMNT TESTB TEST VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* TEST inverter pull-up: static, twice the NMOS
+* own QB and the next stage is clocked by QB. With TEST or EN low and CLK
+* low (the restorer holds its OUT low) every node is driven to a rail: nothing
+* toggles and no static current flows.
+.subckt banlo_div16 VDD VSS CLK TEST EN DIV16
+* reset NAND (TESTB = not (TEST and EN), high resets): static; series
+* pull-downs twice the minimum so it is as strong as an inverter
+XMNT TESTB TEST NT VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMNE NT EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* reset NAND pull-ups, one an input: static, twice the minimum as before
 XMPT TESTB TEST VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMPE TESTB EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * wiring estimate on CLK: about 20 um of met1 clock route at about 0.15 fF/um
 CW CLK VSS 3f
 * ---- stage 1: toggles on the rising edge of CLK; hand-sized for 3.3 GHz (1.2 x f(127)) at ss_cold and ss_hot, 1.62 V; counts exactly to 4.2 GHz there from the restorer

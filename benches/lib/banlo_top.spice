@@ -9,7 +9,7 @@
 * The inductor half lh is set here: 5.15 nH centres codes 0 and 127 between
 * the bracket's two binding cases (f(127) at ss_hot and f(0) at ff_cold,
 * both ends of supply and temperature), L = 1/((2 pi f)^2 C) following the
-* capacitance as the plan asks; see docs/design-notes.md, frequency plan.
+* capacitance as the plan asks; see doc/design-notes.md, frequency plan.
 * Sources are 1.8 V-style logic through 1 kohm with 100 ps edges; IBIAS is a
 * 50 uA bench current source with 1 Mohm in parallel, drawn from VDD so that
 * the supply current counts it; the CML drives the PLL divider's first latch
@@ -31,6 +31,9 @@
 .param b4={floor(code/16)-2*floor(code/32)}
 .param b5={floor(code/32)-2*floor(code/64)}
 .param b6={floor(code/64)-2*floor(code/128)}
+* The top level is wiring only and is not a listed cell: it is included here,
+* and signoff supplies its blocks (the bank's extracted layout once drawn).
+.include $ROOT/cells/banlo_dco.spice
 XDUT VDD VSS IBIAS EN TEST D0 D1 D2 D3 D4 D5 D6 TP TN CT OUTP OUTN DIV16 banlo_dco
 VGND VSS 0 0
 VDD VDD 0 {vdd}

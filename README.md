@@ -39,7 +39,7 @@ extracted yet), each from the run its row names: "CI" is `signoff run
 signoff/banlo.toml` as `.ci/run` runs it (fixed seeds; the four locked
 corners: tt 1.8 V 27 C, ss_hot 1.62 V 125 C, ss_cold 1.62 V -40 C, ff_cold
 1.98 V -40 C, with the res and cap corners that go with the process); the
-make targets run `signoff sim` and record their output in docs/runs/.
+make targets run `signoff sim` and record their output in doc/runs/.
 
 | row (limit) | tt | ss_hot | ss_cold | ff_cold | run |
 |---|---|---|---|---|---|
@@ -58,11 +58,11 @@ make targets run `signoff sim` and record their output in docs/runs/.
 | cml_swing (project row): OUTP-OUTN into the divider's latch pair (0.6 V pp or more) | 1.548 | 1.315 | 1.484 | 1.513 | dco, CI |
 | bank_node_a/b_recovery (project rows): switched-out node back at VOFF (1 us or less) | 336 ns | 370 ns | 494 ns | 315 ns | bankstep, CI |
 | f_test_shift_mhz, code 64, TEST high less low (printed, R6) | 0.170 | 0.171 | 0.208 | 0.124 | dco, CI |
-| crossings: f(0) / f(127), worst of both ends (project rows outside CI) | | ss with cap low: 2.306 / 2.628 | | ff with cap high: 2.047 / 2.609 | make crossings (docs/runs/bracket_crossings.txt) |
+| crossings: f(0) / f(127), worst of both ends (project rows outside CI) | | ss with cap low: 2.306 / 2.628 | | ff with cap high: 2.047 / 2.609 | make crossings (doc/runs/bracket_crossings.txt) |
 | small-signal loop gain, code 0 (3 or more at ss_hot, R9) | 4.48 | 3.24 | 4.50 | 6.48 | make review (corecap) |
 | t90 shift with the seed cut tenfold (under 2 ns, R5) | | 0.43 ns | | | make review (seedcut, ss_hot) |
-| code-step settling to 1 LSB, longest of 0/127 and 63/64 both ways (printed, R7) | | 257 ns (0 to 127) | | 83 ns (0 to 127) | make codestep (docs/runs/codestep/codestep.txt) |
-| frequency against halving the time step, code 64 (under 0.1%) | 0.011% | | | | stepcheck (docs/runs/stepcheck_tt.txt) |
+| code-step settling to 1 LSB, longest of 0/127 and 63/64 both ways (printed, R7) | | 257 ns (0 to 127) | | 83 ns (0 to 127) | make codestep (doc/runs/codestep/codestep.txt) |
+| frequency against halving the time step, code 64 (under 0.1%) | 0.011% | | | | stepcheck (doc/runs/stepcheck_tt.txt) |
 
 Not built yet, and so not run: the Python model (model_agreement,
 phase_noise, monotonic, step_ratio), the SystemVerilog self-test logic
@@ -88,7 +88,7 @@ On a fresh machine, two commands do all the set-up and work:
 
 `make test` is the test command that CI (`.ci/run`) runs; it ends on
 signoff's verdict; `.ci/run` prints the minutes it took (about 40 on 8 cores). Longer
-runs, recorded in docs/runs/: `make review` (the design review's runs and
+runs, recorded in doc/runs/: `make review` (the design review's runs and
 the blocks' own benches at every corner), `make codestep` (code-step
 settling, R7; about 45 minutes), `make crossings` (the bracket with the
 passives crossed against the transistors). `make bank` regenerates the bank netlist from
@@ -106,5 +106,5 @@ passives crossed against the transistors). `make bank` regenerates the bank netl
 - `signoff/`: `banlo.limits.toml` (the locked limits), `banlo.toml` (cells,
   benches, the project's rows, faults), `pending` (what is open).
 - `tests/`: tests of the measurement code; `tests/faults/`: planted faults.
-- `docs/`: `design-notes.md` (design failures, causes, fixes), `review.md`
+- `doc/`: `design-notes.md` (design failures, causes, fixes), `review.md`
   (the design review's findings and their runs), `runs/` (recorded runs).
