@@ -24,7 +24,7 @@ unit: deps
 	$(PYTHON) -m unittest discover -s tests -v
 
 # signoff's last line is its verdict; only SIGNOFF PASS is signed off.
-signoff: deps
+signoff: deps layout
 	@echo "open items (signoff/pending):"; cat signoff/pending
 	@rc=0; for c in $(CONFIGS); do signoff run $$c || rc=1; done; exit $$rc
 
@@ -36,11 +36,13 @@ bank:
 	$(PYTHON) tools/gen_bank.py
 
 # The drawn bank: layout/banlo_bank.py writes build/gds/banlo_bank.gds (never
-# committed); layout/render.py redraws doc/img/banlo_bank.png from it. Both
-# need the Python with the klayout module ($$PYTHON_EXE).
-.PHONY: layout
+# committed); `make png` redraws doc/img/banlo_bank.png from it with
+# layout/render.py. Both need the Python with the klayout module ($PYTHON_EXE).
+.PHONY: layout png
 layout:
 	$${PYTHON_EXE:-python3} layout/banlo_bank.py
+
+png: layout
 	$${PYTHON_EXE:-python3} layout/render.py
 
 # The design review's runs and the blocks' own benches, which no row uses,

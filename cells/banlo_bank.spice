@@ -11,30 +11,24 @@
 * and pull-down junctions are reverse biased by 1.1 V (least capacitance)
 * and neither node floats. On (ON high): A and B are pulled to VSS and
 * joined by the switch; the pull-downs override the 20 nA keepers.
-* Layout assumed: VSS | pull-down | A | switch | B | pull-down | VSS in one
-* diffusion strip, so A and B are each one shared diffusion (0.29 um long,
-* switch width, half of its area and perimeter given to each device).
+* Drawn (layout/banlo_bank.py): VSS | pull-down | A | switch | B |
+* pull-down | VSS in one diffusion, the pull-downs on a 0.42 um arm of
+* the switch's 1.4 um diffusion, so A and B are each one shared
+* diffusion (half of its area and perimeter given to each device);
+* keepers A | KA | VOFF | KB | B in an n-well strip on VOFF.
+* Wire loads are not in this netlist: the bank is drawn, and its
+* extraction (build/extracted/banlo_bank.spice) carries them.
 .subckt banlo_bank_unit TP TN ON VSS VOFF VKP
 * MIM c0 is the top plate (capm), c1 the bottom plate (met3): bottom plate
 * on the tank side, so its plate parasitic lands in the fixed capacitance.
 XCP A TP sky130_fd_pr__cap_mim_m3_1 w=1.25 l=1.25   $ C_u 3.92 fF typ: 127 C_u = 0.50 pF a side
 XCN B TN sky130_fd_pr__cap_mim_m3_1 w=1.25 l=1.25   $ as XCP, TN side
-XMS A ON B VSS sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 ad=0.203 as=0.203 pd=1.69 ps=1.69   $ switch: 1.4 um for unit Q 32 at ss_hot (1.62 V); wider raises C_off/C_u
-XMPA A ON VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.203 as=0.1218 pd=1.69 ps=1.42   $ pull-down A: minimum, holds A at VSS against the keeper
-XMPB B ON VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.203 as=0.1218 pd=1.69 ps=1.42   $ pull-down B: as XMPA
-XKA A VKP VOFF VOFF sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ keeper A: minimum, 20 nA from VKP; well on VOFF (R10); L=0.15 as
+XMS A ON B VSS sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 ad=0.20125 as=0.20125 pd=1.74 ps=1.74   $ switch: 1.4 um for unit Q 32 at ss_hot (1.62 V); wider raises C_off/C_u
+XMPA A ON VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.20125 as=0.1218 pd=1.74 ps=1.42   $ pull-down A: minimum, holds A at VSS against the keeper
+XMPB B ON VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.20125 as=0.1218 pd=1.74 ps=1.42   $ pull-down B: as XMPA
+XKA A VKP VOFF VOFF sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0588 pd=1.42 ps=0.7   $ keeper A: minimum, 20 nA from VKP; well on VOFF (R10); L=0.15 as
 *   a longer L adds channel capacitance at VSD = 0 (0.5 um: +0.05 C_u)
-XKB B VKP VOFF VOFF sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ keeper B: as XKA
-* Estimated wire loads (the kit's MIM model has no plate parasitic).
-* Bottom plate: met3 about 1.53 um square (capm 1.25 + 0.14 enclosure):
-* 2.3 um2 x 12.4 aF/um2 + 6.1 um x 41 aF/um to substrate = 0.28 fF, less
-* the shielding of neighbouring plates in the array: 0.25 fF, estimate.
-CBPP TP VSS 0.25f   $ estimate: TP bottom plate to substrate
-CBPN TN VSS 0.25f   $ estimate: TN bottom plate to substrate
-* Switch node: via stack capm/met4 down to li (met3, met2, met1 landings)
-* and the li strap to the keeper drain, to substrate: 0.20 fF, estimate.
-CWA A VSS 0.2f   $ estimate: node A via stack and strap
-CWB B VSS 0.2f   $ estimate: node B via stack and strap
+XKB B VKP VOFF VOFF sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0588 pd=1.42 ps=0.7   $ keeper B: as XKA
 .ends banlo_bank_unit
 
 * banlo_bank: 127 units, bit i = 2^i units, each its own instance.

@@ -21,24 +21,32 @@ W_SW = 1.4          # switch width: unit Q >= 30 at ss_hot, C_off/C_u <= 0.33 at
 W_PD = 0.42         # pull-down width: minimum; DC path only, the switch sets Q
 W_K = 0.42          # keeper width: minimum
 L_MIN = 0.15        # all devices at minimum L (a longer keeper adds channel C)
-L_DIFF = 0.29       # contacted diffusion length between gate and gate/end
-C_BP_FF = 0.25      # estimated bottom-plate (met3) load on the tank side
-C_WIRE_FF = 0.20    # estimated via stack and local wiring load on a switch node
+# Diffusions as drawn in layout/banlo_bank.py (the drawn bank, build/gds):
+L_END = 0.29        # contacted end diffusion (VSS sources, keeper drains)
+L_SH = 0.34         # switch node A (or B) between pull-down and switch gates:
+L_ARM = 0.075       #   0.075 of it on the 0.42 pull-down arm (poly to diff
+                    #   spacing), the rest at the switch's full 1.4 width
+L_VOFF = 0.28       # keepers' shared VOFF source between their gates
 
 
 def fmt(x):
     """Short decimal form of a size (no float noise)."""
-    return ("%.4f" % x).rstrip("0").rstrip(".")
+    return ("%.5f" % (x + 1e-12)).rstrip("0").rstrip(".")
 
 
 def unit_subckt():
     """The unit, with each device's reason beside it."""
-    a_sh = L_DIFF * W_SW / 2          # shared diffusion A (or B): half each
-    p_sh = W_SW + L_DIFF              # half of 2*(W_SW + 0.29)
-    a_pd = L_DIFF * W_PD              # pull-down's own VSS diffusion
-    p_pd = 2 * (W_PD + L_DIFF)
-    a_k = L_DIFF * W_K
-    p_k = 2 * (W_K + L_DIFF)
+    # switch node A (or B): one diffusion shared by the switch and a pull-down,
+    # half of its area and perimeter given to each
+    a_node = L_ARM * W_PD + (L_SH - L_ARM) * W_SW
+    p_node = 2 * L_SH + W_PD + W_SW + (W_SW - W_PD)
+    a_sh, p_sh = a_node / 2, p_node / 2
+    a_pd = L_END * W_PD               # pull-down's own VSS source
+    p_pd = 2 * (W_PD + L_END)
+    a_k = L_END * W_K                 # keeper drain on A (or B)
+    p_k = 2 * (W_K + L_END)
+    a_kv = L_VOFF * W_K / 2           # keepers' shared VOFF source, half each
+    p_kv = (L_VOFF + W_K)
     cu, wsw, wpd, wk, l = fmt(CU_WL), fmt(W_SW), fmt(W_PD), fmt(W_K), fmt(L_MIN)
     lines = [
         "* banlo_bank_unit: one switched unit, TP and TN sides.",
@@ -48,9 +56,13 @@ def unit_subckt():
         "* and pull-down junctions are reverse biased by 1.1 V (least capacitance)",
         "* and neither node floats. On (ON high): A and B are pulled to VSS and",
         "* joined by the switch; the pull-downs override the 20 nA keepers.",
-        "* Layout assumed: VSS | pull-down | A | switch | B | pull-down | VSS in one",
-        "* diffusion strip, so A and B are each one shared diffusion (0.29 um long,",
-        "* switch width, half of its area and perimeter given to each device).",
+        "* Drawn (layout/banlo_bank.py): VSS | pull-down | A | switch | B |",
+        "* pull-down | VSS in one diffusion, the pull-downs on a 0.42 um arm of",
+        "* the switch's 1.4 um diffusion, so A and B are each one shared",
+        "* diffusion (half of its area and perimeter given to each device);",
+        "* keepers A | KA | VOFF | KB | B in an n-well strip on VOFF.",
+        "* Wire loads are not in this netlist: the bank is drawn, and its",
+        "* extraction (build/extracted/banlo_bank.spice) carries them.",
         ".subckt banlo_bank_unit TP TN ON VSS VOFF VKP",
         "* MIM c0 is the top plate (capm), c1 the bottom plate (met3): bottom plate",
         "* on the tank side, so its plate parasitic lands in the fixed capacitance.",
@@ -68,22 +80,12 @@ def unit_subckt():
         f" ad={fmt(a_sh)} as={fmt(a_pd)} pd={fmt(p_sh)} ps={fmt(p_pd)}"
         "   $ pull-down B: as XMPA",
         f"XKA A VKP VOFF VOFF sky130_fd_pr__pfet_01v8 w={wk} l={l}"
-        f" ad={fmt(a_k)} as={fmt(a_k)} pd={fmt(p_k)} ps={fmt(p_k)}"
+        f" ad={fmt(a_k)} as={fmt(a_kv)} pd={fmt(p_k)} ps={fmt(p_kv)}"
         "   $ keeper A: minimum, 20 nA from VKP; well on VOFF (R10); L=0.15 as",
         "*   a longer L adds channel capacitance at VSD = 0 (0.5 um: +0.05 C_u)",
         f"XKB B VKP VOFF VOFF sky130_fd_pr__pfet_01v8 w={wk} l={l}"
-        f" ad={fmt(a_k)} as={fmt(a_k)} pd={fmt(p_k)} ps={fmt(p_k)}"
+        f" ad={fmt(a_k)} as={fmt(a_kv)} pd={fmt(p_k)} ps={fmt(p_kv)}"
         "   $ keeper B: as XKA",
-        "* Estimated wire loads (the kit's MIM model has no plate parasitic).",
-        "* Bottom plate: met3 about 1.53 um square (capm 1.25 + 0.14 enclosure):",
-        "* 2.3 um2 x 12.4 aF/um2 + 6.1 um x 41 aF/um to substrate = 0.28 fF, less",
-        "* the shielding of neighbouring plates in the array: 0.25 fF, estimate.",
-        f"CBPP TP VSS {fmt(C_BP_FF)}f   $ estimate: TP bottom plate to substrate",
-        f"CBPN TN VSS {fmt(C_BP_FF)}f   $ estimate: TN bottom plate to substrate",
-        "* Switch node: via stack capm/met4 down to li (met3, met2, met1 landings)",
-        "* and the li strap to the keeper drain, to substrate: 0.20 fF, estimate.",
-        f"CWA A VSS {fmt(C_WIRE_FF)}f   $ estimate: node A via stack and strap",
-        f"CWB B VSS {fmt(C_WIRE_FF)}f   $ estimate: node B via stack and strap",
         ".ends banlo_bank_unit",
     ]
     return lines

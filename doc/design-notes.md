@@ -162,3 +162,124 @@ The tail's reference leg, the wide IBIAS diode and VBC: see core, item 8.
    ff_cold, code 127 read 2.6487 GHz there and settles at 2.6440 GHz
    (codestep, up0 run), 0.18% lower. The bracket's margins are 2% or more;
    the model's 1% agreement row will need the settled value or this offset.
+
+## Sleep, wake and the mission-mode test path (D1, D2)
+
+1. **The macro did not sleep (D1).** Failed: with EN low, 739 uA at tt
+   (TEST low), 1032 uA (TEST high), 1092 uA at ff_cold. Cause: the bias legs
+   had no switch and the restorers' first inverters sat at their trip
+   points. Fix: EN opens the reference leg's sink and a pull-up holds VBP at
+   VDD, so the core tail and every PMOS copy of the reference (VBN, VR,
+   VOFF, VCMB legs) are off; the restorers' first inverters get an EN
+   header. sleep_ua 0.83 to 1.22 uA at every corner (sleep), most of it the
+   bench's own 1 Mohm beside IBIAS, which stays counted.
+2. **The prescaler drew 19 uA asleep with TEST high.** Cause: the restorer
+   held CLK low, stage 1's output floated high and stage 2's dynamic nodes
+   sat near mid-rail. Fix: the divider resets on NOT(TEST AND EN).
+3. **Wake made a false clock edge.** Failed: at ss_hot the restored clock
+   ran at 0.945 of the tank rate (startup). Cause: inverter 1 wakes with its
+   output at VSS, and its first rise made one long full-swing pulse before
+   the tank toggled. Fix: the restorer's output path opens about 10 ns after
+   EN (50 kohm poly and 0.2 pF of gate): t_clk 9.9 ns at ss_hot.
+4. **Waking the tail gates with a 50 uA leg (R5).** With VBP released in
+   sleep, one reference finger at 50 uA would slew about 2.2 pF of tail
+   gates and decaps in about 35 ns. Fix: the reference is four tail fingers
+   at 200 uA (+0.27 mW): t90 7.0 ns at ss_hot from sleep (startup).
+5. **Restorers off with TEST low (D2) moved the tank.** Failed: switched off
+   with TEST low, the restorers moved code 64 by 9.8 MHz at tt (about
+   3 LSB, against R6's one). Cause: each restorer's input fell from 11.4 to
+   5.9 fF and its loss from 12.6 to 80 kohm. Decision: they stay on with
+   TEST low; the cost is 0.40 mA at tt (0.73 mA at ff_cold), about 0.7 mW.
+
+## Bank on the real bias (D3)
+
+1. **Switched-out nodes recover too slowly on the real bias.** Failed:
+   bank_node_a/b_recovery on banlo_bias: 1212 ns at ss_cold (limit 1 us);
+   under mismatch the probed unit took 643 to 1408 ns, and 29 to 53 of the
+   128 bit-6 nodes were still out of the 10 mV band at 1.5 us (bankstep, 8
+   samples). Cause: VOFF is 1.37 V at ss_cold and the VKP leg gives only
+   13.6 nA a keeper there (28 nA tt, 54 nA ff_cold: its 0.42/5 NMOS copy of
+   the 32/4 IBIAS diode is no exact ratio); a minimum keeper in weak
+   inversion spreads its current widely with threshold mismatch. Doubling
+   the VKP leg gave the slowest node 1.0 to 2.1 us at ss_cold. Open: the
+   rows stand in signoff/pending while the keeper current is redesigned.
+2. **C_off depended on the sign of a few microvolts.** Failed: on the real
+   bias at tt, bit 6's step came out 2.6 to 3.3% short of 64 bit-0 steps and
+   the sides differed by 1.1 fF. Cause: an off node sits 5 to 14 uV below
+   VOFF and ngspice's default tolerances left the sign of that difference
+   to solver noise; the kit's MOS model gives the keeper about 0.1 fF less
+   capacitance when it flips. Fix: bankcap and bankmm solve their operating
+   points with reltol 1e-7, vntol 1e-12, abstol 1e-16 and check that the
+   off nodes sit just below VOFF; bit 6's step is then 64.0 bit-0 steps.
+3. VOFF droops 26 to 30 mV on a bit-6 step with its 5 pF decap (0.4 mV in
+   the old bench with 200 pF): part of the code-step settling (R7).
+4. Bench fault: `let const.x` stored nothing in ngspice 45 inside a loop and
+   `$&x` keeps only 6 digits; results between runs are kept in a plot of
+   their own.
+
+## Frequency windows (D8)
+
+1. **The frequency was read before it settled.** Failed: from EN at 1 ns,
+   code 64 at tt read 2354.8 MHz over 16 to 29 ns and settled at 2352.1 MHz
+   after about 40 ns (scratch 400 ns run of the committed first circuit):
+   about 0.9 LSB high. Cause: after start-up the off units' nodes take their
+   level under swing (about 0.19 V under VOFF for bit 6's nodes at tt) and
+   VOFF recovers from the kick, over some 30 ns. With the sleep repair the
+   bias, VOFF and the off nodes also start with the tank, which lengthens
+   this to some 0.3 us. Fix: the steady-state benches (dco, bracket,
+   pushing, and prescale) start from the operating point with EN high, where
+   the bias and the nodes are settled, and the tank starts from the seed
+   within 4 ns; the frequency is within 0.1 MHz of its final value by 7 ns
+   at tt, ss_hot and ff_cold (scratch 150 ns runs), so the windows open at
+   10 ns and read 16 periods; the dco bench's four runs now take 3.1 instead
+   of 5.4 minutes at tt. The settle bench shows the window against a 150 ns
+   run (make settle). The start-up from sleep is the startup bench's.
+
+## The drawn bank (layout/banlo_bank.py; D4)
+
+Figures from the bank alone (bankalone at tt, 0.7 V DC a side, 2.44 GHz)
+on the extraction that `signoff run signoff/bank.toml` makes, against the
+schematic (`--schematic`).
+
+1. **Straps across the bands loaded the tank.** Failed: the first floor plan
+   joined the plates with vertical met3 straps on the column boundaries,
+   crossing every row: 147 fF of TP wiring (44 to VSS, 27 to TN, about 35 to
+   ON, VOFF and VKP), C(127) 353/345 fF a side against 145 fF on the
+   schematic. Cause: the straps crossed every row's rails and bit tracks,
+   and each site had its TP and TN plates side by side. Fix: alternate rows
+   are flipped so that like plates face each other, each side is joined in
+   horizontal stripes ended by edge buses, and no plate lies over a device
+   band: TP wiring 96 fF, TP-TN 9.4 fF, C(127) 286/288 fF.
+2. **The ring dummies loaded the tank.** Failed: C(127) 286/288 fF. Cause:
+   the ring's 52 dummy plates a side shared met3 with the TP and TN stripes.
+   Fix: the ring is one VSS met3 sheet (both plates of every dummy on VSS,
+   so LVS drops them), set 0.98 um further out and crossed by met4 jumpers;
+   TP wiring 67 fF, C(127) 252/272 fF.
+3. **Edge bus and ring plates too close to a MIM.** Failed: Magic's capm.11
+   (1.34 um from a capm to other met3) flagged 54 errors at the edge buses,
+   and capm.2b / capm.11 256 then 36 at the ring; the KLayout deck checks
+   only 0.5 um. Fix: the buses moved 0.5 um out, ring capm 1.82 um from core
+   capm, each ring-column plate one piece with a 0.8 um spine.
+4. **Tap contacts too close to the tap edge.** Magic's licon.7 wants the tap
+   to overlap its contact by 0.12 um one way; the KLayout deck does not
+   check it. Fix: longer p and n taps.
+5. **C_off/C_u 0.38/0.39 against the 0.33 budget (open).** Each switch node
+   carries 0.88 fF (A) to 1.03 fF (B) of wiring against the schematic's old
+   0.2 fF estimate. Cause: the node's landing must sit 1.34 um from every
+   capm (capm.11), which forces a 1.9 to 3.4 um met4 stub, a via stack and
+   li runs; the A-B li coupling counts twice in antiphase. The MIM turned
+   round (bottom plate on the switch node, D4's alternative) was drawn and
+   extracted and does not pay: each unit's own plate to substrate and B's
+   met3 over the met2 bit tracks add 0.23 and 0.41 fF, C_off/C_u 0.385/0.413,
+   and the span C(0) - C(127) is no wider. The top plate stays on the switch
+   node; the wider C(127) is taken up in the frequency plan (fill and L,
+   core and frequency plan below).
+6. **TN keeps more fixed capacitance than TP (open).** C(127) 252 against
+   272 fF. Cause: eight core rows give five TN stripes and four TP, and the
+   TN plates' band edge lies beside the VSS rail and the first bit track.
+   The buses on met4 took 3 fF off TN; moving the bit tracks would add
+   0.033 fF to every switch node. Taken up by the fill (core, below).
+7. **TP-VOFF coupling is spread over every plate.** 12.5 fF against TN's 2:
+   each TP plate's enclosure lies over the VOFF rail. Moving the caps away
+   only turns it into coupling to VSS and lengthens A's stub; the VOFF rail
+   narrowed to 0.23 um saved 1.5 fF.
