@@ -3,7 +3,7 @@ banlo bank alone: carry steps of the bank at 2.44 GHz
 * macro feeds it but from bench stimulus: VOFF a 1.1 V source through
 * 1 kohm (about the bias block's follower output) with 5 pF, VKP from a
 * 25-finger replica of the keeper (pfet_01v8 0.42/0.15, diode from VOFF,
-* n-well on VOFF) carrying 0.5 uA from a bench current source (20 nA a
+* n-well on VOFF) carrying 1.4 uA from a bench current source (55 nA a
 * keeper) with 0.15 pF to VOFF, and each ON_i a logic level through 1 kohm
 * (high: bit i's units in, where bit i of the code is 0). Tank nodes at
 * 0.7 V DC, driven in antiphase (0.5 V ac a side). One operating point and
@@ -22,7 +22,7 @@ VOFFS voffs 0 dc 1.1
 ROFF voffs voff 1k
 COFF voff 0 5p
 XKR vkp vkp voff voff sky130_fd_pr__pfet_01v8 w=10.5 l=0.15 nf=25 ad=1.6 as=1.6 pd=14.2 ps=14.2
-IKP vkp 0 dc 0.5u
+IKP vkp 0 dc 1.4u
 CKP voff vkp 0.15p
 VO0 s0 0 dc {(1-d0)*vdd}
 VO1 s1 0 dc {(1-d1)*vdd}

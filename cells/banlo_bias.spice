@@ -12,7 +12,7 @@
 *   VOFF   about 1.1 V from a PMOS source follower with its own decap: the
 *          bank's off nodes and keeper n-wells (R2, R7, R10)
 *   VKP    bank keeper gate: VOFF less the VSG of a keeper replica at the
-*          keeper current (about 20 nA a keeper)
+*          keeper current (about 55 nA a keeper, a copy of IBIAS)
 *   VCMB   about 1.1 V from a second follower: the CML input bias
 * No output is a divided VDD.
 * Sleep (EN low, D1): the reference leg's NMOS sink is opened and VBP is
@@ -24,13 +24,13 @@
 * Wake (R5): VBP is pulled from VDD by a 200 uA leg (four reference
 * fingers), not by a 50 uA one, and the core tail is switched by its series
 * device as VBP settles; VOFF then rises at 50 uA into its decap and the
-* bank's off nodes follow through their 20 nA keepers.
+* bank's off nodes follow through their keepers (about 55 nA each).
 .subckt banlo_bias VDD VSS IBIAS EN VBP VBC VBN VOFF VKP VCMB
 * --- reference: IBIAS into a wide, long NMOS diode: low overdrive (its
 * copies stay in saturation with 0.15 V across them) and low output
 * conductance, so the copies do not move with VDD.
 XMN0 IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=4 nf=2 ad=4.64 as=9.28 pd=16.6 ps=33.2
-* --- VBP and VBC: four copies of IBIAS (200 uA) pull through a 4/24 replica
+* --- VBP and VBC: four copies of IBIAS (200 uA) pull through a 4/22 replica
 * of the core's enable switch, four of the tail's 8/0.5 low-threshold
 * reference fingers (gate VBP) and their cascode (gate VBC), then a poly
 * resistor from VBP down to VBC: VBC sits about 0.35 V under VBP, which sets
@@ -47,8 +47,8 @@ XMN1S VBC EN N1 VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=4
 * VBP to VBC: about 1.75 kohm (4.1 squares of 2.85 um high-res poly), 0.35 V
 * at 200 uA
 XRBC VBP VBC VSS sky130_fd_pr__res_high_po w=2.85 l=11.4
-* replica of the core's enable switch at the leg's 4/24 share of the tail:
-* 20/0.15 against the core's 120/0.15
+* replica of the core's enable switch at the leg's 4/22 share of the tail:
+* 20/0.15 against the core's 110/0.15
 XMPS S1 VSS VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=11.16 ps=16.74
 * four reference fingers, the tail's own 8/0.5 low-threshold finger
 XMP1 X1 VBP S1 VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=0.5 nf=4 ad=4.64 as=6.96 pd=17.16 ps=25.74
@@ -83,14 +83,81 @@ XMP4 VOFF VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=1
 XMF4 VSS VR VOFF VOFF sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 nf=8 ad=5.8 as=7.0 pd=11.2 ps=13.4
 * VOFF decap: NMOS gate capacitance in inversion, 40/4 um, about 5 pF.
 XCOF VSS VOFF VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=4 nf=4 ad=5.8 as=7.0 pd=11.2 ps=13.4
-* --- VKP: keeper replica, 25 fingers of the bank keeper's 0.42/0.15 PMOS,
-* from VOFF, diode-connected, carrying 25 x 20 nA from a long NMOS copy of
-* IBIAS (0.42/5 against 32/4: about 1/95 of 50 uA, 0.5 uA); the copy stays
-* in saturation down to VKP = 0.3 V (ss_cold).
-XMKR VKP VKP VOFF VOFF sky130_fd_pr__pfet_01v8 w=10.5 l=0.15 nf=25 ad=1.6 as=1.6 pd=14.2 ps=14.2
-XMNK VKP IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* --- VKP: the keepers' gate, VOFF less the VSG of a replica of 40 bank
+* keepers that carries a same-geometry copy of IBIAS: about 55 nA a keeper
+* (51 to 56 nA over the corners), 70 to 100 nA against an on pull-down.
+* The level: the slowest bit-6 node back within 0.75 us under mismatch at
+* ss_cold (a keeper is weak-inverted, so its current spreads as
+* exp(dVT/(n UT)) and the slowest of 128 nodes takes about 3.5 times the
+* nominal 0.21 us), against the off unit's parallel resistance (1.6 Mohm or
+* more: the keeper's conductance is about I/UT) and C_off/C_u at ff_cold,
+* which grows with the keeper's inversion (0.3295 here, 0.327 at 54 nA). The current comes from VOFF, so with EN low (VOFF at
+* VSS) the leg and the keepers carry nothing.
+* Copy of IBIAS: ten fingers of the IBIAS diode's own 16/4 geometry in
+* series, gate IBIAS: MOS in series under one gate add their lengths, so the
+* stack carries one finger's 25 uA / 10 with no width or length ratio that
+* the corners can move (2.04 to 2.23 uA over the corners: 0.82 to 0.89 of
+* the ideal 2.5 uA in the kit's model, flat within 5%). Headroom: VKP 0.53 V
+* or more against about 0.15 V that the stack needs.
+XMNK1 VKP IBIAS KS1 VSS sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=16.6 ps=16.6
+XMNK2 KS1 IBIAS KS2 VSS sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=16.6 ps=16.6
+XMNK3 KS2 IBIAS KS3 VSS sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=16.6 ps=16.6
+XMNK4 KS3 IBIAS KS4 VSS sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=16.6 ps=16.6
+XMNK5 KS4 IBIAS KS5 VSS sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=16.6 ps=16.6
+XMNK6 KS5 IBIAS KS6 VSS sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=16.6 ps=16.6
+XMNK7 KS6 IBIAS KS7 VSS sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=16.6 ps=16.6
+XMNK8 KS7 IBIAS KS8 VSS sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=16.6 ps=16.6
+XMNK9 KS8 IBIAS KS9 VSS sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=16.6 ps=16.6
+XMNK10 KS9 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=16.6 ps=16.6
+* replica: 40 separate bank keepers (0.42/0.15, single finger, the unit's
+* own junctions, n-well on VOFF), diode-connected: single fingers because the
+* kit's corner shift of a multi-finger device differs from a single finger's
+* (an nf=50 replica set VSG 21 mV high at ff_cold and 22 mV low at ss_cold,
+* a factor 2.2 in keeper current); separate devices so that the replica
+* averages 40 mismatch draws; 40 so that the leg's 2.2 uA needs only ten
+* stack fingers and takes little of the VOFF follower's 50 uA.
+XMKR1 VKP VKP VOFF VOFF sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0588 pd=1.42 ps=0.7
+XMKR2 VKP VKP VOFF VOFF sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0588 pd=1.42 ps=0.7
+XMKR3 VKP VKP VOFF VOFF sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0588 pd=1.42 ps=0.7
+XMKR4 VKP VKP VOFF VOFF sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0588 pd=1.42 ps=0.7
+XMKR5 VKP VKP VOFF VOFF sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0588 pd=1.42 ps=0.7
+XMKR6 VKP VKP VOFF VOFF sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0588 pd=1.42 ps=0.7
+XMKR7 VKP VKP VOFF VOFF sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0588 pd=1.42 ps=0.7
+XMKR8 VKP VKP VOFF VOFF sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0588 pd=1.42 ps=0.7
+XMKR9 VKP VKP VOFF VOFF sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0588 pd=1.42 ps=0.7
+XMKR10 VKP VKP VOFF VOFF sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0588 pd=1.42 ps=0.7
+XMKR11 VKP VKP VOFF VOFF sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0588 pd=1.42 ps=0.7
+XMKR12 VKP VKP VOFF VOFF sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0588 pd=1.42 ps=0.7
+XMKR13 VKP VKP VOFF VOFF sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0588 pd=1.42 ps=0.7
+XMKR14 VKP VKP VOFF VOFF sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0588 pd=1.42 ps=0.7
+XMKR15 VKP VKP VOFF VOFF sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0588 pd=1.42 ps=0.7
+XMKR16 VKP VKP VOFF VOFF sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0588 pd=1.42 ps=0.7
+XMKR17 VKP VKP VOFF VOFF sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0588 pd=1.42 ps=0.7
+XMKR18 VKP VKP VOFF VOFF sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0588 pd=1.42 ps=0.7
+XMKR19 VKP VKP VOFF VOFF sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0588 pd=1.42 ps=0.7
+XMKR20 VKP VKP VOFF VOFF sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0588 pd=1.42 ps=0.7
+XMKR21 VKP VKP VOFF VOFF sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0588 pd=1.42 ps=0.7
+XMKR22 VKP VKP VOFF VOFF sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0588 pd=1.42 ps=0.7
+XMKR23 VKP VKP VOFF VOFF sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0588 pd=1.42 ps=0.7
+XMKR24 VKP VKP VOFF VOFF sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0588 pd=1.42 ps=0.7
+XMKR25 VKP VKP VOFF VOFF sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0588 pd=1.42 ps=0.7
+XMKR26 VKP VKP VOFF VOFF sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0588 pd=1.42 ps=0.7
+XMKR27 VKP VKP VOFF VOFF sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0588 pd=1.42 ps=0.7
+XMKR28 VKP VKP VOFF VOFF sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0588 pd=1.42 ps=0.7
+XMKR29 VKP VKP VOFF VOFF sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0588 pd=1.42 ps=0.7
+XMKR30 VKP VKP VOFF VOFF sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0588 pd=1.42 ps=0.7
+XMKR31 VKP VKP VOFF VOFF sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0588 pd=1.42 ps=0.7
+XMKR32 VKP VKP VOFF VOFF sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0588 pd=1.42 ps=0.7
+XMKR33 VKP VKP VOFF VOFF sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0588 pd=1.42 ps=0.7
+XMKR34 VKP VKP VOFF VOFF sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0588 pd=1.42 ps=0.7
+XMKR35 VKP VKP VOFF VOFF sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0588 pd=1.42 ps=0.7
+XMKR36 VKP VKP VOFF VOFF sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0588 pd=1.42 ps=0.7
+XMKR37 VKP VKP VOFF VOFF sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0588 pd=1.42 ps=0.7
+XMKR38 VKP VKP VOFF VOFF sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0588 pd=1.42 ps=0.7
+XMKR39 VKP VKP VOFF VOFF sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0588 pd=1.42 ps=0.7
+XMKR40 VKP VKP VOFF VOFF sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0588 pd=1.42 ps=0.7
 * VKP decap to VOFF: PMOS gate capacitance 8/2 um, about 0.15 pF, so that the
-* keepers' gates follow VOFF.
+* keepers' gates follow VOFF and hold against the kick of a code step.
 XCKP VOFF VKP VOFF VOFF sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=1.16 as=1.4 pd=3.2 ps=3.9
 * --- VCMB: a second follower like VOFF's, 50 uA, for the CML input bias.
 XMP5 VCMB VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58

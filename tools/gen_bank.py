@@ -55,7 +55,7 @@ def unit_subckt():
         "* Off (ON low): A and B sit at VOFF through their keepers, so the switch",
         "* and pull-down junctions are reverse biased by 1.1 V (least capacitance)",
         "* and neither node floats. On (ON high): A and B are pulled to VSS and",
-        "* joined by the switch; the pull-downs override the 20 nA keepers.",
+        "* joined by the switch; the pull-downs override the keepers (about 55 nA).",
         "* Drawn (layout/banlo_bank.py): VSS | pull-down | A | switch | B |",
         "* pull-down | VSS in one diffusion, the pull-downs on a 0.42 um arm of",
         "* the switch's 1.4 um diffusion, so A and B are each one shared",
@@ -81,7 +81,7 @@ def unit_subckt():
         "   $ pull-down B: as XMPA",
         f"XKA A VKP VOFF VOFF sky130_fd_pr__pfet_01v8 w={wk} l={l}"
         f" ad={fmt(a_k)} as={fmt(a_kv)} pd={fmt(p_k)} ps={fmt(p_kv)}"
-        "   $ keeper A: minimum, 20 nA from VKP; well on VOFF (R10); L=0.15 as",
+        "   $ keeper A: minimum, about 55 nA from VKP; well on VOFF (R10); L=0.15 as",
         "*   a longer L adds channel capacitance at VSD = 0 (0.5 um: +0.05 C_u)",
         f"XKB B VKP VOFF VOFF sky130_fd_pr__pfet_01v8 w={wk} l={l}"
         f" ad={fmt(a_k)} as={fmt(a_kv)} pd={fmt(p_k)} ps={fmt(p_kv)}"
@@ -99,7 +99,7 @@ def bank_subckt():
         "* in (the drivers make ON_i = not D_i: code 0 is every unit in).",
         "* Assumes VOFF about 1.1 V from a low-impedance follower with its own",
         "* decap, and VKP = VOFF - VSG of a diode-connected pfet_01v8 0.42/0.15",
-        "* (n-well on VOFF) carrying 20 nA, with a decap on VKP.",
+        "* (n-well on VOFF) carrying about 55 nA, with a decap on VKP.",
         ".subckt banlo_bank " + ports,
     ]
     for i in range(BITS):

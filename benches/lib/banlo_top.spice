@@ -6,10 +6,13 @@
 *         EN high; default 0)
 *   cfrom, tstep  a code step: the D pins hold code cfrom until tstep, then
 *         take code (100 ps edges); by default there is no step
-* The inductor half lh is set here: 5.15 nH centres codes 0 and 127 between
-* the bracket's two binding cases (f(127) at ss_hot and f(0) at ff_cold,
-* both ends of supply and temperature), L = 1/((2 pi f)^2 C) following the
-* capacitance as the plan asks; see doc/design-notes.md, frequency plan.
+* The inductor half lh is set here: 5.38 nH centres codes 0 and 127 between
+* the bracket's two binding cases (f(127) at the ss corner, -40 C, 1.98 V and
+* f(0) at the ff corner, 125 C, 1.62 V), on the extracted bank, L =
+* 1/((2 pi f)^2 C) following the capacitance as the plan asks. It was
+* re-centred once after the bank was first drawn and extracted (from the
+* schematic's 5.15 nH; the fill changed with it); see doc/design-notes.md,
+* frequency plan.
 * Sources are 1.8 V-style logic through 1 kohm with 100 ps edges; IBIAS is a
 * 50 uA bench current source with 1 Mohm in parallel, drawn from VDD so that
 * the supply current counts it; the CML drives the PLL divider's first latch
@@ -23,7 +26,7 @@
 .param a4={floor(cf/16)-2*floor(cf/32)}
 .param a5={floor(cf/32)-2*floor(cf/64)}
 .param a6={floor(cf/64)-2*floor(cf/128)}
-.param lh=5.15n
+.param lh=5.38n
 .param b0={floor(code/1)-2*floor(code/2)}
 .param b1={floor(code/2)-2*floor(code/4)}
 .param b2={floor(code/4)-2*floor(code/8)}

@@ -1,0 +1,134 @@
+Banlo design review table
+=========================
+
+The project's one review table: each finding of the design review of the
+plan (R1 to R10), of the design review of the first circuit (D1 to D8), and
+each case of the second review of the plan (C1 to C3, its cases 1 to 3),
+with the run that shows it and its result.
+
+How runs are named: ``sim BENCH C`` is ``signoff sim signoff/banlo.toml
+BENCH --corner C``; "CI" is ``signoff run`` on signoff/banlo.toml and
+signoff/bank.toml as ``.ci/run`` runs them (fixed seeds; corners tt, ss_hot,
+ss_cold, ff_cold); ``make X`` is a make target whose output is recorded in
+doc/runs/. Unless a row says "schematic", every figure comes from the whole
+circuit as transistors with the bank's capacitance-only extraction (the
+bank is drawn; the other blocks are schematics with junction areas and
+estimated wire loads). "First circuit" marks a figure of the earlier,
+undrawn design that has not been run again.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 30 56
+
+   * - Finding
+     - Run
+     - Result
+   * - R1 the fixed capacitance had no source
+     - ``sim corecap`` at every corner; bankalone and bankmm; bracket at
+       every corner and both ends of supply and temperature (CI)
+     - The fill is thin oxide in accumulation against VSS (pfet_01v8; the
+       kit's cap_var_lvt had Q 3 to 15). After the bank was drawn the fill
+       is 7 fingers a side (0.22 pF) and L_half 5.38 nH (design notes,
+       frequency plan on the extracted bank). Fill flat within 5% over the
+       swing: **not met** (replica -18%/+6% at ss_hot, first circuit);
+       its effect is in every whole-circuit frequency. Bracket: see
+       "code0_below / code127_above" in the README (CI).
+   * - R2 the off-state pull-ups held off units at RF ground
+     - ``sim bankcap`` at every corner (schematic bank, on the bias block)
+     - Keepers of 51 to 56 nA (70 to 100 nA against an on pull-down): one
+       off unit's parallel resistance 1.62 Mohm (ss_cold) to 2.42 Mohm
+       (ff_cold), 1 Mohm or more: met (scratch runs of the keeper's
+       redesign, schematic bank).
+   * - R3 C_off/C_u and the top-end budget
+     - ``sim bankalone tt`` on the extraction (signoff/bank.toml); bracket
+       at the ss corner, -40 C, 1.98 V (CI)
+     - C_off/C_u 0.2945 at tt on the schematic bank but **0.380/0.394 on the
+       extracted bank** (TP/TN; budget 0.33: missed): each switch node
+       carries 0.88 to 1.03 fF of wiring that the capm spacing rules force
+       (design notes, drawn bank 5). The budget served code127_above, which
+       is met after the fill and L were re-centred: f(127) 2.565 GHz at the
+       ss corner, -40 C, 1.98 V (bracket, extracted bank).
+   * - R4 the prescaler and restorer were sized at the wrong slow corner
+     - ``sim testpath`` at every corner (make review, first circuit);
+       testpath_mismatch at ss_cold, 8 samples (CI); prescale at every
+       corner (CI)
+     - count_err 0 at 3.3 GHz at ss_cold and ss_hot. Under mismatch: see
+       CI. Prescale at ss_cold, codes 0 and 127: count_err 0 (schematic bank,
+       before the drawn bank; CI runs it on the extraction).
+   * - R5 enable was slewed by a 50 uA leg; start-up had no seed
+     - ``sim startup ss_hot``; ``sim seedcut ss_hot``
+     - PENDING
+   * - R6 the TEST state moved the frequency
+     - dco at every corner, f_test_shift_mhz (CI)
+     - PENDING
+   * - R7 a code step had no settling budget
+     - ``make codestep`` (first circuit); bankstep with mismatch (CI)
+     - First circuit: the frequency stays within one LSB after 257 ns (ss_hot,
+       0 to 127) and 83 ns (ff_cold). Not run again on the drawn bank: the
+       keepers now carry about 2.5 times the current, so the switched-out
+       nodes return faster (slowest bit-6 node 0.47 to 0.80 us at ss_cold
+       over 8 samples, bankstep, extracted bank). The self-test's wait must
+       be set from a new ``make codestep`` run before the logic is built.
+   * - R8 the model left out the loads on the tank
+     - not run yet: the model is not built (signoff/pending)
+     - not run yet. The loads it needs are measured: CML 13.7 to 14.5 fF a
+       side (cmlcap), restorers 10.6 to 12.7 fF (restcap, first circuit),
+       the bank's extraction in every bench.
+   * - R9 the pair's gm was overstated
+     - ``sim corecap ss_hot``
+     - Small-signal loop gain 3.52 at ss_hot, code 0 (extracted bank, L_half
+       5.38 nH): 3 or more, met.
+   * - R10 the pull-ups' n-wells tied the tank to VDD
+     - pushing at every corner (CI)
+     - PENDING
+   * - D1 the macro does not sleep
+     - ``sim sleep`` at every corner; startup from sleep (CI)
+     - PENDING
+   * - D2 the restorers burn power in the mission mode
+     - dco p_mw and f_test_shift_mhz at tt; scratch copy with the restorers
+       off with TEST low
+     - Off with TEST low they moved code 64 by 9.8 MHz at tt (about 3 LSB,
+       against R6's one): their input fell from 11.4 to 5.9 fF a side.
+       Decided: they stay on; the cost is 0.40 mA at tt (0.73 mA at
+       ff_cold), about 0.7 mW (design notes, sleep 5).
+   * - D3 the bank's benches ran on an ideal bias
+     - bankcap, bankstep and bankmm on banlo_bias; recovery rows with 8
+       samples at every corner (CI)
+     - On the real bias the first keeper leg missed the recovery rows at
+       ss_cold (1212 ns nominal, more than 1.5 us under mismatch). Fixed by
+       the keeper current's redesign: PENDING
+   * - D4 the drawn bank's coupling had no budget
+     - ``signoff run signoff/bank.toml`` (CI); bankalone on the extraction
+       against ``--schematic``; bracket on the extracted bank
+     - Switch nodes are kept off the TP/TN stripes and buses (cross-coupling
+       0.010 fF A-TN, 0.015 fF B-TP a node). C(127) 252/272 fF a side
+       against 145 fF on the schematic; C_off/C_u 0.380/0.394. L_half was
+       re-centred once after the extraction (5.15 to 5.38 nH) and the fill
+       cut from 11 to 7 fingers (design notes, frequency plan).
+   * - D5 the tank is voltage-limited
+     - dco at every corner prints trough_min_v (CI); scratch tails of 20 and
+       18 fingers at ss_hot
+     - **Not met; trade recorded**: PENDING
+   * - D6 a listed parent hid its child's layout
+     - every whole-circuit run (CI): the run's cells.spice holds
+       "banlo_bank, extracted by Magic"
+     - signoff/banlo.toml lists leaf blocks only; the whole-circuit harness
+       includes cells/banlo_dco.spice. Fixed.
+   * - D7 CI was over its aim before extraction
+     - .ci/run on a clean clone on 8 cores
+     - PENDING
+   * - D8 frequency was read before it settled
+     - ``make settle`` (doc/runs/settle.txt) at tt and ss_hot
+     - PENDING
+   * - C1 no bench measured the CML output
+     - dco cml_vpp_min at every corner (CI, row cml_swing); cml_block at
+       ss_hot with 8 mismatch samples (CI, row cml_swing_mismatch)
+     - Held for the plan. PENDING
+   * - C2 one keeper a unit left a switch node floating
+     - bankstep on the bias block at every corner with 8 samples (CI, rows
+       bank_node_a/b_recovery and bank_nodes_a/b_recovery_all)
+     - Held for the plan. Each switch node has its own keeper and
+       pull-down. PENDING
+   * - C3 the coverage margin vanished at the crossings
+     - ``make crossings`` (doc/runs/crossings/)
+     - Held for the plan. PENDING

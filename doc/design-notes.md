@@ -1,9 +1,11 @@
 # Banlo design notes
 
-Each design failure met while building the first circuit: what failed, its
-cause, its fix. Figures are schematic simulations (ngspice 45, SKY130
-continuous models) from the bench named; "scratch" marks a probe deck that is
-not kept.
+Each design failure met while building the circuit and drawing the bank:
+what failed, its cause, its fix. Figures are simulations (ngspice 45, SKY130
+continuous models) from the bench named: schematic up to the section on the
+drawn bank, and from there on with the bank's extraction where a note says
+"extracted bank"; "scratch" marks a probe deck or configuration that is not
+kept.
 
 ## Core and fill (banlo_core)
 
@@ -78,9 +80,10 @@ The tail's reference leg, the wide IBIAS diode and VBC: see core, item 8.
    PMOS threshold (about 0.9 V) on top of the NMOS one. Fix: a low-threshold
    NMOS diode and low-threshold PMOS followers: VOFF 0.96 V (ss_hot) to
    1.30 V (ss_cold).
-2. **Keeper reference.** The bank's keeper is a 0.42/0.15 PMOS at 20 nA; the
-   VKP replica is 25 such fingers at 0.5 uA from a long NMOS copy of IBIAS,
-   which stays in saturation down to VKP = 0.3 V (ss_cold).
+2. **Keeper reference.** The bank's keeper is a 0.42/0.15 PMOS; the first
+   VKP replica was 25 such fingers at 0.5 uA (20 nA a keeper) from a long
+   NMOS copy of IBIAS. It was redrawn for the recovery rows: see "Keeper
+   current" below.
 
 ## Bank and drivers (banlo_bank, banlo_drivers)
 
@@ -201,8 +204,8 @@ The tail's reference leg, the wide IBIAS diode and VBC: see core, item 8.
    13.6 nA a keeper there (28 nA tt, 54 nA ff_cold: its 0.42/5 NMOS copy of
    the 32/4 IBIAS diode is no exact ratio); a minimum keeper in weak
    inversion spreads its current widely with threshold mismatch. Doubling
-   the VKP leg gave the slowest node 1.0 to 2.1 us at ss_cold. Open: the
-   rows stand in signoff/pending while the keeper current is redesigned.
+   the VKP leg gave the slowest node 1.0 to 2.1 us at ss_cold. Fixed by the
+   keeper current's redesign: see "Keeper current" below.
 2. **C_off depended on the sign of a few microvolts.** Failed: on the real
    bias at tt, bit 6's step came out 2.6 to 3.3% short of 64 bit-0 steps and
    the sides differed by 1.1 fF. Cause: an off node sits 5 to 14 uV below
@@ -283,3 +286,86 @@ schematic (`--schematic`).
    each TP plate's enclosure lies over the VOFF rail. Moving the caps away
    only turns it into coupling to VSS and lengthens A's stub; the VOFF rail
    narrowed to 0.23 um saved 1.5 fF.
+
+## Frequency plan on the extracted bank (D4)
+
+1. **The drawn bank narrowed the coverage.** Failed: with the bank's first
+   extraction in the whole circuit (fill 11 fingers, L_half 5.15 nH),
+   f(127) at the ss corner, -40 C, 1.98 V fell from 2.583 to 2.412 GHz
+   (code127_above, limit 2.52) and f(0) at the ff corner, 125 C, 1.62 V from
+   2.313 to 2.222 GHz (bracket, scratch runs). Cause: the drawn bank adds
+   fixed capacitance (plate wiring and the switch nodes' extra C_off,
+   C(127) 286/288 fF a side against 145 fF on the schematic) that the
+   schematic's estimate lacked; with the bank's share of the tank smaller,
+   the ratio of the two binding frequencies fell to 1.086 against the 1.068
+   that 2.52/2.36 needs: 0.8% at each end after re-centring L. Fix: the
+   layout's second pass took 34 and 16 fF off the sides (ring dummies on
+   VSS), and the fill gave back the rest: 7 fingers a side instead of 11
+   (8 gave 1.7% at each end, 7 1.9%), TN's 2.4 um narrower for the
+   layout's 20 fF imbalance. L_half was re-centred once, to 5.38 nH: f(0)
+   2.314 GHz at the ff corner, 125 C, 1.62 V and f(127) 2.565 GHz at the ss
+   corner, -40 C, 1.98 V (bracket, extracted bank), 2.0% and 1.8% inside.
+   The small-signal loop gain at ss_hot, code 0, rose from 3.24 to 3.52
+   (corecap, extracted bank): the larger L raises the tank's resistance.
+
+## Tank trough (D5)
+
+1. **The tank is voltage-limited.** The trough (the smallest single-ended
+   tank voltage, dco bench, extracted bank) is 0.021, 0.001 and -0.017 V at
+   codes 0, 64 and 127 at tt, under the 0.1 V that D5 asks for: about
+   1.2 mA of tail current drives a 2.1 to 2.4 V pp swing around a 0.55 V
+   common mode, and the pair's on-device enters deep triode every cycle
+   (the low side dips 17 mV under VSS at code 127, too little to forward a
+   junction). Tried (scratch copies of the core, extracted bank, ss_hot):
+   a 20-finger tail (1.0 mA) gave troughs of 0.119/0.051/-0.002 V and a
+   loop gain of 3.02 at code 0; an 18-finger tail (0.9 mA) 0.162/0.073/0.008
+   V and 2.75, under R9's 3. Cause: code 127 has the least bank loss and the
+   highest tank resistance, so it reaches the voltage limit at any tail
+   current that still starts code 0 with a loop gain of 3; only an amplitude
+   control would lift it. The trade is recorded rather than made: the
+   24-finger tail stays (loop gain 3.52 at ss_hot, code 0), and the
+   phase-noise estimate (the model, not built yet) must derate the tank's Q
+   for the triode loading at each corner's trough, as D5 allows. dco prints
+   the trough at every corner in CI.
+
+## Keeper current (D3, second review case 2)
+
+1. **Keeper recovery failed at ss_cold under mismatch.** Failed: on the
+   real bias the slowest switched-out node took more than 1.5 us at ss_cold
+   (1212 ns nominal). Cause: the VKP leg's 0.42/5 NMOS copy of the 32/4
+   IBIAS diode moved with the corners (13.6 nA a keeper at ss_cold, 54 nA at
+   ff_cold), and a weak-inverted minimum keeper spreads its current as
+   exp(dVT/(n UT)), so the slowest of 128 nodes takes about 3.5 times the
+   nominal. Fix: VKP from 40 single-finger keeper replicas fed by ten
+   IBIAS-diode fingers in series (the diode's own 16/4 finger, so no size
+   ratio for the corners to move): 51 to 56 nA a keeper at every corner.
+   The slowest node is 0.41 to 0.74 us at ss_cold over 16 samples on the
+   schematic bank (scratch runs), and 0.47 to 0.80 us over 8 samples on the
+   extracted bank (bankstep, ss_cold); nominal 139 ns tt, 155 ss_hot,
+   209 ss_cold, 125 ff_cold (schematic bank).
+2. **A multi-finger replica did not copy the keeper over corners.** Failed:
+   a 50-finger replica gave 69 nA a keeper against an on pull-down at
+   ss_cold but 183 nA at ff_cold, and C_off/C_u 0.331 at ff_cold (schematic).
+   Cause: the kit's corner shift for an nf=50 device is not a single
+   finger's (its VSG 21 mV higher at ff_cold, 22 mV lower at ss_cold). Fix:
+   separate single-finger replicas, each with its own mismatch draw.
+3. **Keeper current costs C_off at ff_cold and pulls VOFF down at code 0
+   (open).** C_off/C_u at ff_cold went from 0.327 to 0.3295 (schematic bank)
+   and VOFF at code 0 falls 26 to 33 mV below its code-127 value, once each
+   keeper carries 70 to 100 nA against an on pull-down: 254 keepers draw 18
+   to 26 uA through the follower's roughly 1.3 kohm. The carries (bankmm)
+   did not move and the ss_hot frequencies moved by 0.35 MHz or less; a
+   lower-impedance VOFF would remove it.
+
+## Pushing after the sleep bias and the drawn bank
+
+1. **Pushing rose to 19.3 MHz/V at ff_cold** (limit 20; pushing,
+   extracted bank, 24 tail fingers, L_half 5.38 nH; 16.8 at tt, 17.9 at
+   ss_cold; the first circuit read 12.8 at ff_cold). Cause: the tank is
+   voltage-limited (D5), and with the larger L and the smaller fill it
+   swings more (2.1 to 2.4 V pp at tt), so the swing's growth with VDD moves
+   the pair's and the fill's capacitance more; both slopes are steeper from
+   1.62 to 1.80 V than from 1.80 to 1.98 V (tail headroom at the low end).
+   Fix: 22 tail fingers (1.1 mA): 18.1 MHz/V at ff_cold with the loop gain
+   at ss_hot 3.27 (scratch copy of the core; 20 fingers gave 16.4 MHz/V but
+   a loop gain of 3.02, at R9's limit).
