@@ -33,78 +33,99 @@ bank unit is switched in when its bit is 0.
 
 ## Results
 
-Figures from the whole circuit as transistors, all schematic (SPICE
-netlists with junction areas and estimated wire loads; nothing is drawn or
-extracted yet), each from the run its row names: "CI" is `signoff run
-signoff/banlo.toml` as `.ci/run` runs it (fixed seeds; the four locked
-corners: tt 1.8 V 27 C, ss_hot 1.62 V 125 C, ss_cold 1.62 V -40 C, ff_cold
-1.98 V -40 C, with the res and cap corners that go with the process); the
-make targets run `signoff sim` and record their output in doc/runs/.
+Every figure comes from the whole circuit as transistors in ngspice 45,
+with the bank **drawn and extracted** (capacitance only, by signoff from
+build/gds/banlo_bank.gds) and the other blocks as schematics with junction
+areas and estimated wire loads, unless a row says "schematic". Each names
+the run that made it: "CI" is `signoff run` on signoff/banlo.toml as
+`.ci/run` runs it (fixed seeds; the four locked corners: tt 1.8 V 27 C,
+ss_hot 1.62 V 125 C, ss_cold 1.62 V -40 C, ff_cold 1.98 V -40 C, with the res
+and cap corners that go with the process); `sim BENCH C` is `signoff sim
+signoff/banlo.toml BENCH --corner C`; the make targets record their output
+in doc/runs/. Nothing here comes from the model, which is not built yet.
 
-| row (limit) | tt | ss_hot | ss_cold | ff_cold | run |
-|---|---|---|---|---|---|
-| main_tt, main_corners: smallest steady tank swing, codes 0, 64, 127 (0.8 V pp or more) | 1.842 | 1.649 | 1.690 | 1.927 | dco, CI |
-| f at code 0 / 64 / 127, TEST low, GHz | 2.146 / 2.355 / 2.632 | 2.037 / 2.285 / 2.637 | 2.002 / 2.244 / 2.589 | 2.263 / 2.434 / 2.649 | dco, CI |
-| code0_below: f(0), worst of both ends of supply and temperature (2.36 GHz or less) | 2.178 | 2.037 | covered: the ss_hot runs take both temperature ends | 2.313 | bracket, CI |
-| code127_above: f(127), worst of both ends (2.52 GHz or more) | 2.613 | 2.583 | covered, as above | 2.649 | bracket, CI |
-| power, TEST low, code 64 (15 mW or less) | 6.67 mW | | | | dco, CI |
-| startup_time, t90 from EN (150 ns or less) | | 17.9 ns | | | startup, CI |
-| startup_swing (0.8 V pp or more) | | 1.698 | | | startup, CI |
-| restorer_startup, full-swing restored clock (150 ns or less) | 9.1 ns | 11.0 ns | 8.5 ns | 7.4 ns | startup, CI |
-| restorer_stability, phase margin (60 deg or more) | 80.4 | 74.3 | 69.3 | 87.7 | restorer_loop, CI |
-| prescale_exact, TEST high, codes 0 and 127 (0 edges) | 0 | 0 | 0 | 0 | prescale, CI |
-| pushing, code 64, 1.62-1.98 V (20 MHz/V or less) | 10.4 | 8.8 | 9.3 | 12.8 | pushing, CI |
-| pushing_stretch (5 MHz/V, gates nothing) | missed | missed | missed | missed | pushing, CI |
-| cml_swing (project row): OUTP-OUTN into the divider's latch pair (0.6 V pp or more) | 1.548 | 1.315 | 1.484 | 1.513 | dco, CI |
-| bank_node_a/b_recovery (project rows): switched-out node back at VOFF (1 us or less) | 336 ns | 370 ns | 494 ns | 315 ns | bankstep, CI |
-| f_test_shift_mhz, code 64, TEST high less low (printed, R6) | 0.170 | 0.171 | 0.208 | 0.124 | dco, CI |
-| crossings: f(0) / f(127), worst of both ends (project rows outside CI) | | ss with cap low: 2.306 / 2.628 | | ff with cap high: 2.047 / 2.609 | make crossings (doc/runs/bracket_crossings.txt) |
-| small-signal loop gain, code 0 (3 or more at ss_hot, R9) | 4.48 | 3.24 | 4.50 | 6.48 | make review (corecap) |
-| t90 shift with the seed cut tenfold (under 2 ns, R5) | | 0.43 ns | | | make review (seedcut, ss_hot) |
-| code-step settling to 1 LSB, longest of 0/127 and 63/64 both ways (printed, R7) | | 257 ns (0 to 127) | | 83 ns (0 to 127) | make codestep (doc/runs/codestep/codestep.txt) |
-| frequency against halving the time step, code 64 (under 0.1%) | 0.011% | | | | stepcheck (doc/runs/stepcheck_tt.txt) |
+@@CI_TABLE@@
 
-Not built yet, and so not run: the Python model (model_agreement,
-phase_noise, monotonic, step_ratio), the SystemVerilog self-test logic
-(selftest_bench, selftest_reset, flow_clean, flow_slack) and the drawn bank;
-they stand in `signoff/pending`. Nothing is drawn or extracted: every figure
-is on the schematic.
+### Schematic against extracted bank
 
-What is not met or not built yet stands in `signoff/pending`, which CI
-prints.
+The same whole circuit (fill, tail and L_half 5.38 nH as set for the drawn
+bank) with the bank's schematic (no wire loads) and with its extraction.
+Step ratio is (f(127)/f(0))^3, the largest over the smallest step that the
+1/sqrt(C) law gives for a bank linear in the code (no mismatch; the
+specification's step_ratio row is the model's, not built yet).
+
+| figure, tt | schematic bank | extracted bank | run |
+|---|---|---|---|
+| f at code 0 / 64 / 127, GHz | 2.261 / 2.517 / 2.869 | 2.171 / 2.366 / 2.618 | `sim dco tt --schematic`; `sim dco tt` |
+| smallest steady tank swing, codes 0, 64, 127, V pp | 2.022 | 1.962 | as above |
+| step ratio from the 1/sqrt(C) law | 2.04 | 1.75 | from the frequencies above |
+| bank C(127) a side, TP / TN, fF | 147.1 / 147.1 | 253.5 / 273.5 | bankalone, signoff/bank.toml, tt (doc/runs/bank/bankalone.txt) |
+| C_off/C_u, one unit, TP / TN | 0.296 / 0.295 | 0.383 / 0.396 | as above |
+| smallest carry step C(15)-C(16), C(31)-C(32), C(63)-C(64), fF | 2.76 | 2.31 | as above |
+
+The drawn bank adds 106 to 126 fF a side of fixed capacitance (plate
+wiring and the switch nodes' landings that the MIM spacing rules force);
+the fill was cut from 11 to 7 fingers and L_half re-centred once, from
+5.15 to 5.38 nH, to keep the coverage (doc/design-notes.md, "Frequency plan
+on the extracted bank"). C_off/C_u misses the plan's 0.33 budget on the
+drawn bank; the coverage rows it served are met.
+
+The drawn bank (doc/img/banlo_bank.png, drawn by layout/render.py from
+layout/banlo_bank.py's GDS): 97.5 x 77.2 um, 16 x 8 unit sites, bit 6 on a
+checkerboard, the lower bits point-symmetric about the centre, a VSS ring
+of dummy units, TP stripes joined at the left edge and TN at the right on
+met4, one control track a bit.
+
+![The drawn bank](doc/img/banlo_bank.png)
+
+@@TIME_TABLE@@
 
 ## Using it
 
 Tools this project needs: `signoff` (the project's sign-off tool: it runs
-the benches at the corners of `signoff/banlo.limits.toml` and judges every
-row; **only a last line of `SIGNOFF PASS` is signed off**; `SIGNOFF OPEN`
-means that all that failed is on the pending list), ngspice 45, the sky130A
-kit under `$PDK_ROOT`, python3 with numpy, and make.
+the benches at the corners of `signoff/banlo.limits.toml`, draws nothing
+and builds nothing, and judges every row, the drawn bank's DRC, LVS and
+extraction; **only a last line of `SIGNOFF PASS` is signed off**; `SIGNOFF
+OPEN` means that all that failed is on the pending list), ngspice 45, Magic,
+Netgen and KLayout (signoff's DRC, LVS and extraction of the bank), the
+sky130A kit under `$PDK_ROOT`, python3 with numpy, a Python with the
+klayout module (`$PYTHON_EXE`, else python3) to draw the bank, and make.
 
 On a fresh machine, two commands do all the set-up and work:
 
     make main    # the whole DCO at typical: frequency and swing at codes 0, 64, 127
-    make test    # the measurement tests, then signoff run on each configuration
+    make test    # the measurement tests, the bank drawn, then signoff run on each configuration
 
-`make test` is the test command that CI (`.ci/run`) runs; it ends on
-signoff's verdict; `.ci/run` prints the minutes it took (about 40 on 8 cores). Longer
-runs, recorded in doc/runs/: `make review` (the design review's runs and
-the blocks' own benches at every corner), `make codestep` (code-step
-settling, R7; about 45 minutes), `make crossings` (the bracket with the
-passives crossed against the transistors). `make bank` regenerates the bank netlist from
-`tools/gen_bank.py`.
+`make test` is the test command that CI (`.ci/run`) runs; it draws the
+bank (`make layout`: build/gds/banlo_bank.gds, never committed), runs
+`signoff run` on signoff/banlo.toml (the whole circuit with the extracted
+bank) and signoff/bank.toml (the bank alone: DRC, LVS, extraction, its
+planted fault), and ends on signoff's verdict; `.ci/run` prints the minutes
+it took. Longer runs, recorded in doc/runs/: `make review` (the design
+review's runs and the blocks' own benches at every corner), `make codestep`
+(code-step settling, R7; about 45 minutes), `make settle` (the frequency
+window against a 150 ns run, D8), `make crossings` (each block's shortest
+bench and the bracket at the crossing corners). `make bank` regenerates
+the bank netlist from `tools/gen_bank.py`; `make png` redraws the layout
+picture.
 
 ## Layout of the repository
 
 - `cells/`: one block a file, hand-written SPICE subcircuits with the reason
   for each size beside the device (`banlo_bank.spice` is generated by
   `tools/gen_bank.py` and says so).
+- `layout/`: `banlo_bank.py`, the klayout.db script that draws the bank;
+  `render.py`, which draws doc/img/banlo_bank.png from its GDS.
 - `benches/`: plain ngspice decks; `benches/lib/` the bench-only harness
   (inductor model, the PLL divider's latch load, the whole-circuit harness,
   shared control lines); `benches/post/banlo_wave.py` the waveform
-  measurements of the start-up, prescaler and code-step benches.
+  measurements of the start-up, prescaler and code-step benches;
+  `benches/crossings.toml` the crossing corners (outside CI).
 - `signoff/`: `banlo.limits.toml` (the locked limits), `banlo.toml` (cells,
-  benches, the project's rows, faults), `pending` (what is open).
-- `tests/`: tests of the measurement code; `tests/faults/`: planted faults.
-- `doc/`: `design-notes.md` (design failures, causes, fixes), `review.md`
-  (the design review's findings and their runs), `runs/` (recorded runs).
+  benches, the project's rows, faults), `bank.toml` (the drawn bank alone),
+  `pending` (what is open).
+- `tests/`: tests of the measurement code and of the bank generator;
+  `tests/faults/`: planted faults (patches applied to a copy).
+- `doc/`: `design-notes.md` (design failures, causes, fixes),
+  `design_review.rst` (the review table: each finding with its run and
+  result), `runs/` (recorded runs), `img/` (the layout picture).

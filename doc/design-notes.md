@@ -49,7 +49,7 @@ kept.
    capacitance), which centres both with about 2.2% of margin; after the
    tail changes below the binding cases are 2.583 GHz (ss_hot corner, -40 C,
    1.98 V) and 2.313 GHz (ff_cold corner, 125 C, 1.62 V): 2.5% and 2.0%
-   inside (bracket, ss_hot and ff_cold, doc/runs/bracket_ss_hot.txt and
+   inside (bracket, ss_hot and ff_cold, doc/runs/first_circuit/bracket_ss_hot.txt and
    bracket_ff_cold.txt).
 
 8. **Pushing 32 MHz/V at tt** (pushing, tt; limit 20). Cause: the tail
