@@ -1,7 +1,7 @@
 prescale: whole DCO, TEST high, codes 0 and 127: DIV16 against the tank
 * The post script (benches/post/banlo_wave.py prescale) counts the tank's
 * rising zero crossings in each DIV16 period from 8 ns on (17 or more DIV16
-* edges, 16 or more periods down to 1.8 GHz) and prints count_err, the
+* edges, 16 or more periods: 150 ns at code 0, 125 ns at code 127) and prints count_err, the
 * largest deviation from 16 of the two codes. DIV16 drives 50 fF. Each run
 * starts from the operating point with EN high (the start-up from sleep is
 * the startup bench's); the seed is the tank's own noise level, sized from
@@ -20,11 +20,18 @@ foreach c 0 127
   reset
   * reset drops the save list: name the vectors again
   save v(TP) v(TN) v(DIV16) v(VDD)
-  tran 3p 160n 0 3p
+  * long enough for 17 DIV16 edges after 8 ns: code 0 runs at 2.0 GHz or
+  * more at every corner (150 ns: 17 prescaler periods at 2.03 GHz), code 127
+  * at 2.5 GHz or more (125 ns: 18)
+  if $c = 0
+    tran 3p 150n 0 3p
+  else
+    tran 3p 125n 0 3p
+  end
   let vd = v(TP)-v(TN)
   let div16 = v(DIV16)
   wrdata prescale_code{$c}.dat vd div16
-  meas tran vsup avg v(VDD) from=8n to=160n
+  meas tran vsup avg v(VDD) from=8n to=125n
 end
 echo "t_from = 8e-9" > prescale.params
 echo "vdd = $&vsup" >> prescale.params
