@@ -20,13 +20,15 @@ foreach c 0 127
   reset
   * reset drops the save list: name the vectors again
   save v(TP) v(TN) v(DIV16) v(VDD)
+  * maxstep 5 ps (T/77 at 2.6 GHz): the figure is a count of edges, not a
+  * frequency, and 3 ps cost 40% more time.
   * long enough for 17 DIV16 edges after 8 ns: code 0 runs at 2.0 GHz or
   * more at every corner (150 ns: 17 prescaler periods at 2.03 GHz), code 127
   * at 2.5 GHz or more (125 ns: 18)
   if $c = 0
-    tran 3p 150n 0 3p
+    tran 5p 150n 0 5p
   else
-    tran 3p 125n 0 3p
+    tran 5p 125n 0 5p
   end
   let vd = v(TP)-v(TN)
   let div16 = v(DIV16)

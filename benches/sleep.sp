@@ -22,6 +22,8 @@ setplot const
 let worst = -1e30
 let nrun = 0
 * runs: T*1000 + C
+* no seed: its samples would only add breakpoints (one every 100 ps)
+alterparam seedts = 50n
 foreach s 0 127 1000 1127
   if $s < 1000
     alterparam test = 0

@@ -52,15 +52,23 @@ undrawn design that has not been run again.
      - ``sim testpath`` at every corner (make review, first circuit);
        testpath_mismatch at ss_cold, 8 samples (CI); prescale at every
        corner (CI)
-     - count_err 0 at 3.3 GHz at ss_cold and ss_hot. Under mismatch: see
-       CI. Prescale at ss_cold, codes 0 and 127: count_err 0 (schematic bank,
-       before the drawn bank; CI runs it on the extraction).
+     - count_err 0 at 3.3 GHz at ss_cold and ss_hot (first circuit); under
+       mismatch at ss_cold, count_err 0 in all 8 samples (CI, row
+       testpath_mismatch), and at the crossings (make crossings). Prescale,
+       codes 0 and 127, with the extracted bank: count_err 0 at every
+       corner (CI).
    * - R5 enable was slewed by a 50 uA leg; start-up had no seed
-     - ``sim startup ss_hot``; ``sim seedcut ss_hot``
-     - PENDING
+     - startup at ss_hot from sleep (CI); ``sim seedcut ss_hot``
+       (doc/runs/seedcut_ss_hot.txt)
+     - EN now wakes the bias too (D1): a 200 uA four-finger reference
+       pulls the tail gates from VDD and the tail is switched by its series
+       device. t90 7.44 ns at ss_hot, 1.62 V, worst of codes 0 and 127
+       (150 ns or less: met); final swing 1.78 V pp (CI). Seed cut tenfold:
+       SEEDCUT
    * - R6 the TEST state moved the frequency
      - dco at every corner, f_test_shift_mhz (CI)
-     - PENDING
+     - Code 64, TEST high less TEST low: 0.182 MHz tt, 0.143 ss_hot,
+       0.189 ss_cold, 0.124 ff_cold (goal under one LSB, about 3 MHz): met.
    * - R7 a code step had no settling budget
      - ``make codestep`` (first circuit); bankstep with mismatch (CI)
      - First circuit: the frequency stays within one LSB after 257 ns (ss_hot,
@@ -80,10 +88,21 @@ undrawn design that has not been run again.
        5.38 nH): 3 or more, met.
    * - R10 the pull-ups' n-wells tied the tank to VDD
      - pushing at every corner (CI)
-     - PENDING
+     - The keepers' n-wells are on VOFF. Pushing 15.4 MHz/V tt, 14.1 ss_hot, 16.0 ss_cold, 18.1 ff_cold (CI;
+       limit 20: met;
+       stretch 5: missed at every corner). The largest term is the swing's
+       growth with VDD in a voltage-limited tank (design notes, pushing);
+       the tail was cut from 24 to 22 fingers for it.
    * - D1 the macro does not sleep
-     - ``sim sleep`` at every corner; startup from sleep (CI)
-     - PENDING
+     - sleep at every corner (CI, row sleep_current); startup from sleep
+       (CI); sleep at ff 1.62 V 125 C (make crossings)
+     - EN low opens the reference sink and holds VBP at VDD (every mirror
+       leg off), the restorers' first inverters and the divider switch off.
+       VDD current beyond the 50 uA reference, worst of TEST low/high and
+       codes 0/127: 1.04 uA tt, 1.05 ss_hot, 0.83 ss_cold, 1.22 ff_cold (CI;
+       10 uA or less: met); 6.3 uA at ff 1.62 V
+       125 C. Start-up from that state: t90 7.44 ns at ss_hot, restored
+       clock within 7.9 to 11.9 ns at every corner (CI).
    * - D2 the restorers burn power in the mission mode
      - dco p_mw and f_test_shift_mhz at tt; scratch copy with the restorers
        off with TEST low
@@ -96,7 +115,11 @@ undrawn design that has not been run again.
        samples at every corner (CI)
      - On the real bias the first keeper leg missed the recovery rows at
        ss_cold (1212 ns nominal, more than 1.5 us under mismatch). Fixed by
-       the keeper current's redesign: PENDING
+       the keeper current's redesign (VKP from a same-geometry copy of
+       IBIAS, about 55 nA a keeper at every corner): the probed nodes back
+       within 534 ns and the slowest of the 128 bit-6 nodes within 801 ns
+       (ss_cold), 466 ns or less elsewhere, over 8 samples a corner (CI). The
+       capacitance table runs on the real bias too (bankcap, bankmm).
    * - D4 the drawn bank's coupling had no budget
      - ``signoff run signoff/bank.toml`` (CI); bankalone on the extraction
        against ``--schematic``; bracket on the extracted bank
@@ -108,27 +131,64 @@ undrawn design that has not been run again.
    * - D5 the tank is voltage-limited
      - dco at every corner prints trough_min_v (CI); scratch tails of 20 and
        18 fingers at ss_hot
-     - **Not met; trade recorded**: PENDING
+     - **Not met; trade recorded.** Smallest single-ended tank voltage of
+       codes 0, 64, 127: -0.012 V tt, -0.009 ss_hot, -0.004 ss_cold,
+       -0.013 ff_cold (CI; code 127 is the deepest). A tail of 20 fingers
+       gave 0.119/0.051/-0.002 V at ss_hot with a loop gain of 3.02, one of
+       18 fingers 0.162/0.073/0.008 V and 2.75 (under R9's 3): code 127
+       stays voltage-limited at any tail that starts code 0 with a loop
+       gain of 3. The phase-noise estimate (the model, pending) must derate
+       the tank Q for the triode loading (design notes, D5).
    * - D6 a listed parent hid its child's layout
      - every whole-circuit run (CI): the run's cells.spice holds
        "banlo_bank, extracted by Magic"
      - signoff/banlo.toml lists leaf blocks only; the whole-circuit harness
        includes cells/banlo_dco.spice. Fixed.
    * - D7 CI was over its aim before extraction
-     - .ci/run on a clean clone on 8 cores
-     - PENDING
+     - .ci/run on a clean clone on 8 cores, with the extracted bank
+     - **Not met in the last whole run**: 30 minutes, then 36 once the
+       bank's mismatch rows ran at every corner (clean clone, 8 cores,
+       .ci/run prints it). The prescale and sleep benches were shortened
+       after it (design notes, CI time); not yet measured whole. The README's table gives each bench's run time from that
+       run's folders. The frequency benches start from an EN-high operating
+       point and read 16 periods (D8), which halved their transients.
    * - D8 frequency was read before it settled
-     - ``make settle`` (doc/runs/settle.txt) at tt and ss_hot
-     - PENDING
+     - ``make settle`` (doc/runs/settle.txt) at tt and ss_hot, code 64
+     - The frequency benches (dco, bracket, pushing; prescale too) start
+       from the operating point with EN high and read 16 periods from
+       10 ns. Against the frequency over 64 periods from 110 ns of a 150 ns
+       run, the window reads 0.13 MHz high at tt and 0.17 MHz at ss_hot
+       (0.1 LSB is about 0.3 MHz): met. The D8 case itself (16 to 30 ns
+       after an EN edge read 2.7 MHz high at tt, 1.62 V) was shown on the
+       first circuit by a scratch 400 ns run (design notes, D8).
    * - C1 no bench measured the CML output
      - dco cml_vpp_min at every corner (CI, row cml_swing); cml_block at
        ss_hot with 8 mismatch samples (CI, row cml_swing_mismatch)
-     - Held for the plan. PENDING
+     - Held for the plan. The dco bench prints the smallest OUTP-OUTN swing
+       of codes 0, 64, 127 into the divider's latch pair: 1.36 V pp or more
+       at every corner (CI, row cml_swing, 0.6 or more); under mismatch at
+       ss_hot from a 0.8 V pp tank, 0.823 V pp or more over 8 samples (CI,
+       row cml_swing_mismatch); 0.654 V pp at ss with res and cap low
+       (make crossings). Fixed.
    * - C2 one keeper a unit left a switch node floating
      - bankstep on the bias block at every corner with 8 samples (CI, rows
        bank_node_a/b_recovery and bank_nodes_a/b_recovery_all)
      - Held for the plan. Each switch node has its own keeper and
-       pull-down. PENDING
+       pull-down, both counted in C_off and in VOFF's current. On the bias
+       block with 8 samples a corner: the slowest of the 128 bit-6 nodes back
+       within 10 mV of VOFF in 801 ns at ss_cold, 466 ns or less at the
+       other corners (CI; 1 us or less: met). Fixed.
    * - C3 the coverage margin vanished at the crossings
-     - ``make crossings`` (doc/runs/crossings/)
-     - Held for the plan. PENDING
+     - ``make crossings`` (doc/runs/crossings/): the bracket at both ends of
+       supply and temperature at ff 1.62 V 125 C, ss with res and cap low
+       and ff with res and cap high; each block's shortest bench there
+     - Held for the plan (a hand budget from the plan's numbers left about
+       1% at each end). On the extracted bank with the fill and L re-centred:
+       f(0) at most 2.323 GHz (ss with cap low, 125 C, 1.62 V) and f(127) at
+       least 2.589 GHz (ff with cap high, -40 C, 1.98 V) at the crossings,
+       rows code0_below_crossed and code127_above_crossed: met. The blocks
+       there: carries 1.47 fF or more (bankmm, 8 samples), slowest switched
+       node 628 ns (bankstep, 8 samples), CML 0.654 V pp or more (cml_block,
+       8 samples), restorer margin 68.3 deg or more, testpath count_err 0
+       (8 samples), sleep 6.3 uA or less (ff 1.62 V 125 C), loop gain 4.0 or
+       more (corecap): all met.

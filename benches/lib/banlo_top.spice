@@ -17,7 +17,7 @@
 * 50 uA bench current source with 1 Mohm in parallel, drawn from VDD so that
 * the supply current counts it; the CML drives the PLL divider's first latch
 * pair (cml_latch_load, its own supply apart: VDDL) and DIV16 drives 50 fF.
-.param en0=0 cfrom=-1 tstep=1
+.param en0=0 cfrom=-1 tstep=1 seedts=100p
 .param cf={cfrom < 0 ? code : cfrom}
 .param a0={floor(cf/1)-2*floor(cf/2)}
 .param a1={floor(cf/2)-2*floor(cf/4)}
@@ -73,4 +73,6 @@ RD6 D6S D6 1k
 * than a few ps because each new sample is a breakpoint that shortens the
 * next time step: 5 ps samples tripled the number of time points. trrandom
 * draws from the run's fixed seed.
-ISEED TP TN dc 0 ac 1 trrandom(1 100p 0 {sig} 0)
+* seedts, the hold time, is 100 ps; a bench with no seed (sig 0) may
+* lengthen it, since each sample is a breakpoint.
+ISEED TP TN dc 0 ac 1 trrandom(1 {seedts} 0 {sig} 0)

@@ -44,7 +44,54 @@ and cap corners that go with the process); `sim BENCH C` is `signoff sim
 signoff/banlo.toml BENCH --corner C`; the make targets record their output
 in doc/runs/. Nothing here comes from the model, which is not built yet.
 
-@@CI_TABLE@@
+### Every row at the locked corners (CI)
+
+From the last `.ci/run` on a clean clone (8 cores, SIGNOFF OPEN: every
+built row met, the model and the self-test logic pending). The bracket rows
+take each process corner at both ends of supply and temperature, which
+covers ss_cold; the mismatch rows take 8 fixed-seed samples a corner.
+
+| row (limit) | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| main_tt, main_corners: smallest steady tank swing, codes 0, 64, 127 (0.8 V pp or more) | 1.962 | 1.743 | 1.822 | 2.071 |
+| f at code 0 / 64 / 127, TEST low, GHz (dco) | 2.171 / 2.366 / 2.618 | 2.049 / 2.281 / 2.597 | 2.030 / 2.264 / 2.586 | 2.295 / 2.453 / 2.650 |
+| code0_below: f(0), worst of both ends of supply and temperature (2.36 GHz or less) | 2.188 | 2.049 | covered by the ss_hot runs | 2.322 |
+| code127_above: f(127), worst of both ends (2.52 GHz or more) | 2.611 | 2.578 | covered by the ss_hot runs | 2.650 |
+| power, TEST low, code 64 (15 mW or less) | 6.94 mW | | | |
+| startup_time, t90 from EN out of sleep (150 ns or less) | | 7.44 ns | | |
+| startup_swing (0.8 V pp or more) | | 1.778 | | |
+| restorer_startup, full-swing restored clock (150 ns or less) | 8.8 ns | 9.8 ns | 11.9 ns | 7.9 ns |
+| restorer_stability, phase margin (60 deg or more) | 79.7 | 73.3 | 68.2 | 87.3 |
+| prescale_exact, TEST high, codes 0 and 127 (0 edges) | 0 | 0 | 0 | 0 |
+| pushing, code 64, 1.62-1.98 V (20 MHz/V or less) | 15.4 | 14.1 | 16.0 | 18.1 |
+| pushing_stretch (5 MHz/V, gates nothing) | missed | missed | missed | missed |
+| sleep_current (project row): EN low, beyond the 50 uA reference (10 uA or less) | 1.04 uA | 1.05 uA | 0.83 uA | 1.22 uA |
+| cml_swing (project row): OUTP-OUTN into the divider's latch pair (0.6 V pp or more) | 1.588 | 1.360 | 1.506 | 1.555 |
+| cml_swing_mismatch (project row): from a 0.8 V pp tank, 8 samples (0.6 V pp or more) | | 0.823 | | |
+| testpath_mismatch (project row): restorer and divider at 3.3 GHz, 8 samples (0 edges) | | | 0 | |
+| bank_node_a/b_recovery (project rows): probed switched-out node back at VOFF, 8 samples (1 us or less) | 286 ns | 273 ns | 534 ns | 319 ns |
+| bank_nodes_a/b_recovery_all (project rows): slowest of the 128 bit-6 nodes, 8 samples (1 us or less) | 383 ns | 346 ns | 801 ns | 466 ns |
+| bank_carry_steps (project row): smallest carry C(15)-C(16), C(31)-C(32), C(63)-C(64), 8 samples (above 0) | 2.16 fF | 2.88 fF | 2.94 fF | 1.53 fF |
+| bank_unit_con_sigma / coff_sigma (project rows; 0.04 fF or less) | 0.016 / 0.004 | 0.023 / 0.004 | 0.020 / 0.006 | 0.013 / 0.005 |
+| f_test_shift_mhz, code 64, TEST high less low (printed, R6) | 0.182 | 0.143 | 0.189 | 0.124 |
+| trough_min_v, smallest single-ended tank voltage (printed, D5: not 0.1 V; trade recorded) | -0.012 | -0.009 | -0.004 | -0.013 |
+
+The bank alone (signoff/bank.toml, CI): zero DRC errors in the kit's
+KLayout deck and Magic's full rules, LVS match, extraction, bank_carry_step
+1.60 fF or more at tt, ss_hot and ff_cold, and its planted fault (ON5 and
+ON6 merged) caught by LVS: SIGNOFF PASS.
+
+Outside CI, recorded: `make crossings` (doc/runs/crossings/): at ff 1.62 V
+125 C and with the passives crossed against the transistors, f(0) at most
+2.323 GHz and f(127) at least 2.589 GHz over both ends of supply and
+temperature, and every block's shortest bench met its rows; `make settle`
+(doc/runs/settle.txt): the frequency window reads 0.13 MHz (tt) and
+0.17 MHz (ss_hot) above a 150 ns run's final value; small-signal loop gain
+at ss_hot, code 0: 3.27 (R9, 3 or more; scratch `sim corecap ss_hot` of the
+present core, not recorded). Not run again on the present design: `make
+codestep` (R7; its first-circuit figures are in doc/runs/first_circuit/) and
+`make review`.
+
 
 ### Schematic against extracted bank
 
@@ -78,7 +125,34 @@ met4, one control track a bit.
 
 ![The drawn bank](doc/img/banlo_bank.png)
 
-@@TIME_TABLE@@
+### Run times (D7)
+
+Each bench's wall time a run in the last `.ci/run` (from its run folders;
+8 cores, one ngspice thread a run; the extracted bank in every
+whole-circuit run). That run took 36 minutes (an earlier one on the same
+design, before the bank's mismatch rows ran at every corner, 30): over the
+30-minute aim. After it the prescale bench's maxstep went from 3 to 5 ps
+and its transients to 150 and 125 ns (one run at ss_cold, with one other
+simulation beside it: 677 s, against 1245 s in that CI run), and the sleep
+bench holds its zero seed for 50 ns instead of making a breakpoint every
+100 ps (one run at ff_cold: 140 s); no whole CI run has measured the sum
+since.
+
+| bench | runs | seconds a run | summed seconds |
+|---|---|---|---|
+| prescale (TEST high, codes 0 and 127) | 4 | 1245 to 1419 | 5236 |
+| startup (from sleep, codes 0 and 127, 100 ns) | 4 | 882 to 955 | 3700 |
+| bracket (codes 0 and 127) | 12 | 157 to 212 | 2170 |
+| dco (codes 0, 64, 127 and 64 with TEST high) | 4 | 364 to 393 | 1503 |
+| sleep (four states) | 4 | 335 to 397 | 1447 |
+| pushing (three supplies) | 4 | 245 to 268 | 1033 |
+| bankstep (8 samples a corner) | 32 | 17 to 41 | 810 |
+| bankmm (8 samples a corner) | 32 | 15 to 32 | 603 |
+| cml_block (8 samples, ss_hot) | 8 | 42 to 44 | 344 |
+| testpath (8 samples, ss_cold) | 8 | 24 to 28 | 202 |
+| restorer_loop | 4 | 1 | 4 |
+| signoff/bank.toml: DRC, LVS, extraction, bankalone, fault (wall time of the whole configuration) | | | about 60 |
+
 
 ## Using it
 

@@ -369,3 +369,20 @@ schematic (`--schematic`).
    Fix: 22 tail fingers (1.1 mA): 18.1 MHz/V at ff_cold with the loop gain
    at ss_hot 3.27 (scratch copy of the core; 20 fingers gave 16.4 MHz/V but
    a loop gain of 3.02, at R9's limit).
+
+## CI time (D7)
+
+1. **CI over its 30-minute aim with the extracted bank.** Failed: the
+   second `.ci/run` on a clean clone took 36 minutes on 8 cores (the first,
+   before the bank's mismatch rows ran at every corner, 30). Cause: the
+   summed simulation time (about 17,000 s) is over 8 x 30 minutes, and the
+   extracted bank slows every whole-circuit transient by about 40% (a
+   bracket run: 142 s against 102 s on the schematic bank); the prescale
+   bench (4 x 1,300 s) and the start-up bench (4 x 900 s) are half of it.
+   Fix so far: the frequency benches start from an EN-high operating point
+   and read 16 periods from 10 ns (D8: the dco bench 3.1 instead of 5.4
+   minutes at tt on the schematic); the prescale transients end when 17
+   prescaler edges are in (150 ns at code 0, 125 ns at code 127) with a
+   5 ps maxstep (the figure is a count, not a frequency); the sleep bench
+   holds its zero seed for 50 ns instead of making a breakpoint every
+   100 ps. Not yet measured in a whole CI run.
