@@ -21,7 +21,7 @@ foreach c 0 127
   * reset drops the save list: name the vectors again
   save v(TP) v(TN) v(DIV16) v(VDD)
   * maxstep 5 ps (T/77 at 2.6 GHz): the figure is a count of edges, not a
-  * frequency, and 3 ps cost 40% more time.
+  * frequency (the frequency benches keep 3 ps for their accuracy).
   * long enough for 17 DIV16 edges after 8 ns: code 0 runs at 2.0 GHz or
   * more at every corner (150 ns: 17 prescaler periods at 2.03 GHz), code 127
   * at 2.5 GHz or more (125 ns: 18)

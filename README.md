@@ -46,7 +46,8 @@ in doc/runs/. Nothing here comes from the model, which is not built yet.
 
 ### Every row at the locked corners (CI)
 
-From the last `.ci/run` on a clean clone (8 cores, SIGNOFF OPEN: every
+From the last `.ci/run` on a clean clone (8 cores; the tree of commit
+40455e6, before the prescale and sleep benches were shortened; SIGNOFF OPEN: every
 built row met, the model and the self-test logic pending). The bracket rows
 take each process corner at both ends of supply and temperature, which
 covers ss_cold; the mismatch rows take 8 fixed-seed samples a corner.
