@@ -64,7 +64,8 @@ undrawn design that has not been run again.
        pulls the tail gates from VDD and the tail is switched by its series
        device. t90 7.44 ns at ss_hot, 1.62 V, worst of codes 0 and 127
        (150 ns or less: met); final swing 1.78 V pp (CI). Seed cut tenfold:
-       SEEDCUT
+       t90 moves by 0.93 ns at most (code 0: 7.44 to 8.36 ns; under 2 ns:
+       met).
    * - R6 the TEST state moved the frequency
      - dco at every corner, f_test_shift_mhz (CI)
      - Code 64, TEST high less TEST low: 0.182 MHz tt, 0.143 ss_hot,

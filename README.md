@@ -89,7 +89,8 @@ temperature, and every block's shortest bench met its rows; `make settle`
 (doc/runs/settle.txt): the frequency window reads 0.13 MHz (tt) and
 0.17 MHz (ss_hot) above a 150 ns run's final value; small-signal loop gain
 at ss_hot, code 0: 3.27 (R9, 3 or more; scratch `sim corecap ss_hot` of the
-present core, not recorded). Not run again on the present design: `make
+present core, not recorded); with the start-up seed cut tenfold, t90 at
+ss_hot moves by 0.93 ns (R5, under 2 ns; doc/runs/seedcut_ss_hot.txt). Not run again on the present design: `make
 codestep` (R7; its first-circuit figures are in doc/runs/first_circuit/) and
 `make review`.
 
