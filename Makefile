@@ -9,7 +9,8 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNERS := tt ss_hot ss_cold ff_cold
 
-.PHONY: main test deps unit signoff bank review codestep settle crossings clean
+.PHONY: main test deps unit signoff bank review codestep settle crossings model curve selftest clean
+comma := ,
 
 deps:
 	@command -v ngspice >/dev/null || { echo "ngspice is needed (ngspice 45)"; exit 1; }
@@ -80,6 +81,30 @@ crossings: deps layout
 	    | tee doc/runs/crossings/$$b.txt; done
 	signoff sim benches/crossings.toml bracket --corner $(CROSS_CORNERS) -j 4 \
 	  --out build/signoff/cross_bracket | tee doc/runs/crossings/bracket.txt
+
+# The model at every corner, recorded: each corner's printed figures, its
+# f(code) and its phase-noise estimate against offset (doc/runs/model/).
+model: deps layout
+	@mkdir -p doc/runs/model
+	signoff sim signoff/banlo.toml model --corner $(subst $(eval) ,$(comma),$(CORNERS)) -j 4 \
+	  --out build/signoff/model | tee doc/runs/model/model.txt
+	@for c in $(CORNERS); do \
+	  cp build/signoff/model/spec/model/$$c/command.log doc/runs/model/model_$$c.txt; \
+	  cp build/signoff/model/spec/model/$$c/curve.txt doc/runs/model/curve_$$c.txt; \
+	  cp build/signoff/model/spec/model/$$c/pn_curve.txt doc/runs/model/pn_curve_$$c.txt; done
+
+# The self-test bench's DCO curve: the model's f(code) at tt from the run
+# that `make model` recorded (a generated file; its first lines say so).
+curve:
+	@test -r doc/runs/model/curve_tt.txt || { echo "curve: run make model first"; exit 1; }
+	{ echo "# GENERATED FILE: written by make curve from doc/runs/model/curve_tt.txt,"; \
+	  echo "# the model's f(code) at tt (make model); lines: code f_hz"; \
+	  cat doc/runs/model/curve_tt.txt; } > tests/cases/selftest_curve_tt.txt
+
+# The self-test logic's benches in Icarus, outside signoff.
+selftest:
+	@mkdir -p build/selftest
+	SIGNOFF_DIR=$(CURDIR)/build/selftest bash benches/selftest.sh
 
 clean:
 	rm -rf build

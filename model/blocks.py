@@ -1,0 +1,168 @@
+"""The model's block runs at one corner: the extracted bank, the loads, the
+core with a known capacitance, and the whole circuit. Each returns plain
+numbers in SI units; each raises SimulationError when its run fails."""
+import os
+import re
+
+from . import ngspice
+import numpy as np
+
+from .banlo_model import Side, CoreCapacitance, Model, core_point, bits_in
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+
+def harness_lh(root=ROOT):
+    """L_half of the bench inductor, from the whole-circuit harness."""
+    with open(os.path.join(root, "benches", "lib", "banlo_top.spice")) as f:
+        text = f.read()
+    m = re.search(r"^\.param\s+lh\s*=\s*([0-9.eE+-]+)n\s*$", text, re.M)
+    if not m:
+        raise ngspice.SimulationError("no '.param lh=...n' in the harness")
+    return float(m.group(1)) * 1e-9
+
+
+_SI = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "a": 1e-18}
+
+
+def wire_loads(netlist):
+    """The estimated wire load a side, CWP and CWN in banlo_core."""
+    with open(netlist) as f:
+        text = f.read()
+    m = re.search(r"^\.subckt\s+banlo_core\b(.*?)^\.ends", text, re.M | re.S | re.I)
+    if not m:
+        raise ngspice.SimulationError("banlo_core is not in the netlist")
+    found = {}
+    for name in ("CWP", "CWN"):
+        w = re.search(r"^%s\s+\S+\s+\S+\s+([0-9.]+)([fpnua])\s*$" % name, m.group(1), re.M | re.I)
+        if not w:
+            raise ngspice.SimulationError("no %s in banlo_core" % name)
+        found[name] = float(w.group(1)) * _SI[w.group(2).lower()]
+    return found["CWP"], found["CWN"]
+
+
+def _fields(header, netlist, root=ROOT, **more):
+    f = {"HEADER": header, "NETLIST": netlist}
+    f.update(more)
+    return f
+
+
+def bank(workdir, header, netlist):
+    """C and G of the extracted bank a side: code 127 and each bit's step."""
+    need = ["bank_c127_p_ff", "bank_c127_n_ff", "bank_g127_p_us", "bank_g127_n_us"]
+    for k in range(7):
+        need += ["bank_dc%d_p_ff" % k, "bank_dc%d_n_ff" % k,
+                 "bank_dg%d_p_us" % k, "bank_dg%d_n_us" % k]
+    r = ngspice.run("bank_ac", "bank_ac.sp", _fields(header, netlist), workdir, need)
+    out = {}
+    for s in ("p", "n"):
+        out[s] = {
+            "c127": r["bank_c127_%s_ff" % s] * 1e-15,
+            "g127": r["bank_g127_%s_us" % s] * 1e-6,
+            "dc": [r["bank_dc%d_%s_ff" % (k, s)] * 1e-15 for k in range(7)],
+            "dg": [r["bank_dg%d_%s_us" % (k, s)] * 1e-6 for k in range(7)],
+        }
+    return out
+
+
+def loads(workdir, header, netlist, test=0):
+    """C and G a side of the CML and the restorers in TEST state `test`."""
+    need = ["loads_c_p_ff", "loads_c_n_ff", "loads_g_p_us", "loads_g_n_us"]
+    r = ngspice.run("loads_ac_test%d" % test, "loads_ac.sp",
+                    _fields(header, netlist, ROOT=ROOT, TEST=test), workdir, need)
+    return {s: {"c": r["loads_c_%s_ff" % s] * 1e-15, "g": r["loads_g_%s_us" % s] * 1e-6}
+            for s in ("p", "n")}
+
+
+def core(workdir, header, netlist, l_half, known_c, known_g, test, tag):
+    """One core run with known C and G a side (dicts p, n): its frequency (Hz)
+    and differential swing (V pp)."""
+    fields = _fields(header, netlist, ROOT=ROOT, LH="%.6gn" % (l_half * 1e9), TEST=int(test),
+                     CP="%.4f" % (known_c["p"] * 1e15), CN="%.4f" % (known_c["n"] * 1e15),
+                     GP="%.5f" % (known_g["p"] * 1e6), GN="%.5f" % (known_g["n"] * 1e6))
+    r = ngspice.run("core_tran_" + tag, "core_tran.sp", fields, workdir,
+                    ["core_f_ghz", "core_vpp_v"])
+    return r["core_f_ghz"] * 1e9, r["core_vpp_v"]
+
+
+def whole(workdir, header, netlist, codes=(0, 64, 127)):
+    """The whole circuit on transistors: frequency (Hz), swing (V pp) and
+    the core's tail current (A) at each code."""
+    with open(os.path.join(ROOT, "benches", "lib", "seed_from_noise.ctl")) as f:
+        seedctl = f.read()
+    with open(os.path.join(ROOT, "benches", "lib", "banlo_top.spice")) as f:
+        harness = f.read()
+    harness = harness.replace("$ROOT", ROOT)
+    fields = _fields(header, netlist, ROOT=ROOT, CODES=" ".join(str(c) for c in codes),
+                     SEEDCTL=seedctl, HARNESS=harness)
+    need = []
+    for c in codes:
+        need += ["whole_f%d_ghz" % c, "whole_vpp%d_v" % c, "whole_itail%d_ma" % c]
+    r = ngspice.run("whole_tran", "whole_tran.sp", fields, workdir, need)
+    return {c: {"f": r["whole_f%d_ghz" % c] * 1e9, "vpp": r["whole_vpp%d_v" % c],
+                "itail": r["whole_itail%d_ma" % c] * 1e-3} for c in codes}
+
+
+def bank_at(bank_r, side, code):
+    """C and G of the bank a side at a code, from its .ac."""
+    b = bank_r[side]
+    on = bits_in(code)
+    return (b["c127"] + float(np.dot(on, b["dc"])), b["g127"] + float(np.dot(on, b["dg"])))
+
+
+def bank_large_signal(workdir, header, netlist, code, f, amp):
+    """Fundamental C and G a side of the extracted bank at `code`, driven by
+    antiphase sines of single-ended amplitude `amp` (V) at `f` (Hz)."""
+    fields = _fields(header, netlist, CODE=int(code), F="%.6f" % (f / 1e9), AMP="%.5f" % amp)
+    need = ["bank_%s_%s_%s" % (q, s, u) for q, u in (("c", "ff"), ("g", "us")) for s in ("p", "n")]
+    r = ngspice.run("bank_tran_code%d" % code, "bank_tran.sp", fields, workdir, need)
+    return ({s: r["bank_c_%s_ff" % s] * 1e-15 for s in ("p", "n")},
+            {s: r["bank_g_%s_us" % s] * 1e-6 for s in ("p", "n")})
+
+
+def characterise(workdir, header, netlist, l_half, wire, bank_r, loads_r, test=0,
+                 codes=(0, 127), large_signal=True):
+    """At each code: a core run on the bank's .ac values with the loads in
+    place, the bank driven at that run's swing, and a second core run on
+    the bank's large-signal values, which gives the core's capacitance
+    there. With large_signal False, the first core run alone gives it and
+    the bank's swing term is left out. Returns the model's two sides, its
+    C_core line and each code's figures."""
+    cc = CoreCapacitance()
+    runs = {}
+    for code in codes:
+        c_ss, g_ss = {}, {}
+        for s in ("p", "n"):
+            c_ss[s], g_ss[s] = bank_at(bank_r, s, code)
+        f1, vpp1 = core(workdir, header, netlist, l_half, c_ss, g_ss, test, "code%d_ac" % code)
+        if large_signal:
+            # a differential peak-to-peak swing is four single-ended amplitudes
+            c_ls, g_ls = bank_large_signal(workdir, header, netlist, code, f1, vpp1 / 4.0)
+            f, vpp = core(workdir, header, netlist, l_half, c_ls, g_ls, test, "code%d" % code)
+        else:
+            c_ls, g_ls, f, vpp = c_ss, g_ss, f1, vpp1
+        # the loads' .ac capacitance and the wire are counted apart from the core
+        counted = 0.5 * (c_ls["p"] + c_ls["n"] + loads_r["p"]["c"] + loads_r["n"]["c"])
+        load, c_core = core_point(l_half, f, counted, 0.5 * (wire[0] + wire[1]))
+        cc.points.append((load, c_core))
+        runs[code] = {"f_ac": f1, "vpp_ac": vpp1, "c_ac": c_ss, "f": f, "vpp": vpp, "c_core": c_core,
+                      "load": load, "swing": {s: c_ls[s] - c_ss[s] for s in ("p", "n")},
+                      "g_ls": g_ls}
+    if tuple(codes) != (0, 127):
+        raise ValueError("the model's straight lines run from code 0 to 127")
+    tp, tn = [Side(bank_r[s]["c127"], bank_r[s]["dc"], loads_r[s]["c"], w,
+                   (runs[0]["swing"][s], runs[127]["swing"][s]))
+              for s, w in (("p", wire[0]), ("n", wire[1]))]
+    return tp, tn, cc, runs
+
+
+def small_signal_variant(model, runs):
+    """The same model without the bank's swing term, its core line taken
+    from the first core run of each code (as the monotonic bench takes it)."""
+    cc = CoreCapacitance()
+    wire = 0.5 * (model.tp.wire_c + model.tn.wire_c)
+    for code, r in runs.items():
+        counted = 0.5 * (r["c_ac"]["p"] + r["c_ac"]["n"] + model.tp.loads_c + model.tn.loads_c)
+        cc.points.append(core_point(model.l_half, r["f_ac"], counted, wire))
+    sides = [Side(s.bank_c127, s.bank_dc, s.loads_c, s.wire_c) for s in (model.tp, model.tn)]
+    return Model(model.l_half, sides[0], sides[1], cc)

@@ -1,0 +1,74 @@
+banlo model: the core's large-signal capacitance, from a core run with a known capacitance
+* Block run of the model (model/bench.py fills the @...@ fields). banlo_core
+* biased by its own banlo_bias (EN high) drives the bench's lumped inductor
+* (two halves of LH with series loss for Q 10 at 2.44 GHz) and, on each side,
+* a known bench capacitance and parallel conductance standing for the bank
+* at one code (its small-signal values, @CP@ and @CN@ fF, @GP@ and @GN@ uS),
+* together with the tank's other loads as transistors: the CML buffer into
+* the PLL divider's latch pair and both restorers (the prescaler behind the
+* TP one, the clock dummy behind the TN one) at TEST @TEST@. The core thus
+* swings as it does in the macro at that code: its capacitance moves by
+* about 40 fF a volt of swing (the fill's C-V and the pair in triode), and
+* a sine drive of the loads alone gave them 84 uS a side against about 25 uS
+* in place (doc/design-notes.md, model), so the loads are not replaced by a
+* measured admittance here. The run starts from the operating point with EN
+* high; a 100 uA, 200 ps bench current pulse across TP-TN breaks the
+* symmetry (not an initial condition: the tank still grows from it).
+* Frequency from differential rising zero crossings over 16 periods after
+* 10 ns, maxstep 3 ps, as the whole-circuit benches; swing peak-to-peak over
+* 10-19 ns.
+.include @HEADER@
+.include @NETLIST@
+.include @ROOT@/benches/lib/banlo_tank.spice
+.include @ROOT@/benches/lib/cml_latch_load.spice
+.option num_threads=1
+.param lh=@LH@
+VDD vdd 0 dc {vdd}
+IREF vdd ibias 50u
+RREF vdd ibias 1meg
+VEN ens 0 dc {vdd}
+REN ens en 1k
+XBIAS vdd 0 ibias en vbp vbc vbn voff vkp vcmb banlo_bias
+XCORE vdd 0 tp tn ct vbp vbc en banlo_core
+XIND tp ct tn banlo_tb_inductor lh={lh}
+CKP tp 0 @CP@f
+CKN tn 0 @CN@f
+* the bank's loss is an AC loss (behind its MIM): each conductance sits
+* behind a 100 pF bench DC block (0.65 ohm at 2.44 GHz), so that it draws
+* no DC current from the tank's common mode
+RKP tp kp {1e6/@GP@}
+CKBP kp 0 100p
+RKN tn kn {1e6/@GN@}
+CKBN kn 0 100p
+VDDL vddl 0 dc {vdd}
+VTEST tests 0 dc {@TEST@*vdd}
+RTEST tests test 1k
+XCML vdd 0 tp tn outp outn vbn vcmb banlo_cml
+XLOAD vddl 0 outp outn cml_latch_load
+XRSP vdd 0 tp clkp test en banlo_restorer
+XRSN vdd 0 tn clkn test en banlo_restorer
+XDIV vdd 0 clkp test en div16 banlo_div16
+XDUM vdd 0 clkn banlo_clkdummy
+CDIV div16 0 50f
+IKICK tp tn pulse(0 100u 0.1n 20p 20p 200p 1)
+.control
+set num_threads=1
+option klu
+save v(tp) v(tn)
+tran 3p 20n 0 3p
+let vd = v(tp)-v(tn)
+meas tran ta when vd=0 rise=1 td=10n
+meas tran tb when vd=0 rise=17 td=10n
+meas tran dmax max vd from=10n to=19n
+meas tran dmin min vd from=10n to=19n
+let per = tb-ta
+if per le 0
+  echo "model_error: the core run does not oscillate"
+  quit 1
+end
+let fg = 16/per/1e9
+let vpp = dmax-dmin
+echo "core_f_ghz = $&fg"
+echo "core_vpp_v = $&vpp"
+.endc
+.end

@@ -1,0 +1,49 @@
+pn_noise: small-signal runs of the whole DCO for the phase-noise estimate (model estimate)
+* Filled in by model/phase_noise.py: @HEADER@ (the corner's models, .temp,
+* vdd), @NETLIST@ (the listed cells), @CODE@ and @F0@ (the model's code
+* nearest 2.44 GHz and its frequency); $ROOT is the project's root.
+* Two circuits side by side, as in benches/corecap.sp:
+* (a) the whole DCO (the bench harness) at its balanced operating point with
+*     EN high, TEST low, at the code given; the seed source ISEED's ac 1 A
+*     drives TP-TN. .noise of v(TP,TN) referred to ISEED gives the noise
+*     current density across the tank, with each device's share; .ac gives
+*     the differential admittance Yw of everything on the tank.
+* (b) banlo_core alone, biased by its own banlo_bias, its drains fed at DC
+*     through bench bias tees (1 mH each side from CT, an open near 2.4 GHz),
+*     driven by 1 A ac across its drains: the core's own admittance Yc.
+*     The rest of the tank (inductor, bank, loads, wiring) is Yr = Yw - Yc.
+* (b) shares only the ideal supplies with (a), so its devices add no noise
+* to v(TP,TN).
+.include @HEADER@
+.include @NETLIST@
+.include $ROOT/benches/lib/banlo_tank.spice
+.include $ROOT/benches/lib/cml_latch_load.spice
+.param code=@CODE@ test=0 ten=1n sig=0
+.include $ROOT/benches/lib/banlo_top.spice
+XB2 VDD VSS IB2 VDD VBP2 VBC2 VBN2 VOFF2 VKP2 VCMB2 banlo_bias
+IREF2 VDD IB2 50u
+RREF2 VDD IB2 1meg
+XC2 VDD VSS P2 N2 CT2 VBP2 VBC2 VDD banlo_core
+LT1 CT2 P2 1m
+LT2 CT2 N2 1m
+IAC2 P2 N2 dc 0 ac 1
+.control
+set num_threads=1
+set filetype=ascii
+alterparam en0 = 1
+reset
+* the noise at f0 alone, with each generator's contribution (summary 1);
+* no save list is set yet, as a save list would drop the generators' vectors
+noise v(TP,TN) ISEED lin 1 @F0@ @F0@ 1
+setplot noise1
+write pn_noise.raw all
+* the operating point: tank common mode and the two tails' currents
+save v(TP) v(TN) v(CT) v(P2) v(N2) @m.xdut.xcore.xmc.msky130_fd_pr__pfet_01v8_lvt[id] @m.xc2.xmc.msky130_fd_pr__pfet_01v8_lvt[id]
+op
+write pn_op.raw all
+* three points about f0 for the admittances and their slope
+ac lin 3 @FLO@ @FHI@
+write pn_ac.raw v(TP) v(TN) v(P2) v(N2)
+echo "pn_noise_done = 1"
+.endc
+.end

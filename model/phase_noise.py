@@ -1,0 +1,497 @@
+"""Phase-noise estimate of the Banlo DCO (a model estimate, not a simulation).
+
+ngspice has no periodic noise analysis and its devices are silent in
+transient, so the phase noise is estimated from small-signal runs of the whole
+circuit with Leeson's formula:
+
+    L(df) = 10 log10[ (2 F k T / P_sig) (1 + (f0 / (2 Q df))^2) ]
+
+Its inputs, at one corner and the code nearest 2.44 GHz:
+
+- F, the noise factor: .noise of the whole DCO (benches/lib/banlo_top.spice)
+  at its balanced operating point with EN high, output v(TP,TN), input the
+  seed source ISEED (ac 1 A across TP-TN). ngspice gives each device's
+  contribution at f0; F is the total over the part from the tank's loss
+  alone (inductor series resistances, bank and its drivers, the fill, the
+  loads: CML buffer, restorers, prescaler, dummy, the divider's latch pair).
+  Everything else (the pair, the tail, the bias, the bench's control
+  resistors and any device not named here) counts as active, which can only
+  raise F. The input-referred density inoise is the noise current across
+  the tank.
+- G_tank and the loaded Q: .ac of the same circuit gives the differential
+  admittance Yw of everything on the tank; a second circuit in the same deck,
+  the core alone on its own bias with bench bias tees (as benches/corecap.sp),
+  gives the core's own Yc. The rest, Yr = Yw - Yc, is the tank with the
+  core's conductance left out: G_tank = Re(Yr) at f0 and R_p = 1/G_tank
+  (differential). The resonator's capacitance is half the slope of Im(Yw)
+  (for a parallel LC, dB/dw = 2C at resonance), taken over f0 +- 0.1%, so
+  Q_loaded = w0 C / G_tank = (w0 / 2) (dIm(Yw)/dw) / G_tank. The fill's
+  own loss (in banlo_core, so in Yc) is left out of G_tank while its noise
+  counts with the tank's (about 2% of the total).
+- P_sig, the power in the tank's loss: V_diff,rms^2 G_tank, with
+  V_diff,rms = vpp_diff / (2 sqrt 2) from the whole circuit's transient.
+- T, the corner's temperature (the header's .temp, SIGNOFF_TEMP).
+
+The voltage limit (design review D5). The pair's on-device is in deep triode
+for part of every cycle, and the tail current above the voltage limit buys no
+swing: the triode device loads the tank, which .noise at the operating point
+cannot see. It is counted as a large-signal effective parallel resistance.
+If the tail current I were switched fully from one side to the other each
+half cycle, the differential tank would carry a square wave of +-I/2, whose
+fundamental is 2 I / pi, and a tank of resistance R would swing
+V_amp = (2 I / pi) R. The swing that is actually reached therefore
+corresponds to
+
+    R_eff = pi V_amp / (2 I),  V_amp = vpp_diff / 2.
+
+Where R_eff < R_p, the current-limited swing of the linear tank is not
+reached: the tank is loaded down to R_eff by the triode device. The energy
+stored at that swing is the linear tank's, the loss is larger by R_p/R_eff,
+so the effective Q is q_eff = Q_loaded R_eff / R_p, and Leeson is taken with
+q_eff. Where R_eff >= R_p the tank is current-limited and Q is not derated.
+F and P_sig stay the linear tank's: the estimate prints both the underated
+(pn_raw_dbc_hz) and the derated (pn_dbc_hz) figure.
+
+What .noise at the balanced point cannot see, either way: the pair's noise
+is taken at its start-up gm (a loop gain of about 3), larger than its
+cycle-averaged share under full swing, and the tail's noise, common mode at
+the operating point, reaches the tank only by upconversion under switching.
+Every figure here is an estimate and is labelled so.
+
+The tail current i_tail_a is the one the caller reads from the transient
+(its mean under oscillation); the balanced operating point's tail current is
+measured here as well and returned (i_tail_op_a) for comparison.
+
+Any failed, missing or garbled simulation output raises SimulationError.
+"""
+import math
+import os
+import re
+import shutil
+import subprocess
+
+K_BOLTZMANN = 1.380649e-23
+ZERO_C_IN_K = 273.15
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+DECK = os.path.join(HERE, "decks", "pn_noise.sp")
+
+# offsets for the plot of L against offset: 10 kHz to 100 MHz, 10 a decade
+PLOT_OFFSETS_HZ = [10 ** (4 + i / 10) for i in range(41)]
+OFFSET_HZ = 1e6
+# half-width of the three-point .ac about f0, relative
+AC_SPAN = 1e-3
+# the device contributions must add up to ngspice's total within this
+SUM_TOLERANCE = 0.01
+
+# Tank loss: instance-path prefixes (lower case, as ngspice names them).
+TANK_CLASSES = (
+    ("inductor", ("xind.",)),
+    ("bank", ("xdut.xbank.", "xdut.xdrv.", "rd0", "rd1", "rd2", "rd3", "rd4",
+              "rd5", "rd6")),
+    ("fill", ("xdut.xcore.xfp.", "xdut.xcore.xfn.")),
+    ("loads", ("xdut.xcml.", "xdut.xrsp.", "xdut.xrsn.", "xdut.xdiv.",
+               "xdut.xdum.", "xload.")),
+)
+# Active: named for the report; anything unnamed is active too.
+ACTIVE_CLASSES = (
+    ("pair", ("xdut.xcore.xm1.", "xdut.xcore.xm2.")),
+    ("tail", ("xdut.xcore.xmt.", "xdut.xcore.xmc.", "xdut.xcore.xms.",
+              "xdut.xcore.xmip.", "xdut.xcore.xmin.", "xdut.xcore.xdc1.")),
+    ("bias", ("xdut.xbias.", "rref", "ren", "rtest")),
+)
+# The core-alone circuit of the deck: it must add nothing to v(TP,TN).
+REPLICA = ("xb2.", "xc2.", "rref2", "iac2", "lt1", "lt2", "iref2")
+
+
+class SimulationError(RuntimeError):
+    """A simulation failed or its output is missing or garbled."""
+
+
+# ---------------------------------------------------------------- equations
+
+def leeson_dbc_hz(df_hz, f0_hz, noise_factor, temp_k, p_sig_w, q):
+    """Leeson: 10 log10[(2 F k T / P) (1 + (f0 / (2 Q df))^2)], dBc/Hz."""
+    for name, v in (("df", df_hz), ("f0", f0_hz), ("F", noise_factor),
+                    ("T", temp_k), ("P_sig", p_sig_w), ("Q", q)):
+        if not (isinstance(v, (int, float)) and math.isfinite(v) and v > 0):
+            raise ValueError(f"Leeson: {name} must be finite and positive, got {v!r}")
+    if noise_factor < 1:
+        raise ValueError(f"Leeson: a noise factor under 1 ({noise_factor}) is garbled")
+    floor = 2 * noise_factor * K_BOLTZMANN * temp_k / p_sig_w
+    return 10 * math.log10(floor * (1 + (f0_hz / (2 * q * df_hz)) ** 2))
+
+
+def r_eff_large_signal(vpp_diff, i_tail_a):
+    """The tank resistance that the swing reached implies if the tail current
+    is switched fully each half cycle: pi V_amp / (2 I), V_amp = vpp / 2."""
+    for name, v in (("vpp_diff", vpp_diff), ("i_tail", i_tail_a)):
+        if not (isinstance(v, (int, float)) and math.isfinite(v) and v > 0):
+            raise ValueError(f"{name} must be finite and positive, got {v!r}")
+    return math.pi * (vpp_diff / 2) / (2 * i_tail_a)
+
+
+def derate_q(q_loaded, r_p, r_eff):
+    """Q derated for the voltage limit: Q R_eff / R_p where R_eff < R_p,
+    else Q unchanged. Returns (q_eff, factor)."""
+    for name, v in (("Q", q_loaded), ("R_p", r_p), ("R_eff", r_eff)):
+        if not (isinstance(v, (int, float)) and math.isfinite(v) and v > 0):
+            raise ValueError(f"{name} must be finite and positive, got {v!r}")
+    factor = min(1.0, r_eff / r_p)
+    return q_loaded * factor, factor
+
+
+def p_sig_w(vpp_diff, g_tank_s):
+    """Power in the tank's loss: V_diff,rms^2 G_tank, V_rms = vpp / (2 sqrt 2)."""
+    v_rms = vpp_diff / (2 * math.sqrt(2))
+    return v_rms * v_rms * g_tank_s
+
+
+def loaded_q(f0_hz, dimy_df, g_tank_s):
+    """Q of a parallel resonator from the slope of its susceptance:
+    (w0 / 2) dB/dw / G = (f0 / 2) dB/df / G."""
+    if not (dimy_df > 0 and g_tank_s > 0):
+        raise SimulationError(
+            f"tank: susceptance slope {dimy_df!r} S/Hz and conductance {g_tank_s!r} S "
+            "must both be positive")
+    return f0_hz / 2 * dimy_df / g_tank_s
+
+
+# ------------------------------------------------------- ngspice ASCII raw
+
+def read_ascii_raw(path, plotname):
+    """One plot of an ngspice ASCII raw file: {name: [values]} with complex
+    values for a complex plot. Raises on a missing file, another plot, a
+    short or unreadable table, or a value that is not finite."""
+    if not os.path.isfile(path):
+        raise SimulationError(f"{path}: missing")
+    with open(path, errors="replace") as fh:
+        lines = fh.read().split("\n")
+    head = {}
+    k = 0
+    while k < len(lines) and lines[k] not in ("Variables:",):
+        if ":" in lines[k]:
+            key, _, val = lines[k].partition(":")
+            head[key.strip()] = val.strip()
+        k += 1
+    try:
+        if head.get("Plotname") != plotname:
+            raise SimulationError(
+                f"{path}: plot {head.get('Plotname')!r}, expected {plotname!r}")
+        complex_plot = "complex" in head["Flags"]
+        nvar = int(head["No. Variables"])
+        npts = int(head["No. Points"])
+        names = []
+        for line in lines[k + 1:k + 1 + nvar]:
+            parts = line.split("\t")
+            names.append(parts[2].strip())
+        if lines[k + 1 + nvar] != "Values:" or npts < 1 or len(set(names)) != nvar:
+            raise SimulationError(f"{path}: garbled header")
+        tokens = " ".join(lines[k + 2 + nvar:]).split()
+    except (KeyError, IndexError, ValueError) as exc:
+        raise SimulationError(f"{path}: garbled header ({exc})") from exc
+    if len(tokens) != npts * (nvar + 1):
+        raise SimulationError(
+            f"{path}: {len(tokens)} values for {npts} points of {nvar} variables")
+    data = {n: [] for n in names}
+    for p in range(npts):
+        row = tokens[p * (nvar + 1):(p + 1) * (nvar + 1)]
+        if row[0] != str(p):
+            raise SimulationError(f"{path}: point {p} is numbered {row[0]!r}")
+        for name, tok in zip(names, row[1:]):
+            try:
+                if complex_plot:
+                    re_s, im_s = tok.split(",")
+                    v = complex(float(re_s), float(im_s))
+                    ok = math.isfinite(v.real) and math.isfinite(v.imag)
+                else:
+                    v = float(tok)
+                    ok = math.isfinite(v)
+            except ValueError as exc:
+                raise SimulationError(f"{path}: {name}: unreadable {tok!r}") from exc
+            if not ok:
+                raise SimulationError(f"{path}: {name} is {tok}")
+            data[name].append(v)
+    return data
+
+
+# ------------------------------------------------------------ noise shares
+
+def _device_path(name):
+    """'onoise.m.xdut.xcore.xm1.msky130...' -> 'xdut.xcore.xm1.msky130...',
+    'onoise_r.xind.r1' -> 'xind.r1', 'onoise_rd0' -> 'rd0'."""
+    rest = name[len("onoise") + 1:]
+    return re.sub(r"^[a-z]\.", "", rest)
+
+
+def _match(path, prefixes):
+    """A prefix ending in '.' names a subcircuit instance and all inside it;
+    one without names a single top-level device exactly."""
+    for p in prefixes:
+        if path.startswith(p) if p.endswith(".") else path == p:
+            return True
+    return False
+
+
+def noise_shares(noise, f0_hz):
+    """Each device's noise at f0, in classes. Returns a dict with the total
+    output density squared (V^2/Hz), the input-referred density inoise
+    (A/sqrt Hz), the tank-loss and active parts and each class's share, and
+    F = total / tank loss. A device total is a vector onoise.<t>.<path> or
+    onoise_<t>.<path> that is no generator of another (generators add a
+    '.id', '_thermal' ... suffix); their squares must add up to ngspice's
+    onoise_spectrum."""
+    for need in ("frequency", "onoise_spectrum", "inoise_spectrum"):
+        if need not in noise:
+            raise SimulationError(f"noise: no {need} vector")
+    freq = noise["frequency"]
+    if len(freq) != 1 or abs(freq[0] / f0_hz - 1) > 1e-6:
+        raise SimulationError(f"noise: frequency {freq}, expected one point at {f0_hz}")
+    onoise = noise["onoise_spectrum"][0]
+    inoise = noise["inoise_spectrum"][0]
+    if not (onoise > 0 and inoise > 0):
+        raise SimulationError(f"noise: non-positive density (onoise {onoise}, inoise {inoise})")
+    names = set(noise)
+    devices = []
+    for n in noise:
+        if not n.startswith(("onoise.", "onoise_")) or n == "onoise_spectrum":
+            continue
+        is_generator = any(n[:k] in names for k in range(7, len(n))
+                           if n[k] in "._" and n[:k] not in ("onoise",))
+        if not is_generator:
+            devices.append(n)
+    if not devices:
+        raise SimulationError("noise: no device contributions (a save list drops them)")
+    classes = {name: 0.0 for name, _ in TANK_CLASSES + ACTIVE_CLASSES}
+    classes["other"] = 0.0
+    replica = 0.0
+    tank = 0.0
+    total = 0.0
+    for n in devices:
+        v = noise[n][0]
+        if v < 0:
+            raise SimulationError(f"noise: {n} is negative ({v})")
+        s = v * v
+        total += s
+        path = _device_path(n)
+        if _match(path, REPLICA):
+            replica += s
+            continue
+        for cname, prefixes in TANK_CLASSES:
+            if _match(path, prefixes):
+                classes[cname] += s
+                tank += s
+                break
+        else:
+            for cname, prefixes in ACTIVE_CLASSES:
+                if _match(path, prefixes):
+                    classes[cname] += s
+                    break
+            else:
+                classes["other"] += s
+    onoise2 = onoise * onoise
+    if abs(total / onoise2 - 1) > SUM_TOLERANCE:
+        raise SimulationError(
+            f"noise: device contributions add to {total:.4e} V^2/Hz against "
+            f"the total {onoise2:.4e}")
+    if replica > 1e-9 * onoise2:
+        raise SimulationError("noise: the core-alone circuit reaches v(TP,TN)")
+    if tank <= 0:
+        raise SimulationError("noise: no contribution from the tank's loss")
+    return {
+        "onoise2_v2_hz": onoise2,
+        "inoise_a_rthz": inoise,
+        "tank_share": tank / onoise2,
+        "shares": {k: v / onoise2 for k, v in classes.items()},
+        "F": onoise2 / tank,
+    }
+
+
+# ------------------------------------------------------------- admittances
+
+def tank_from_ac(ac, f0_hz):
+    """G_tank = Re(Yw - Yc) at f0, the loaded Q from the slope of Im(Yw),
+    from the three-point .ac (Y = -1 / v across the 1 A ac source)."""
+    for need in ("frequency", "v(tp)", "v(tn)", "v(p2)", "v(n2)"):
+        if need not in ac:
+            raise SimulationError(f"ac: no {need} vector")
+    freq = [f.real for f in ac["frequency"]]
+    if len(freq) != 3 or abs(freq[1] / f0_hz - 1) > 1e-6:
+        raise SimulationError(f"ac: frequencies {freq}, expected three about {f0_hz}")
+    yw, yc = [], []
+    for i in range(3):
+        vw = ac["v(tp)"][i] - ac["v(tn)"][i]
+        vc = ac["v(p2)"][i] - ac["v(n2)"][i]
+        if abs(vw) == 0 or abs(vc) == 0:
+            raise SimulationError("ac: zero voltage across a driven port")
+        yw.append(-1 / vw)
+        yc.append(-1 / vc)
+    g_tank = (yw[1] - yc[1]).real
+    if not g_tank > 0:
+        raise SimulationError(f"ac: the tank's loss conductance is not positive ({g_tank})")
+    dimy_df = (yw[2].imag - yw[0].imag) / (freq[2] - freq[0])
+    q = loaded_q(f0_hz, dimy_df, g_tank)
+    return {
+        "g_tank_s": g_tank,
+        "r_p_ohm": 1 / g_tank,
+        "g_core_s": yc[1].real,
+        "c_tank_f": dimy_df / (4 * math.pi),
+        "q_loaded": q,
+    }
+
+
+# ------------------------------------------------------------------- runs
+
+def _temp_k(header):
+    """The corner's temperature: the header's .temp, which SIGNOFF_TEMP must
+    agree with when it is set."""
+    with open(header) as fh:
+        temps = re.findall(r"^\s*\.temp\s+(\S+)", fh.read(), re.M | re.I)
+    env = os.environ.get("SIGNOFF_TEMP")
+    if len(temps) != 1:
+        raise SimulationError(f"{header}: {len(temps)} .temp lines, expected one")
+    t_c = float(temps[0])
+    if env not in (None, "") and abs(float(env) - t_c) > 1e-9:
+        raise SimulationError(f"SIGNOFF_TEMP {env} and the header's .temp {t_c} differ")
+    return t_c + ZERO_C_IN_K
+
+
+def run_deck(workdir, header, netlist, root, code, f0_hz):
+    """Fill the deck, run ngspice in workdir/pn, return the three plots."""
+    rundir = os.path.join(workdir, "pn")
+    if os.path.isdir(rundir):
+        shutil.rmtree(rundir)
+    os.makedirs(rundir)
+    with open(DECK) as fh:
+        deck = fh.read()
+    subs = {
+        "@HEADER@": os.path.abspath(header),
+        "@NETLIST@": os.path.abspath(netlist),
+        "@CODE@": str(int(code)),
+        "@F0@": repr(float(f0_hz)),
+        "@FLO@": repr(float(f0_hz) * (1 - AC_SPAN)),
+        "@FHI@": repr(float(f0_hz) * (1 + AC_SPAN)),
+    }
+    for key, val in subs.items():
+        deck = deck.replace(key, val)
+    if re.search(r"@[A-Z0-9]+@", deck):
+        raise SimulationError("pn_noise.sp: a placeholder was left unfilled")
+    with open(os.path.join(rundir, "pn_noise.sp"), "w") as fh:
+        fh.write(deck)
+    # the kit's models need ngspice's HSPICE compatibility, read at start-up
+    with open(os.path.join(rundir, ".spiceinit"), "w") as fh:
+        fh.write("set ngbehavior=hsa\nset ng_nomodcheck\nset norefvalue\n"
+                 "set num_threads=1\n")
+    env = dict(os.environ, ROOT=os.path.abspath(root))
+    log = os.path.join(rundir, "pn_noise.log")
+    with open(log, "w") as out:
+        rc = subprocess.call(["ngspice", "-b", "pn_noise.sp"], cwd=rundir,
+                             stdout=out, stderr=subprocess.STDOUT, env=env)
+    with open(log, errors="replace") as fh:
+        text = fh.read()
+    errors = [ln for ln in text.splitlines()
+              if re.search(r"\berror\b|aborted|singular|timestep too small", ln, re.I)]
+    if rc != 0 or errors or "pn_noise_done = 1" not in text:
+        raise SimulationError(
+            f"ngspice failed (exit {rc}) in {rundir}: " + "; ".join(errors[:5]))
+    if re.search(r"Using KLU", text):
+        raise SimulationError(f"{log}: KLU in use, which breaks .noise")
+    noise = read_ascii_raw(os.path.join(rundir, "pn_noise.raw"),
+                           "Noise Spectral Density Curves")
+    op = read_ascii_raw(os.path.join(rundir, "pn_op.raw"), "Operating Point")
+    ac = read_ascii_raw(os.path.join(rundir, "pn_ac.raw"), "AC Analysis")
+    return noise, op, ac
+
+
+def estimate(workdir, header, netlist, root, code, f0_hz, vpp_diff, i_tail_a):
+    """The phase-noise estimate at one corner (see the module's docstring).
+    Returns pn_dbc_hz (L at 1 MHz with the derated Q, the figure of the
+    row), pn_raw_dbc_hz (with the linear tank's Q), F, q_loaded, q_eff,
+    p_sig_w, the tank's figures, the noise shares, and offsets_hz with
+    l_dbc_hz and l_raw_dbc_hz for a plot. Every figure is an estimate."""
+    for name, v in (("f0_hz", f0_hz), ("vpp_diff", vpp_diff), ("i_tail_a", i_tail_a)):
+        if not (isinstance(v, (int, float)) and math.isfinite(v) and v > 0):
+            raise ValueError(f"{name} must be finite and positive, got {v!r}")
+    temp_k = _temp_k(header)
+    noise, op, ac = run_deck(workdir, header, netlist, root, code, f0_hz)
+    ns = noise_shares(noise, f0_hz)
+    tank = tank_from_ac(ac, f0_hz)
+    # the noise's gain from ISEED to v(TP,TN) is the .ac's |Zw| at f0: a
+    # check that the two files are one circuit's
+    z_ac = abs(ac["v(tp)"][1] - ac["v(tn)"][1])
+    z_noise = noise["onoise_spectrum"][0] / noise["inoise_spectrum"][0]
+    if abs(z_noise / z_ac - 1) > 0.01:
+        raise SimulationError(
+            f"noise and ac disagree on |Z| at f0: {z_noise:.4g} against {z_ac:.4g} ohm")
+    i_op = op.get("i(@m.xdut.xcore.xmc.msky130_fd_pr__pfet_01v8_lvt[id])")
+    vcm = op.get("v(tp)")
+    if not i_op or not vcm or not abs(i_op[0]) > 0:
+        raise SimulationError("op: no tail current or tank voltage")
+    p_sig = p_sig_w(vpp_diff, tank["g_tank_s"])
+    r_eff = r_eff_large_signal(vpp_diff, i_tail_a)
+    q_eff, factor = derate_q(tank["q_loaded"], tank["r_p_ohm"], r_eff)
+    F = ns["F"]
+
+    def curve(q):
+        return [leeson_dbc_hz(df, f0_hz, F, temp_k, p_sig, q) for df in PLOT_OFFSETS_HZ]
+
+    result = {
+        "label": "estimate (Leeson on .noise and .ac of the whole circuit at its operating point)",
+        "code": int(code),
+        "f0_hz": float(f0_hz),
+        "temp_k": temp_k,
+        "vpp_diff": float(vpp_diff),
+        "i_tail_a": float(i_tail_a),
+        "i_tail_op_a": abs(i_op[0]),
+        "vcm_v": vcm[0],
+        "pn_dbc_hz": leeson_dbc_hz(OFFSET_HZ, f0_hz, F, temp_k, p_sig, q_eff),
+        "pn_raw_dbc_hz": leeson_dbc_hz(OFFSET_HZ, f0_hz, F, temp_k, p_sig, tank["q_loaded"]),
+        "F": F,
+        "inoise_a_rthz": ns["inoise_a_rthz"],
+        "tank_noise_a2_hz": ns["inoise_a_rthz"] ** 2 * ns["tank_share"],
+        "thermal_4ktg_a2_hz": 4 * K_BOLTZMANN * temp_k * tank["g_tank_s"],
+        "shares": ns["shares"],
+        "g_tank_s": tank["g_tank_s"],
+        "r_p_ohm": tank["r_p_ohm"],
+        "g_core_s": tank["g_core_s"],
+        "c_tank_f": tank["c_tank_f"],
+        "q_loaded": tank["q_loaded"],
+        "r_eff_ohm": r_eff,
+        "q_derate": factor,
+        "q_eff": q_eff,
+        "p_sig_w": p_sig,
+        "offsets_hz": list(PLOT_OFFSETS_HZ),
+        "l_dbc_hz": curve(q_eff),
+        "l_raw_dbc_hz": curve(tank["q_loaded"]),
+    }
+    return result
+
+
+REPORT_FIGURES = (
+    ("pn_dbc_hz", "pn_dbc_hz"),          # the row's figure: derated Q
+    ("pn_raw_dbc_hz", "pn_raw_dbc_hz"),  # the linear tank's Q, not derated
+    ("pn_f", "F"),
+    ("pn_q_loaded", "q_loaded"),
+    ("pn_q_eff", "q_eff"),
+    ("pn_q_derate", "q_derate"),
+    ("pn_p_sig_w", "p_sig_w"),
+    ("pn_g_tank_s", "g_tank_s"),
+    ("pn_r_p_ohm", "r_p_ohm"),
+    ("pn_r_eff_ohm", "r_eff_ohm"),
+    ("pn_inoise_a_rthz", "inoise_a_rthz"),
+    ("pn_i_tail_op_a", "i_tail_op_a"),
+    ("pn_code", "code"),
+    ("pn_f0_hz", "f0_hz"),
+)
+
+
+def report_lines(result):
+    """The estimate's figures as 'name = number' lines (lower case, as
+    signoff reads them); every one of them is a model estimate."""
+    lines = []
+    for name, key in REPORT_FIGURES:
+        v = result[key]
+        if not (isinstance(v, (int, float)) and math.isfinite(v)):
+            raise SimulationError(f"estimate: {key} is {v!r}")
+        lines.append(f"{name} = {v:.6g}")
+    return lines

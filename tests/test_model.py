@@ -1,0 +1,158 @@
+"""Tests of the model's equations and of its reading of ngspice output."""
+import math
+import os
+import sys
+import unittest
+
+import numpy as np
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+CASES = os.path.join(ROOT, "tests", "cases")
+
+from model import banlo_model as bm          # noqa: E402
+from model import ngspice, blocks           # noqa: E402
+
+
+class TankEquations(unittest.TestCase):
+    def test_lossless_known_answer(self):
+        # 5 nH with 1 pF: 1/(2 pi sqrt(5e-21)) = 2.25079 GHz
+        self.assertAlmostEqual(bm.tank_frequency(5e-9, 1e-12, 0.0) / 1e9, 2.250791, places=5)
+
+    def test_series_loss_lowers_the_frequency(self):
+        rs = bm.series_loss(5e-9)                       # Q 10 at 2.44 GHz: 7.665 ohm
+        self.assertAlmostEqual(rs, 7.6655, places=3)
+        f = bm.tank_frequency(5e-9, 1e-12, rs)
+        # omega^2 = 1/LC - (R/L)^2 = 2.0e20 - 2.35e18: 0.59% below the lossless 2.2508 GHz
+        self.assertAlmostEqual(f / 1e9, 2.237526, places=5)
+
+    def test_capacitance_is_the_inverse(self):
+        rs = bm.series_loss(5.38e-9)
+        for c in (0.3e-12, 0.6e-12, 0.95e-12):
+            f = bm.tank_frequency(5.38e-9, c, rs)
+            self.assertAlmostEqual(bm.tank_capacitance(5.38e-9, f, rs) / c, 1.0, places=9)
+
+    def test_too_much_loss_fails(self):
+        with self.assertRaises(ValueError):
+            bm.tank_frequency(1e-9, 1e-9, 100.0)
+
+
+class Code(unittest.TestCase):
+    def test_bits_in_follow_the_code_convention(self):
+        # a unit is switched in when its bit is 0
+        self.assertEqual(list(bm.bits_in(0)), [1] * 7)
+        self.assertEqual(list(bm.bits_in(127)), [0] * 7)
+        self.assertEqual(list(bm.bits_in(1)), [0, 1, 1, 1, 1, 1, 1])
+        self.assertEqual(list(bm.bits_in(64)), [1, 1, 1, 1, 1, 1, 0])
+
+    def test_code_out_of_range_fails(self):
+        for c in (-1, 128):
+            with self.assertRaises(ValueError):
+                bm.bits_in(c)
+
+    def test_side_adds_the_steps_of_bits_in(self):
+        s = bm.Side(100e-15, [1e-15 * 2 ** i for i in range(7)], 20e-15, 40e-15)
+        self.assertAlmostEqual(s.bank(127), 100e-15)
+        self.assertAlmostEqual(s.bank(0), 227e-15)
+        self.assertAlmostEqual(s.bank(126), 101e-15)
+        self.assertAlmostEqual(s.load(127), 160e-15)
+
+    def test_frequency_rises_with_the_code(self):
+        s = bm.Side(250e-15, [2.5e-15 * 2 ** i for i in range(7)], 25e-15, 40e-15)
+        core = bm.CoreCapacitance([(300e-15, 340e-15), (650e-15, 334e-15)])
+        m = bm.Model(5.38e-9, s, s, core)
+        c = m.curve()
+        self.assertLess(c[0], c[64])
+        self.assertLess(c[64], c[127])
+        self.assertEqual(bm.reversals(c), 0)
+
+
+class CoreLine(unittest.TestCase):
+    def test_interpolates_in_either_order(self):
+        a = bm.CoreCapacitance([(300e-15, 340e-15), (600e-15, 330e-15)])
+        b = bm.CoreCapacitance([(600e-15, 330e-15), (300e-15, 340e-15)])
+        for cc in (a, b):
+            self.assertAlmostEqual(cc(450e-15), 335e-15)
+            self.assertAlmostEqual(cc(100e-15), 340e-15)
+            self.assertAlmostEqual(cc(900e-15), 330e-15)
+
+    def test_no_run_fails(self):
+        with self.assertRaises(ValueError):
+            bm.CoreCapacitance()(1e-12)
+
+    def test_core_point_takes_out_known_and_wire(self):
+        l = 5.38e-9
+        rs = bm.series_loss(l)
+        f = bm.tank_frequency(l, 900e-15, rs)
+        load, cc = bm.core_point(l, f, 500e-15, 40e-15)
+        self.assertAlmostEqual(load / 1e-15, 540.0, places=6)
+        self.assertAlmostEqual(cc / 1e-15, 360.0, places=4)
+
+
+class Monotonicity(unittest.TestCase):
+    def test_step_ratio_known_answer(self):
+        c = np.cumsum([0, 1, 2, 4, 3])
+        self.assertAlmostEqual(bm.step_ratio(c), 4.0)
+        self.assertAlmostEqual(bm.step_ratio(c[::-1] * -1), 4.0)
+
+    def test_worst_in_either_order(self):
+        up = np.cumsum([0, 5.0, 1.0, 2.0])
+        down = np.cumsum([0, 1.0, 2.0, 5.0])
+        self.assertAlmostEqual(bm.step_ratio(up), 5.0)
+        self.assertAlmostEqual(bm.step_ratio(down), 5.0)
+
+    def test_reversal_and_flat_step_count(self):
+        self.assertEqual(bm.reversals([1, 2, 1.5, 3]), 1)
+        self.assertEqual(bm.reversals([1, 2, 2, 3]), 1)
+        self.assertEqual(bm.reversals([3, 2, 1, 0]), 3)
+        self.assertEqual(bm.step_ratio([1, 2, 2, 3]), math.inf)
+
+
+class Reading(unittest.TestCase):
+    def read(self, name):
+        return open(os.path.join(CASES, name)).read()
+
+    def test_figures_known_answer(self):
+        f = ngspice.parse_figures(self.read("model_log_ok.txt"), ["core_f_ghz"])
+        self.assertAlmostEqual(f["core_f_ghz"], 2.1789)
+        self.assertAlmostEqual(f["bank_c127_p_ff"], 250.0)   # the last print counts
+        self.assertNotIn("some_text_value", f)
+
+    def test_missing_figure_fails(self):
+        with self.assertRaises(ngspice.SimulationError):
+            ngspice.parse_figures(self.read("model_log_ok.txt"), ["core_vpp_v"])
+
+    def test_nan_fails(self):
+        with self.assertRaises(ngspice.SimulationError):
+            ngspice.parse_figures(self.read("model_log_nan.txt"), ["core_f_ghz"])
+
+    def test_error_line_fails(self):
+        with self.assertRaises(ngspice.SimulationError):
+            ngspice.parse_figures(self.read("model_log_error.txt"), ["core_f_ghz"])
+
+    def test_empty_log_fails(self):
+        with self.assertRaises(ngspice.SimulationError):
+            ngspice.parse_figures("", ["core_f_ghz"])
+
+    def test_fill_needs_every_field(self):
+        self.assertEqual(ngspice.fill("a @X@ b", {"X": 1}), "a 1 b")
+        with self.assertRaises(ngspice.SimulationError):
+            ngspice.fill("a @X@ @Y@", {"X": 1})
+        with self.assertRaises(ngspice.SimulationError):
+            ngspice.fill("a @X@", {"X": 1, "Z": 2})
+
+    def test_wire_loads_from_the_core(self):
+        p, n = blocks.wire_loads(os.path.join(CASES, "model_netlist_ok.spice"))
+        self.assertAlmostEqual(p, 40e-15)
+        self.assertAlmostEqual(n, 35e-15)
+
+    def test_missing_wire_load_fails(self):
+        with self.assertRaises(ngspice.SimulationError):
+            blocks.wire_loads(os.path.join(CASES, "model_netlist_nowire.spice"))
+
+    def test_harness_inductor(self):
+        self.assertAlmostEqual(blocks.harness_lh() / 1e-9, 5.38, places=6)
+
+
+if __name__ == "__main__":
+    unittest.main()

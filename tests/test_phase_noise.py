@@ -1,0 +1,290 @@
+"""Short tests of the phase-noise estimate in model/phase_noise.py.
+
+Known answers worked by hand, tight enough to catch a factor of 2 in F, Q or
+P_sig; the voltage-limit derating in both orders; and missing or garbled
+simulation output, which must raise. The hand-written inputs are
+tests/cases/pn_*. ngspice is stood in for by a short script that leaves the
+files a run would leave, so no test needs the kit.
+"""
+import importlib.util
+import math
+import os
+import shutil
+import stat
+import sys
+import tempfile
+import unittest
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.dirname(HERE)
+CASES = os.path.join(HERE, "cases")
+
+# loaded by path, so that the test needs nothing else of the model package
+_spec = importlib.util.spec_from_file_location(
+    "phase_noise", os.path.join(ROOT, "model", "phase_noise.py"))
+pn = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(pn)
+
+F0 = 2.44e9
+T_HOT = 398.15  # 125 C
+
+
+def case(name):
+    return os.path.join(CASES, name)
+
+
+class Leeson(unittest.TestCase):
+    def test_plan_figure(self):
+        # F 4, Q 7.5, 0.23 mW, 125 C, 1 MHz from 2.44 GHz:
+        # 2 F k T / P = 8 * 1.380649e-23 * 398.15 / 0.23e-3 = 1.9121e-16
+        # (f0 / (2 Q df))^2 = (2440 / 15)^2 = 26460.4; +1 -> 26461.4
+        # product 5.0598e-12 -> -112.96 dBc/Hz
+        self.assertAlmostEqual(pn.leeson_dbc_hz(1e6, F0, 4, T_HOT, 0.23e-3, 7.5),
+                               -112.96, delta=0.01)
+
+    def test_factor_two(self):
+        ref = pn.leeson_dbc_hz(1e6, F0, 4, T_HOT, 0.23e-3, 7.5)
+        self.assertAlmostEqual(pn.leeson_dbc_hz(1e6, F0, 8, T_HOT, 0.23e-3, 7.5) - ref,
+                               10 * math.log10(2), delta=1e-9)
+        self.assertAlmostEqual(pn.leeson_dbc_hz(1e6, F0, 4, T_HOT, 0.46e-3, 7.5) - ref,
+                               -10 * math.log10(2), delta=1e-9)
+        # doubling Q takes about 6 dB off where the f0/(2Q df) term rules
+        self.assertAlmostEqual(pn.leeson_dbc_hz(1e6, F0, 4, T_HOT, 0.23e-3, 15) - ref,
+                               -6.02, delta=0.01)
+
+    def test_corner_of_the_skirt(self):
+        # at df = f0 / (2 Q) the skirt equals the floor: 3.01 dB above it;
+        # the floor alone is 10 log10(1.9121e-16) = -157.19 dBc/Hz
+        q = 7.5
+        df = F0 / (2 * q)
+        self.assertAlmostEqual(pn.leeson_dbc_hz(df, F0, 4, T_HOT, 0.23e-3, q),
+                               -157.185 + 3.010, delta=0.01)
+        self.assertAlmostEqual(pn.leeson_dbc_hz(1e12, F0, 4, T_HOT, 0.23e-3, q),
+                               -157.185, delta=0.01)
+
+    def test_rejects_garbled_inputs(self):
+        for args in ((1e6, F0, 0.5, T_HOT, 1e-4, 8),      # F under 1
+                     (1e6, F0, 4, T_HOT, 0.0, 8),          # no power
+                     (1e6, F0, 4, T_HOT, 1e-4, float("nan")),
+                     (1e6, F0, 4, -1.0, 1e-4, 8)):
+            with self.assertRaises(ValueError):
+                pn.leeson_dbc_hz(*args)
+
+    def test_signal_power(self):
+        # 2 V pp differential: 0.7071 V rms, 0.5 V^2, into 1 mS: 0.5 mW
+        self.assertAlmostEqual(pn.p_sig_w(2.0, 1e-3), 0.5e-3, delta=1e-12)
+
+
+class Derating(unittest.TestCase):
+    def test_r_eff(self):
+        # 1.75 V pp, 1.1 mA: pi * 0.875 / 2.2e-3 = 1249.5 ohm
+        self.assertAlmostEqual(pn.r_eff_large_signal(1.75, 1.1e-3), 1249.50, delta=0.01)
+
+    def test_voltage_limited_derates(self):
+        q, factor = pn.derate_q(8.0, 1500.0, 1200.0)
+        self.assertAlmostEqual(factor, 0.8, delta=1e-12)
+        self.assertAlmostEqual(q, 6.4, delta=1e-12)
+
+    def test_current_limited_keeps_q(self):
+        q, factor = pn.derate_q(8.0, 1200.0, 1500.0)
+        self.assertEqual(factor, 1.0)
+        self.assertEqual(q, 8.0)
+
+    def test_rejects_garbled(self):
+        with self.assertRaises(ValueError):
+            pn.derate_q(8.0, 0.0, 1200.0)
+        with self.assertRaises(ValueError):
+            pn.r_eff_large_signal(1.75, float("nan"))
+
+
+class NoiseFile(unittest.TestCase):
+    def test_known_shares(self):
+        data = pn.read_ascii_raw(case("pn_noise_ok.raw"), "Noise Spectral Density Curves")
+        ns = pn.noise_shares(data, F0)
+        # pair 2 x 9e-18, inductor 2 x 1e-18 V^2/Hz: F = 20e-18 / 2e-18 = 10
+        self.assertAlmostEqual(ns["F"], 10.0, delta=1e-9)
+        self.assertAlmostEqual(ns["shares"]["pair"], 0.9, delta=1e-9)
+        self.assertAlmostEqual(ns["shares"]["inductor"], 0.1, delta=1e-9)
+        self.assertAlmostEqual(ns["inoise_a_rthz"], math.sqrt(2e-17) / 400, delta=1e-20)
+
+    def test_missing(self):
+        with self.assertRaises(pn.SimulationError):
+            pn.read_ascii_raw(case("pn_noise_absent.raw"), "Noise Spectral Density Curves")
+
+    def test_nan(self):
+        with self.assertRaises(pn.SimulationError):
+            pn.read_ascii_raw(case("pn_noise_nan.raw"), "Noise Spectral Density Curves")
+
+    def test_short(self):
+        with self.assertRaises(pn.SimulationError):
+            pn.read_ascii_raw(case("pn_noise_short.raw"), "Noise Spectral Density Curves")
+
+    def test_old_plot_left_by_a_failed_run(self):
+        # a failed .noise leaves the operating point as the current plot
+        with self.assertRaises(pn.SimulationError):
+            pn.read_ascii_raw(case("pn_noise_opplot.raw"), "Noise Spectral Density Curves")
+
+    def test_non_positive_density(self):
+        data = pn.read_ascii_raw(case("pn_noise_zero.raw"), "Noise Spectral Density Curves")
+        with self.assertRaises(pn.SimulationError):
+            pn.noise_shares(data, F0)
+
+    def test_contributions_must_add_up(self):
+        data = pn.read_ascii_raw(case("pn_noise_unsummed.raw"), "Noise Spectral Density Curves")
+        with self.assertRaises(pn.SimulationError):
+            pn.noise_shares(data, F0)
+
+    def test_wrong_frequency(self):
+        data = pn.read_ascii_raw(case("pn_noise_ok.raw"), "Noise Spectral Density Curves")
+        with self.assertRaises(pn.SimulationError):
+            pn.noise_shares(data, 2.0e9)
+
+
+# ---- a known tank, written as ngspice's three-point .ac would leave it
+G_TANK = 0.7e-3          # S, differential
+Q_TANK = 8.0
+C_TOTAL = Q_TANK * G_TANK / (2 * math.pi * F0)   # resonant at F0 with L below
+C_CORE = 0.12e-12
+L_TANK = 1 / ((2 * math.pi * F0) ** 2 * C_TOTAL)
+# the core's own conductance: the net -2.5 mS makes |Zw| = 400 ohm at F0,
+# as the noise case's onoise / inoise
+G_CORE = -3.2e-3
+
+
+def write_ac(path, g_core=G_CORE):
+    fs = [F0 * (1 - pn.AC_SPAN), F0, F0 * (1 + pn.AC_SPAN)]
+    lines = ["Title: hand-written tank", "Date: (none)", "Plotname: AC Analysis",
+             "Flags: complex", "No. Variables: 5", "No. Points: 3", "Variables:",
+             "\t0\tfrequency\tfrequency", "\t1\tv(tp)\tvoltage", "\t2\tv(tn)\tvoltage",
+             "\t3\tv(p2)\tvoltage", "\t4\tv(n2)\tvoltage", "Values:"]
+    for i, f in enumerate(fs):
+        w = 2 * math.pi * f
+        yc = complex(g_core, w * C_CORE)
+        yr = complex(G_TANK, w * (C_TOTAL - C_CORE) - 1 / (w * L_TANK))
+        vw = -1 / (yr + yc)
+        vc = -1 / yc
+        vals = [complex(f, 0), vw / 2, -vw / 2, vc / 2, -vc / 2]
+        lines.append(f" {i}\t{vals[0].real!r},{vals[0].imag!r}")
+        lines += [f"\t{v.real!r},{v.imag!r}" for v in vals[1:]]
+        lines.append("")
+    with open(path, "w") as fh:
+        fh.write("\n".join(lines) + "\n")
+
+
+OP_RAW = """Title: hand-written operating point
+Date: (none)
+Plotname: Operating Point
+Flags: real
+No. Variables: 2
+No. Points: 1
+Variables:
+\t0\tv(tp)\tvoltage
+\t1\ti(@m.xdut.xcore.xmc.msky130_fd_pr__pfet_01v8_lvt[id])\tcurrent
+Values:
+ 0\t7.4e-01
+\t1.11e-03
+
+"""
+
+FAKE_NGSPICE = """#!{python}
+import os, shutil, sys
+mode = os.environ["PN_FAKE_MODE"]
+src = os.environ["PN_FAKE_SRC"]
+deck = open(sys.argv[-1]).read()
+assert "@F0@" not in deck and "ISEED" in deck
+if mode != "nowrite":
+    shutil.copy(os.path.join(src, "noise.raw"), "pn_noise.raw")
+shutil.copy(os.path.join(src, "op.raw"), "pn_op.raw")
+shutil.copy(os.path.join(src, "ac.raw"), "pn_ac.raw")
+if mode == "error":
+    print("Error: no such plot named noise1")
+print("pn_noise_done = 1")
+sys.exit(int(mode == "exit"))
+"""
+
+
+class Estimate(unittest.TestCase):
+    def setUp(self):
+        self.tmp = tempfile.mkdtemp(prefix="pn_test_")
+        self.src = os.path.join(self.tmp, "src")
+        self.bin = os.path.join(self.tmp, "bin")
+        self.work = os.path.join(self.tmp, "work")
+        for d in (self.src, self.bin, self.work):
+            os.makedirs(d)
+        shutil.copy(case("pn_noise_ok.raw"), os.path.join(self.src, "noise.raw"))
+        with open(os.path.join(self.src, "op.raw"), "w") as fh:
+            fh.write(OP_RAW)
+        write_ac(os.path.join(self.src, "ac.raw"))
+        fake = os.path.join(self.bin, "ngspice")
+        with open(fake, "w") as fh:
+            fh.write(FAKE_NGSPICE.format(python=sys.executable))
+        os.chmod(fake, os.stat(fake).st_mode | stat.S_IEXEC)
+        self.header = os.path.join(self.tmp, "header.spice")
+        with open(self.header, "w") as fh:
+            fh.write("* hand-written header\n.temp 125\n.param vdd=1.62\n")
+        self.netlist = os.path.join(self.tmp, "cells.spice")
+        with open(self.netlist, "w") as fh:
+            fh.write("* no cells\n")
+        self.env = dict(os.environ)
+        os.environ["PATH"] = self.bin + os.pathsep + os.environ["PATH"]
+        os.environ["PN_FAKE_SRC"] = self.src
+        os.environ.pop("SIGNOFF_TEMP", None)
+
+    def tearDown(self):
+        os.environ.clear()
+        os.environ.update(self.env)
+        shutil.rmtree(self.tmp)
+
+    def run_estimate(self, mode, i_tail=1.2e-3):
+        os.environ["PN_FAKE_MODE"] = mode
+        return pn.estimate(self.work, self.header, self.netlist, ROOT, 99, F0, 2.0, i_tail)
+
+    def test_known_answer(self):
+        r = self.run_estimate("ok")
+        self.assertAlmostEqual(r["g_tank_s"], G_TANK, delta=1e-9)
+        self.assertAlmostEqual(r["q_loaded"], Q_TANK, delta=1e-4)
+        self.assertAlmostEqual(r["F"], 10.0, delta=1e-9)
+        self.assertAlmostEqual(r["p_sig_w"], 0.35e-3, delta=1e-12)
+        # F 10, Q 8, 0.35 mW, 125 C: 2 F k T / P = 3.1412e-16,
+        # (2440 / 16)^2 + 1 = 23257.25, product 7.3055e-12: -111.36 dBc/Hz
+        self.assertAlmostEqual(r["pn_raw_dbc_hz"], -111.36, delta=0.01)
+        # R_eff = pi * 1.0 / 2.4e-3 = 1309.0 ohm against R_p 1428.6: Q x 0.9163
+        # = 7.330, -110.60 dBc/Hz
+        self.assertAlmostEqual(r["q_eff"], 7.330, delta=0.001)
+        self.assertAlmostEqual(r["pn_dbc_hz"], -110.60, delta=0.01)
+        self.assertEqual(len(r["offsets_hz"]), len(r["l_dbc_hz"]))
+        self.assertIn("estimate", r["label"])
+        lines = pn.report_lines(r)
+        self.assertIn("pn_dbc_hz = -110.604", lines)
+        self.assertIn("pn_raw_dbc_hz = -111.364", lines)
+
+    def test_current_limited_not_derated(self):
+        r = self.run_estimate("ok", i_tail=1.0e-3)   # R_eff 1570.8 > R_p
+        self.assertEqual(r["q_eff"], r["q_loaded"])
+        self.assertEqual(r["pn_dbc_hz"], r["pn_raw_dbc_hz"])
+
+    def test_error_in_log(self):
+        with self.assertRaises(pn.SimulationError):
+            self.run_estimate("error")
+
+    def test_exit_status(self):
+        with self.assertRaises(pn.SimulationError):
+            self.run_estimate("exit")
+
+    def test_noise_file_not_written(self):
+        with self.assertRaises(pn.SimulationError):
+            self.run_estimate("nowrite")
+
+    def test_noise_and_ac_of_different_circuits(self):
+        write_ac(os.path.join(self.src, "ac.raw"), g_core=-2.5e-3)  # |Zw| 556 ohm
+        with self.assertRaises(pn.SimulationError):
+            self.run_estimate("ok")
+
+    def test_temperature_disagrees(self):
+        os.environ["SIGNOFF_TEMP"] = "27"
+        with self.assertRaises(pn.SimulationError):
+            self.run_estimate("ok")
+
+
+if __name__ == "__main__":
+    unittest.main()

@@ -386,3 +386,90 @@ schematic (`--schematic`).
    5 ps maxstep (the figure is a count, not a frequency); the sleep bench
    holds its zero seed for 50 ns instead of making a breakpoint every
    100 ps. Not yet measured in a whole CI run.
+
+## The model (model/)
+
+1. **The core run's bank loss drew DC current.** Failed: the first model
+   bench at ss_hot gave the core run at code 0 a steady swing of 1.06 V pp
+   against 1.74 V in the whole circuit. Cause: the bank's loss conductance
+   (324 uS a side at ss_hot, code 0) was a bench resistor from each tank
+   side to ground, which at DC drew about 230 uA a side of the tail's
+   1.1 mA from the tank's common mode; the bank's loss is behind its MIM
+   and draws none. Fix: each conductance sits behind a 100 pF bench DC
+   block (0.65 ohm at 2.44 GHz); the core run's swing then came within
+   0.05 V of the whole circuit's at tt.
+2. **The loads' measured admittance left the core run's swing short.**
+   Failed: with the CML and restorers replaced by their admittance from a
+   sine drive (0.56 V amplitude at 2.62 GHz, tt: 26.7 fF and 84.6 uS a
+   side, against 25.5 fF and 110 uS from .ac), the core run swung 2.10 V pp
+   at code 127 against 2.25 V in the whole circuit, and the core's
+   capacitance, which moves by about 40 fF a volt of swing (the fill's C-V
+   and the pair in triode), came out 5 to 15 fF a side off: model errors of
+   +0.4 to +0.9%. Cause: the restorers' input current over the tank's own
+   waveform (flattened at its trough) is not what an ideal sine drive
+   draws. Fix: the core run carries the loads as transistors, with bench
+   C and G only for the bank; the loads' .ac capacitance stays the model's
+   load term (R8).
+3. **The bank's .ac capacitance is high at a large swing.** Failed: with
+   the swing right, the model was 0.58% low at code 127 (tt). Cause: an off
+   unit's switch nodes swing with the tank through its MIM, and their
+   junctions and keepers over that swing average to less than their
+   small-signal capacitance: a sine drive of the extracted bank at the
+   core run's swing gave 8.3 fF a side less than its .ac at code 127 and 2
+   to 4 fF less at code 0. Fix: the model adds that difference (dC_swing)
+   as a straight line in the code, and the core run is repeated on the
+   bank's large-signal values. Model errors at tt: +0.04, -0.01 and -0.04%
+   at codes 0, 64 and 127 (a hand run of the model's steps on the tt
+   corner's header; the recorded runs are in doc/runs/model/).
+4. **Hand runs disagreed with signoff's runs by 0.14%.** A core deck run
+   by hand gave 2.6393 GHz where the same deck under signoff gave 2.6355.
+   Cause: signoff runs ngspice with its own init file (ngbehavior=hsa,
+   among others), which the hand run lacked. Fix: every model run goes
+   through signoff (`signoff sim ... model`), and hand runs set
+   SPICE_USERINIT_DIR to a copy of that init.
+
+## Phase-noise estimate (model/phase_noise.py)
+
+1. **F is twice the plan's; the stretch is missed.** Failed: ss_hot, code
+   99, estimate -110.5 dBc/Hz derated (-111.7 raw) against the -112 stretch
+   and the plan's -113 (F 8.4, loaded Q 8.65, 0.27 mW; a first cut with the
+   code taken from the README's figures). Cause: at the balanced operating
+   point the pair is at its start-up gm, about 3.5 times the tank's loss
+   (R9); its channel noise is 88% of the noise across the tank, the
+   inductor 9%. The operating-point .noise overstates the pair's
+   cycle-averaged noise and cannot see tail-noise upconversion. Fix: none
+   for the -105 row; the stretch would need a smaller start-up gm, against
+   R9's loop gain of 3, or an amplitude control. Open.
+2. **A save list dropped the noise generators.** A `save` before `.noise`
+   left the noise plot with only the saved vectors and no per-device
+   contributions. Fix: the noise runs before any save.
+3. **A failed .noise left the old plot.** After an aborted noise run,
+   `setplot noise1` failed and `write` saved the operating-point plot under
+   the noise file's name. Fix: the reader checks each file's plot name,
+   point count, frequency and values.
+
+## Self-test logic (rtl/banlo_selftest.sv)
+
+1. **The reset test read every output unknown.** The first reset run
+   printed x_outputs = 16: every output unknown 1 ns after reset, before
+   any clock edge. Cause: in the bench, rst_n was given 0 in its
+   declaration, so it never had a falling edge and the flops reset on that
+   edge stayed X until the first clock. Fix: rst_n starts unknown and is
+   driven low at time 0, as from power-up; all 16 bits are then known at
+   all 12 check points. The RTL was not changed.
+2. **The bench's code monitor raced TEST.** It reported 131 sequence
+   errors on a passing sweep: it sampled the code at the reference's
+   falling edge, saw the old pll_code at TEST's rise and stamped each
+   change half a cycle late (a settle wait of 1984.4 ns read for 2000 ns).
+   Fix: change times are taken from an event on the code itself, and the
+   monitor starts 1 ns after TEST rises.
+3. **A flat step is caught only when its counts come out equal.** A count
+   over a fixed window is off by up to one either way, so two codes of
+   equal frequency give counts equal or one apart: a flat step, or a
+   reversal under one count (250 kHz at the tank), can pass. The 2.02-count
+   window makes any step of 0.50 MHz or more rise and any 0.50 MHz
+   reversal fall. The bench puts its flat pair at 2.5 GHz, where 64 us
+   holds exactly 10,000 DIV16 periods, so that case tests the comparison
+   itself. Open risk, not simulated: a synchroniser that resolves late can
+   add one DIV16 edge at either end of a window; two such rare events on
+   neighbouring codes could make a 2.02-count step read flat.
