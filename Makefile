@@ -9,7 +9,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNERS := tt ss_hot ss_cold ff_cold
 
-.PHONY: main test deps unit signoff bank review codestep settle crossings model curve selftest clean
+.PHONY: main test deps unit signoff bank review codestep settle crossings model curve monotonic selftest flow clean
 comma := ,
 
 deps:
@@ -26,7 +26,7 @@ unit: deps
 
 # signoff's last line is its verdict; only SIGNOFF PASS is signed off.
 signoff: deps layout
-	@echo "open items (signoff/pending):"; cat signoff/pending
+	@echo "open items (signoff/pending):"; if [ -s signoff/pending ]; then cat signoff/pending; else echo "  none"; fi
 	@rc=0; for c in $(CONFIGS); do signoff run $$c || rc=1; done; exit $$rc
 
 test: unit
@@ -100,6 +100,18 @@ curve:
 	{ echo "# GENERATED FILE: written by make curve from doc/runs/model/curve_tt.txt,"; \
 	  echo "# the model's f(code) at tt (make model); lines: code f_hz"; \
 	  cat doc/runs/model/curve_tt.txt; } > tests/cases/selftest_curve_tt.txt
+
+# The monotonic and step_ratio rows' bench with its 40 fixed-seed samples
+# at tt, as signoff run takes them, recorded.
+monotonic: deps layout
+	@mkdir -p doc/runs/monotonic
+	signoff sim signoff/banlo.toml monotonic --corner tt --samples 40 -j 4 \
+	  --out build/signoff/monotonic | tee doc/runs/monotonic/monotonic_tt_40.txt
+
+# The self-test logic through the stock OpenROAD flow, outside signoff
+# (build/flow/).
+flow:
+	bash flow/run_flow.sh
 
 # The self-test logic's benches in Icarus, outside signoff.
 selftest:

@@ -79,10 +79,17 @@ undrawn design that has not been run again.
        over 8 samples, bankstep, extracted bank). The self-test's wait must
        be set from a new ``make codestep`` run before the logic is built.
    * - R8 the model left out the loads on the tank
-     - not run yet: the model is not built (signoff/pending)
-     - not run yet. The loads it needs are measured: CML 13.7 to 14.5 fF a
-       side (cmlcap), restorers 10.6 to 12.7 fF (restcap, first circuit),
-       the bank's extraction in every bench.
+     - ``make model`` (doc/runs/model/): the command bench model at every
+       corner; row model_agreement (CI)
+     - The model adds the CML's and the restorers' input capacitance in
+       TEST low from their .ac at 2.44 GHz (24.7 to 26.0 fF a side), the
+       core straps' wire estimate (40 fF a side, read from banlo_core),
+       the extracted bank's C(127) and per-bit steps from its .ac, the
+       bank's large-signal term (-2 to -10 fF a side) and the core's
+       large-signal capacitance from core runs with the bank's values and
+       the loads in place (design notes, model). Against the whole circuit
+       at codes 0, 64 and 127: worst error 0.040% tt, 0.105% ss_hot,
+       0.155% ss_cold, 0.079% ff_cold (1% or less: met; aim 0.3%: met).
    * - R9 the pair's gm was overstated
      - ``sim corecap ss_hot``
      - Small-signal loop gain 3.52 at ss_hot, code 0 (extracted bank, L_half
@@ -131,15 +138,21 @@ undrawn design that has not been run again.
        cut from 11 to 7 fingers (design notes, frequency plan).
    * - D5 the tank is voltage-limited
      - dco at every corner prints trough_min_v (CI); scratch tails of 20 and
-       18 fingers at ss_hot
+       18 fingers at ss_hot; ``make model`` (phase noise, ss_hot)
      - **Not met; trade recorded.** Smallest single-ended tank voltage of
        codes 0, 64, 127: -0.012 V tt, -0.009 ss_hot, -0.004 ss_cold,
        -0.013 ff_cold (CI; code 127 is the deepest). A tail of 20 fingers
        gave 0.119/0.051/-0.002 V at ss_hot with a loop gain of 3.02, one of
        18 fingers 0.162/0.073/0.008 V and 2.75 (under R9's 3): code 127
        stays voltage-limited at any tail that starts code 0 with a loop
-       gain of 3. The phase-noise estimate (the model, pending) must derate
-       the tank Q for the triode loading (design notes, D5).
+       gain of 3. The phase-noise estimate counts the triode loading by a
+       large-signal parallel resistance, R_eff = pi V_amp / (2 I_tail),
+       derating Q by R_eff/R_p where that is under the linear tank's R_p
+       (model/phase_noise.py): at ss_hot, code 99 (2.441 GHz), R_eff 1473
+       ohm against R_p 1425 ohm, so no derating applies there (the swing,
+       2.10 V pp, is above the current-limited value); estimate -113.3
+       dBc/Hz at 1 MHz (``make model``; -105 or better: met; stretch -112:
+       met; F 8.4, loaded Q 8.66, 0.39 mW in the tank).
    * - D6 a listed parent hid its child's layout
      - every whole-circuit run (CI): the run's cells.spice holds
        "banlo_bank, extracted by Magic"
