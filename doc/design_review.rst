@@ -71,13 +71,17 @@ undrawn design that has not been run again.
      - Code 64, TEST high less TEST low: 0.182 MHz tt, 0.143 ss_hot,
        0.189 ss_cold, 0.124 ff_cold (goal under one LSB, about 3 MHz): met.
    * - R7 a code step had no settling budget
-     - ``make codestep`` (first circuit); bankstep with mismatch (CI)
-     - First circuit: the frequency stays within one LSB after 257 ns (ss_hot,
-       0 to 127) and 83 ns (ff_cold). Not run again on the drawn bank: the
-       keepers now carry about 2.5 times the current, so the switched-out
-       nodes return faster (slowest bit-6 node 0.47 to 0.80 us at ss_cold
-       over 8 samples, bankstep, extracted bank). The self-test's wait must
-       be set from a new ``make codestep`` run before the logic is built.
+     - ``make codestep`` (doc/runs/codestep/codestep.txt) at ff_cold and
+       ss_hot, extracted bank; bankstep with mismatch (CI); the self-test
+       logic's wait (rtl/banlo_selftest.sv, tests/rtl/tb_selftest.sv)
+     - The frequency stays within one LSB of its final value after 68.3 ns
+       (ss_hot, 0 to 127), 62.2 ns (ff_cold, 0 to 127) and 50.7 ns or less
+       at the 63/64 carry either way; 127 to 0 settles in 34 ns or less.
+       The self-test waits 64 reference cycles (2.0 us) after each code:
+       more than twice the slowest switched-out node's return to VOFF that
+       the recovery rows allow (1 us; 801 ns worst, ss_cold, CI), and 29
+       times the measured frequency settling: met. The bench checks each
+       window opens at least 2.0 us after its code change.
    * - R8 the model left out the loads on the tank
      - ``make model`` (doc/runs/model/): the command bench model at every
        corner; row model_agreement (CI)
