@@ -9,7 +9,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNERS := tt ss_hot ss_cold ff_cold
 
-.PHONY: main test deps unit signoff bank review codestep settle crossings model curve monotonic selftest flow clean
+.PHONY: main test deps unit signoff bank review codestep settle crossings model curve monotonic selftest flow plots startup_envelope clean
 comma := ,
 
 deps:
@@ -112,6 +112,24 @@ monotonic: deps layout
 # (build/flow/).
 flow:
 	bash flow/run_flow.sh
+
+# The datasheet's plots, doc/img/dsh_*.png (tools/plots.py): the model's curves
+# from the runs that `make model` recorded (doc/runs/model/) and the start-up
+# envelope at ss_hot (doc/runs/startup/), made from one start-up run (about 15
+# minutes) when its file is missing, or again with `make plots STARTUP=1`.
+STARTUP_ENV := doc/runs/startup/envelope_ss_hot.txt
+plots: deps
+	@$(PYTHON) -c 'import matplotlib' 2>/dev/null || $(PYTHON) -m pip install --no-cache-dir --quiet matplotlib
+	@if [ -n "$(STARTUP)" ] || [ ! -r $(STARTUP_ENV) ]; then $(MAKE) --no-print-directory startup_envelope; fi
+	$(PYTHON) tools/plots.py
+
+# One start-up run at ss_hot, its printed figures recorded, reduced to the
+# tank swing per period (the waveforms stay in build/, never committed).
+startup_envelope: deps layout
+	@mkdir -p doc/runs/startup
+	set -o pipefail; signoff sim signoff/banlo.toml startup --corner ss_hot --out build/signoff/startup_env \
+	  | tee doc/runs/startup/startup_ss_hot.txt
+	$(PYTHON) tools/startup_envelope.py --out build/signoff/startup_env --corner ss_hot
 
 # The self-test logic's benches in Icarus, outside signoff.
 selftest:
