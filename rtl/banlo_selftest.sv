@@ -53,9 +53,9 @@ module banlo_selftest (
   localparam int WINDOW_CYCLES = 2048;
 
   // Bound on the wait for the counter to stop after the window closes: the
-  // flag takes 3 DIV16 edges (at most 3 x 7.3 ns at the lowest f(0) of
-  // 2.18 GHz) and 2 reference cycles; 64 cycles (2.0 us) means a DIV16 that
-  // has stopped.
+  // flag takes 3 DIV16 edges (at most 3 x 7.9 ns at the lowest f(0), about
+  // 2.03 GHz at ss_cold) and 2 reference cycles; 64 cycles (2.0 us) means a
+  // DIV16 that has stopped.
   localparam int STOP_CYCLES = 64;
 
   // Counter width: at most 175 MHz x 64 us = 11,200 counts < 2^14 = 16,384.

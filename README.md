@@ -42,7 +42,11 @@ the run that made it: "CI" is `signoff run` on signoff/banlo.toml as
 ss_hot 1.62 V 125 C, ss_cold 1.62 V -40 C, ff_cold 1.98 V -40 C, with the res
 and cap corners that go with the process); `sim BENCH C` is `signoff sim
 signoff/banlo.toml BENCH --corner C`; the make targets record their output
-in doc/runs/. Nothing here comes from the model, which is not built yet.
+in doc/runs/. The model's rows say "model" (the Python model, model/, with
+its parameters from block runs at the same corner) or "estimate" (its
+Leeson phase-noise estimate). The datasheet (doc/datasheet.md) gives every
+row with its limit, worst figure, margin and source, the pins, the
+operating range, the model's parameters and the main curves.
 
 ### Every row at the locked corners (CI)
 
@@ -90,9 +94,13 @@ temperature, and every block's shortest bench met its rows; `make settle`
 0.17 MHz (ss_hot) above a 150 ns run's final value; small-signal loop gain
 at ss_hot, code 0: 3.27 (R9, 3 or more; scratch `sim corecap ss_hot` of the
 present core, not recorded); with the start-up seed cut tenfold, t90 at
-ss_hot moves by 0.93 ns (R5, under 2 ns; doc/runs/seedcut_ss_hot.txt). Not run again on the present design: `make
-codestep` (R7; its first-circuit figures are in doc/runs/first_circuit/) and
-`make review`.
+ss_hot moves by 0.93 ns (R5, under 2 ns; doc/runs/seedcut_ss_hot.txt);
+`make codestep` (R7, doc/runs/codestep/): the frequency within one LSB
+68.3 ns after a 0 to 127 step at ss_hot (62.2 ns at ff_cold) and 50.7 ns
+or less after the 63/64 carry, against the self-test's 2.0 us wait; `make
+model` and `make monotonic` (doc/runs/model/, doc/runs/monotonic/), the
+model's rows as CI runs them. Not run again on the present design: `make
+review` (its blocks' own benches at every corner).
 
 
 ### Schematic against extracted bank
@@ -180,9 +188,15 @@ On a fresh machine, two commands do all the set-up and work:
 `make test` is the test command that CI (`.ci/run`) runs; it draws the
 bank (`make layout`: build/gds/banlo_bank.gds, never committed), runs
 `signoff run` on signoff/banlo.toml (the whole circuit with the extracted
-bank) and signoff/bank.toml (the bank alone: DRC, LVS, extraction, its
+bank, the model, the self-test logic's benches and flow, and the planted
+faults) and signoff/bank.toml (the bank alone: DRC, LVS, extraction, its
 planted fault), and ends on signoff's verdict; `.ci/run` prints the minutes
-it took. Longer runs, recorded in doc/runs/: `make review` (the design
+it took. Longer runs, recorded in doc/runs/: `make model` (the model bench
+at every corner: its figures, f(code) and phase-noise curves), `make
+monotonic` (40 mismatch seeds on the model), `make curve` (the self-test
+bench's curve, tests/cases/selftest_curve_tt.txt, from `make model`'s tt
+run), `make plots` (the datasheet's PNGs), `make selftest` and `make flow`
+(the logic's benches and flow outside signoff), `make review` (the design
 review's runs and the blocks' own benches at every corner), `make codestep`
 (code-step settling, R7; about 45 minutes), `make settle` (the frequency
 window against a 150 ns run, D8), `make crossings` (each block's shortest
