@@ -164,10 +164,13 @@ undrawn design that has not been run again.
        includes cells/banlo_dco.spice. Fixed.
    * - D7 CI was over its aim before extraction
      - .ci/run on a clean clone on 8 cores, with the extracted bank
-     - **Not met in the last whole run**: 30 minutes, then 36 once the
-       bank's mismatch rows ran at every corner (clean clone, 8 cores,
-       .ci/run prints it). The prescale and sleep benches were shortened
-       after it (design notes, CI time); not yet measured whole. The README's table gives each bench's run time from that
+     - **Not met**: 45 minutes for the whole project (dfaed0a: the model,
+       its 40-seed monotonic bench, the self-test logic and its flow, three
+       planted faults), against the 30-minute aim; 36 minutes before the
+       model and logic were built, 30 before the bank's mismatch rows ran
+       at every corner. The rows sum to about 15,500 s of simulation and
+       the faults phase takes 765 s of wall time after them (design notes,
+       CI time). The README's table gives each bench's run time from that
        run's folders. The frequency benches start from an EN-high operating
        point and read 16 periods (D8), which halved their transients.
    * - D8 frequency was read before it settled

@@ -51,10 +51,12 @@ operating range, the model's parameters and the main curves.
 ### Every row at the locked corners (CI)
 
 From the last `.ci/run` on a clean clone (8 cores; the tree of commit
-40455e6, before the prescale and sleep benches were shortened; SIGNOFF OPEN: every
-built row met, the model and the self-test logic pending). The bracket rows
-take each process corner at both ends of supply and temperature, which
-covers ss_cold; the mismatch rows take 8 fixed-seed samples a corner.
+dfaed0a, whose circuits, benches, model and logic are those of this
+README; 45 minutes): **SIGNOFF PASS** on signoff/banlo.toml and on
+signoff/bank.toml, nothing pending. The bracket rows take each process
+corner at both ends of supply and temperature, which covers ss_cold; the
+mismatch rows take 8 fixed-seed samples a corner, the model's monotonic
+rows 40.
 
 | row (limit) | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
@@ -70,7 +72,16 @@ covers ss_cold; the mismatch rows take 8 fixed-seed samples a corner.
 | prescale_exact, TEST high, codes 0 and 127 (0 edges) | 0 | 0 | 0 | 0 |
 | pushing, code 64, 1.62-1.98 V (20 MHz/V or less) | 15.4 | 14.1 | 16.0 | 18.1 |
 | pushing_stretch (5 MHz/V, gates nothing) | missed | missed | missed | missed |
-| sleep_current (project row): EN low, beyond the 50 uA reference (10 uA or less) | 1.04 uA | 1.05 uA | 0.83 uA | 1.22 uA |
+| model_agreement: model against transistors, worst of codes 0, 64, 127 (1% or less; model) | 0.040% | 0.105% | 0.155% | 0.079% |
+| phase_noise at 1 MHz from 2.44 GHz (-105 dBc/Hz or better; estimate, Leeson from .noise) | | -113.3 | | |
+| phase_noise_stretch (-112 dBc/Hz, gates nothing) | | met | | |
+| monotonic: codes that fail to rise, 40 mismatch seeds of the extracted bank (0; model) | 0 | | | |
+| step_ratio: largest over smallest step, 40 seeds (2.5 or less; model) | 1.743 | | | |
+| selftest_bench: failed checks around the model's tt curve (0; Icarus) | 0 | | | |
+| selftest_reset: outputs unknown after reset (0; Icarus) | 0 | | | |
+| flow_clean: routed violations, sky130hd stock flow (0) | 0 | | | |
+| flow_slack: worst setup or hold slack, slow and fast, 5% derate (0 ns or more) | 0.102 ns | | | |
+| sleep_current (project row): EN low, beyond the 50 uA reference (10 uA or less) | 1.05 uA | 1.05 uA | 0.83 uA | 1.22 uA |
 | cml_swing (project row): OUTP-OUTN into the divider's latch pair (0.6 V pp or more) | 1.588 | 1.360 | 1.506 | 1.555 |
 | cml_swing_mismatch (project row): from a 0.8 V pp tank, 8 samples (0.6 V pp or more) | | 0.823 | | |
 | testpath_mismatch (project row): restorer and divider at 3.3 GHz, 8 samples (0 edges) | | | 0 | |
@@ -109,7 +120,8 @@ The same whole circuit (fill, tail and L_half 5.38 nH as set for the drawn
 bank) with the bank's schematic (no wire loads) and with its extraction.
 Step ratio is (f(127)/f(0))^3, the largest over the smallest step that the
 1/sqrt(C) law gives for a bank linear in the code (no mismatch; the
-specification's step_ratio row is the model's, not built yet).
+specification's step_ratio row is the model's: 1.743 at worst over 40
+seeds at tt, CI).
 
 | figure, tt | schematic bank | extracted bank | run |
 |---|---|---|---|
@@ -135,32 +147,41 @@ met4, one control track a bit.
 
 ![The drawn bank](doc/img/banlo_bank.png)
 
+Planted faults (CI, each a patch applied to a copy): restorer_wide_inv2
+caught by restorer_stability (40.9 deg at ss_cold); logic_rise_ge (a >= in
+the self-test's rise test) caught by selftest_bench (4 failed checks);
+dco_bank_bits_crossed (the top level's bank bits 5 and 6 crossed) caught by
+model_agreement (3.5 to 5.8% at every corner); in signoff/bank.toml the
+drawn bank's ON5/ON6 bus merge caught by LVS.
+
 ### Run times (D7)
 
-Each bench's wall time a run in the last `.ci/run` (from its run folders;
-8 cores, one ngspice thread a run; the extracted bank in every
-whole-circuit run). That run took 36 minutes (an earlier one on the same
-design, before the bank's mismatch rows ran at every corner, 30): over the
-30-minute aim. After it the prescale bench's maxstep went from 3 to 5 ps
-and its transients to 150 and 125 ns (one run at ss_cold, with one other
-simulation beside it: 677 s, against 1245 s in that CI run), and the sleep
-bench holds its zero seed for 50 ns instead of making a breakpoint every
-100 ps (one run at ff_cold: 140 s); no whole CI run has measured the sum
-since.
+Each bench's wall time a run in the last `.ci/run` (dfaed0a; from its run
+folders; 8 cores, one ngspice thread a run; the extracted bank in every
+whole-circuit run). That run took 45 minutes: over the 30-minute aim (D7,
+not met). The summed simulation time of signoff/banlo.toml's rows is about
+15,500 s, and its faults phase took 765 s of wall time after them (the
+crossed-bank fault reruns the model bench at every corner): about 17,000 s
+summed in all, so a machine with 2 cores would need well over 2 hours.
 
 | bench | runs | seconds a run | summed seconds |
 |---|---|---|---|
-| prescale (TEST high, codes 0 and 127) | 4 | 1245 to 1419 | 5236 |
-| startup (from sleep, codes 0 and 127, 100 ns) | 4 | 882 to 955 | 3700 |
-| bracket (codes 0 and 127) | 12 | 157 to 212 | 2170 |
-| dco (codes 0, 64, 127 and 64 with TEST high) | 4 | 364 to 393 | 1503 |
-| sleep (four states) | 4 | 335 to 397 | 1447 |
-| pushing (three supplies) | 4 | 245 to 268 | 1033 |
-| bankstep (8 samples a corner) | 32 | 17 to 41 | 810 |
-| bankmm (8 samples a corner) | 32 | 15 to 32 | 603 |
-| cml_block (8 samples, ss_hot) | 8 | 42 to 44 | 344 |
-| testpath (8 samples, ss_cold) | 8 | 24 to 28 | 202 |
-| restorer_loop | 4 | 1 | 4 |
+| startup (from sleep, codes 0 and 127, 100 ns) | 4 | 723 to 836 | 3094 |
+| prescale (TEST high, codes 0 and 127) | 4 | 719 to 782 | 3002 |
+| bracket (codes 0 and 127) | 12 | 148 to 173 | 1890 |
+| model (block runs, model, whole circuit at codes 0, 64, 127, phase noise) | 4 | 333 to 356 | 1364 |
+| dco (codes 0, 64, 127 and 64 with TEST high) | 4 | 307 to 321 | 1255 |
+| monotonic (40 mismatch samples at tt) | 40 | 27 to 35 | 1202 |
+| pushing (three supplies) | 4 | 251 to 260 | 1021 |
+| bankstep (8 samples a corner) | 32 | 15 to 33 | 713 |
+| bankmm (8 samples a corner) | 32 | 15 to 32 | 629 |
+| sleep (four states) | 4 | 128 to 156 | 562 |
+| cml_block (8 samples, ss_hot) | 8 | 46 to 49 | 376 |
+| testpath (8 samples, ss_cold) | 8 | 26 to 27 | 212 |
+| flow (OpenROAD, two cores) | 1 | 160 | 160 |
+| selftest (Icarus) | 1 | 60 | 60 |
+| restorer_loop | 4 | 1 | 3 |
+| faults of signoff/banlo.toml (wall time of the phase) | 3 | | 765 |
 | signoff/bank.toml: DRC, LVS, extraction, bankalone, fault (wall time of the whole configuration) | | | about 60 |
 
 

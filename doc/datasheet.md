@@ -66,7 +66,51 @@ banlo_selftest (rtl/banlo_selftest.sv, standard cells):
 Limit, worst figure over the corners (or samples) the row is judged at,
 margin to the limit, source and run.
 
-ROWS_TABLE
+| row | limit | worst | unit | where | margin | source | run |
+|---|---|---|---|---|---|---|---|
+| main_tt: smallest steady tank swing, codes 0, 64, 127 | >= 0.8 | 1.962 | V pp | tt | +1.162 V | extracted | CI, dco |
+| main_corners: the same at every corner | >= 0.8 | 1.743 | V pp | ss_hot | +0.943 V | extracted | CI, dco |
+| power: TEST low, code 64, 1.8 V, 27 C | <= 15 | 6.94 | mW | tt | 8.06 mW | extracted | CI, dco |
+| code0_below: f(0), every corner, both ends of supply and temperature | <= 2.36 | 2.3223 | GHz | ff, 125 C, 1.62 V | 37.7 MHz (1.6%) | extracted | CI, bracket |
+| code127_above: f(127), the same | >= 2.52 | 2.5779 | GHz | ss, -40 C, 1.98 V | 57.9 MHz (2.3%) | extracted | CI, bracket |
+| startup_time: EN to 90% of the final swing, ss_hot 1.62 V | <= 150 | 7.44 | ns | ss_hot | 142.6 ns | extracted | CI, startup |
+| startup_swing: final swing after EN | >= 0.8 | 1.778 | V pp | ss_hot | +0.978 V | extracted | CI, startup |
+| restorer_startup: EN to a full-swing restored clock | <= 150 | 11.95 | ns | ss_cold | 138 ns | extracted | CI, startup |
+| restorer_stability: phase margin of the restorer's self-bias loop | >= 60 | 68.2 | deg | ss_cold | +8.2 deg | schematic (restorer) | CI, restorer_loop |
+| prescale_exact: DIV16 edges against 16 tank edges, TEST high, codes 0 and 127 | 0 | 0 | edges | every corner | met | extracted | CI, prescale |
+| pushing: code 64, 1.62 to 1.98 V | <= 20 | 18.07 | MHz/V | ff_cold | 1.93 MHz/V | extracted | CI, pushing |
+| pushing_stretch (gates nothing) | <= 5 | 18.07 | MHz/V | ff_cold | missed by 13.1 | extracted | CI, pushing |
+| model_agreement: model against transistors, codes 0, 64, 127 | <= 1 | 0.155 | % | ss_cold | 0.845 points | model and extracted | CI, model |
+| phase_noise: 1 MHz from 2.44 GHz | <= -105 | -113.3 | dBc/Hz | ss_hot | 8.3 dB | estimate (model) | CI, model |
+| phase_noise_stretch (gates nothing) | <= -112 | -113.3 | dBc/Hz | ss_hot | 1.3 dB | estimate (model) | CI, model |
+| monotonic: codes that fail to rise, 40 mismatch seeds of the bank | 0 | 0 | codes | tt, 40 seeds | met | model (bank extracted, each seed) | CI, monotonic |
+| step_ratio: largest over smallest step, 40 seeds | <= 2.5 | 1.743 |  | tt, seed 31 | 0.757 | model (bank extracted, each seed) | CI, monotonic |
+| selftest_bench: failed checks of the bench around the model | 0 | 0 | checks | tt curve | met | RTL, Icarus | CI, selftest |
+| selftest_reset: outputs unknown after reset | 0 | 0 | outputs |  | met | RTL, Icarus | CI, selftest |
+| flow_clean: routed DRC, antenna and routing violations | 0 | 0 | violations |  | met | OpenROAD flow, sky130hd | CI, flow |
+| flow_slack: worst setup or hold slack, slow and fast, 5% derate | >= 0 | 0.102 | ns | fast, hold | 0.102 ns | OpenROAD flow, sky130hd | CI, flow |
+
+The project's own rows (signoff/banlo.toml and signoff/bank.toml):
+
+| row | limit | worst | unit | where | margin | source | run |
+|---|---|---|---|---|---|---|---|
+| sleep_current: EN low, beyond the 50 uA reference | <= 10 | 1.23 | uA | ff_cold | 8.77 uA | extracted | CI, sleep |
+| cml_swing: OUTP-OUTN into the divider's latch pair, codes 0, 64, 127 | >= 0.6 | 1.360 | V pp | ss_hot | +0.760 V | extracted | CI, dco |
+| cml_swing_mismatch: from a 0.8 V pp tank, 8 samples | >= 0.6 | 0.823 | V pp | ss_hot | +0.223 V | schematic (CML) | CI, cml_block |
+| testpath_mismatch: restorer and divider at 3.3 GHz, 0.2 V, 8 samples | 0 | 0 | edges | ss_cold | met | schematic (restorer, divider) | CI, testpath |
+| bank_node_a/b_recovery: probed switched-out node back at VOFF, 8 samples | <= 1000 | 534 | ns | ss_cold | 466 ns | extracted bank on the bias block | CI, bankstep |
+| bank_nodes_a/b_recovery_all: slowest of the 128 bit-6 nodes, 8 samples | <= 1000 | 801 | ns | ss_cold | 199 ns | extracted bank on the bias block | CI, bankstep |
+| bank_carry_steps: smallest carry of either side, 8 samples | > 0 | 1.525 | fF | ff_cold | 1.525 fF | extracted bank on the bias block | CI, bankmm |
+| bank_unit_con_sigma / coff_sigma: one unit's spread, 8 samples | <= 0.04 | 0.0225 / 0.0057 | fF | ss_hot / ss_cold | 0.0175 fF | extracted bank on the bias block | CI, bankmm |
+| bank_carry_step (signoff/bank.toml): the bank alone | > 0 | 1.595 | fF | ff_cold | 1.595 fF | extracted bank alone | CI, bankalone |
+
+The drawn bank (signoff/bank.toml, CI): zero DRC errors (the kit's KLayout
+deck and Magic's full rules), LVS match, extraction; SIGNOFF PASS. The
+whole project (CI, dfaed0a): SIGNOFF PASS on both configurations.
+"extracted" in these tables means the whole circuit as transistors with the
+drawn bank's extraction (each run's cells.spice holds "banlo_bank,
+extracted by Magic"); signoff's own table labels these rows "met on the
+schematic".
 
 ## Curves
 
@@ -173,8 +217,39 @@ the count is read once the counter has stopped. Each code's count must be
 strictly above the previous code's; the first that is not is reported. A
 whole sweep takes about 8.5 ms.
 
-SELFTEST_TABLE
+| figure | value | run |
+|---|---|---|
+| reference, window, settle wait | 32 MHz; 2048 cycles (64 us); 64 cycles (2.0 us) | rtl/banlo_selftest.sv |
+| sweep time, codes 0 to 127 | about 8.5 ms | tests/rtl/tb_selftest.sv (53.5 ms simulated for its cases) |
+| bench cases | PASS on the model's tt curve; reversals at 1, at the 63/64 carry and at 127 give fail codes 1, 64, 127; a flat step fails; 0.50 MHz steps pass; TEST dropped mid-sweep restarts; a dead or stopping DIV16 fails: 0 failed checks | CI, selftest |
+| reset test | 0 unknown output bits at 12 check points | CI, selftest |
+| cells (sky130hd), area | 500 logic cells, 89 flops; design area 5305 um2 (44% of its core; a 115 x 115 um die) | CI, flow |
+| slack, slow (ss 1.60 V -40 C) / fast (ff 1.95 V -40 C), 5% derate | setup 0.430 / 3.641 ns, hold 0.367 / 0.102 ns | CI, flow |
 
 ## Not met, not run
 
-NOTMET_LIST
+- pushing_stretch (5 MHz/V) is missed at every corner: 14.1 to 18.1
+  MHz/V (CI). The largest term is the swing's growth with VDD in a
+  voltage-limited tank (design notes, pushing).
+- The tank's trough is not brought to 0.1 V (D5): -0.013 to -0.004 V (CI,
+  dco); a smaller tail would leave code 0 under R9's loop gain of 3. The
+  phase-noise estimate counts the triode loading; at ss_hot it finds none
+  to derate.
+- C_off/C_u is 0.38/0.39 on the drawn bank against the plan's 0.33 budget
+  (bankalone, tt); the coverage rows it served are met.
+- The fill's capacitance is not flat within 5% over the swing (R1; first
+  circuit): its large-signal value is in the model's C_core.
+- The monotonic bench leaves out the bank's large-signal term; with it the
+  model's nominal step ratio is 0.9 to 1.5% higher (model bench, every
+  corner).
+- After start-up from sleep the swing overshoots and is still falling
+  slowly 100 ns after EN (start-up plot); its final value is not settled
+  within the record.
+- The phase noise is an estimate from .noise at the operating point
+  (ngspice has no periodic noise analysis): F 8.4 is twice the plan's, set
+  by the pair's channel noise at its start-up gm.
+- Not run: the self-test logic against the transistor DCO in one
+  simulation (the logic's bench runs around the model's curve); `make
+  review` on the present design; the whole CI on a 2-core machine (about
+  17,000 s of simulation summed: well over 2 hours).
+- CI takes 45 minutes on 8 cores against the 30-minute aim (D7).

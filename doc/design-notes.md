@@ -473,3 +473,15 @@ schematic (`--schematic`).
    itself. Open risk, not simulated: a synchroniser that resolves late can
    add one DIV16 edge at either end of a window; two such rare events on
    neighbouring codes could make a 2.02-count step read flat.
+
+## CI time with the model and the logic (D7)
+
+1. **CI at 45 minutes.** Failed: the `.ci/run` on a clean clone of dfaed0a
+   took 45 minutes on 8 cores (aim 30; SIGNOFF PASS). Cause: the rows sum
+   to about 15,500 s of simulation: start-up (4 x 780 s) and prescale
+   (4 x 750 s) are 40% of it; the model bench adds 4 x 345 s, the
+   monotonic bench 40 x 30 s; the faults phase, which starts after the
+   rows, took 765 s of wall time, most of it the crossed-bank fault's four
+   model runs. Fix: not yet; the start-up transient (100 ns; the swing is
+   still falling slowly at its end, doc/img/dsh_startup.png) and the
+   whole-circuit windows are where time could go. Open.
