@@ -2,9 +2,10 @@
 
 Known answers worked by hand, tight enough to catch a factor of 2 in F, Q or
 P_sig; the voltage-limit derating in both orders; and missing or garbled
-simulation output, which must raise. The hand-written inputs are
-tests/cases/pn_*. ngspice is stood in for by a short script that leaves the
-files a run would leave, so no test needs the kit.
+simulation output, which must raise. The inputs are written by the tests
+themselves in ngspice's ASCII raw form (write_raw), each a small table of
+hand-chosen values. ngspice is stood in for by a short script that leaves
+the files a run would leave, so no test needs the kit.
 """
 import importlib.util
 import math
@@ -17,7 +18,6 @@ import unittest
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(HERE)
-CASES = os.path.join(HERE, "cases")
 
 # loaded by path, so that the test needs nothing else of the model package
 _spec = importlib.util.spec_from_file_location(
@@ -29,8 +29,70 @@ F0 = 2.44e9
 T_HOT = 398.15  # 125 C
 
 
-def case(name):
-    return os.path.join(CASES, name)
+NOISE_PLOT = "Noise Spectral Density Curves"
+
+
+def write_raw(path, plotname, variables, points, flags="real", npoints=None):
+    """An ngspice ASCII raw file: variables [(name, kind)], points a list of
+    rows of values (complex for a complex plot); npoints may claim another
+    count of points than the rows hold."""
+    lines = ["Title: hand-written case for tests/test_phase_noise.py", "Date: (none)",
+             f"Plotname: {plotname}", f"Flags: {flags}",
+             f"No. Variables: {len(variables)}",
+             f"No. Points: {len(points) if npoints is None else npoints}", "Variables:"]
+    lines += [f"\t{i}\t{name}\t{kind}" for i, (name, kind) in enumerate(variables)]
+    lines.append("Values:")
+    fmt = (lambda v: f"{v.real!r},{v.imag!r}") if flags == "complex" else repr
+    for i, row in enumerate(points):
+        lines.append(f" {i}\t{fmt(row[0])}")
+        lines += [f"\t{fmt(v)}" for v in row[1:]]
+        lines.append("")
+    with open(path, "w") as fh:
+        fh.write("\n".join(lines) + "\n")
+
+
+# The noise case at F0: pair 2 x 9e-18 V^2/Hz (each as its total, thermal and
+# flicker parts), inductor 2 x 1e-18, a driver and the core-alone circuit at
+# zero; onoise^2 = 2e-17, |Z| = 400 ohm, so inoise = sqrt(2e-17) / 400.
+PAIR1 = "onoise.m.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8"
+PAIR2 = "onoise.m.xdut.xcore.xm2.msky130_fd_pr__nfet_01v8"
+NOISE_OK = [
+    ("frequency", "frequency", 2.44e9),
+    ("inoise_spectrum", "current-density", math.sqrt(2e-17) / 400),
+    ("onoise_spectrum", "voltage-density", math.sqrt(2e-17)),
+    (PAIR1, "voltage-density", 3.0e-09),
+    (PAIR1 + ".id", "voltage-density", 2.9e-09),
+    (PAIR1 + ".1overf", "voltage-density", math.sqrt(9e-18 - 2.9e-09 ** 2)),
+    (PAIR2, "voltage-density", 3.0e-09),
+    (PAIR2 + ".id", "voltage-density", 3.0e-09),
+    ("onoise_r.xind.r1", "voltage-density", 1.0e-09),
+    ("onoise_r.xind.r1_thermal", "voltage-density", 1.0e-09),
+    ("onoise_r.xind.r2", "voltage-density", 1.0e-09),
+    ("onoise_r.xind.r2_thermal", "voltage-density", 1.0e-09),
+    ("onoise_rd0", "voltage-density", 0.0),
+    ("onoise.m.xc2.xm1.msky130_fd_pr__nfet_01v8", "voltage-density", 0.0),
+]
+
+
+def write_noise(path, rows=NOISE_OK, plotname=NOISE_PLOT, drop_values=0):
+    """The noise case, or a variant of it; drop_values leaves the last
+    values out while the header still counts them."""
+    values = [v for _, _, v in rows]
+    write_raw(path, plotname, [(n, k) for n, k, _ in rows],
+              [values[:len(values) - drop_values]])
+
+
+def noise_case(tmp, **variant):
+    path = os.path.join(tmp, "noise.raw")
+    write_noise(path, **variant)
+    return path
+
+
+def replaced(index, value):
+    rows = list(NOISE_OK)
+    name, kind, _ = rows[index]
+    rows[index] = (name, kind, value)
+    return rows
 
 
 class Leeson(unittest.TestCase):
@@ -98,9 +160,17 @@ class Derating(unittest.TestCase):
 
 
 class NoiseFile(unittest.TestCase):
+    def setUp(self):
+        self.tmp = tempfile.mkdtemp(prefix="pn_noise_")
+
+    def tearDown(self):
+        shutil.rmtree(self.tmp, ignore_errors=True)
+
+    def read(self, **variant):
+        return pn.read_ascii_raw(noise_case(self.tmp, **variant), NOISE_PLOT)
+
     def test_known_shares(self):
-        data = pn.read_ascii_raw(case("pn_noise_ok.raw"), "Noise Spectral Density Curves")
-        ns = pn.noise_shares(data, F0)
+        ns = pn.noise_shares(self.read(), F0)
         # pair 2 x 9e-18, inductor 2 x 1e-18 V^2/Hz: F = 20e-18 / 2e-18 = 10
         self.assertAlmostEqual(ns["F"], 10.0, delta=1e-9)
         self.assertAlmostEqual(ns["shares"]["pair"], 0.9, delta=1e-9)
@@ -109,35 +179,38 @@ class NoiseFile(unittest.TestCase):
 
     def test_missing(self):
         with self.assertRaises(pn.SimulationError):
-            pn.read_ascii_raw(case("pn_noise_absent.raw"), "Noise Spectral Density Curves")
+            pn.read_ascii_raw(os.path.join(self.tmp, "absent.raw"), NOISE_PLOT)
 
     def test_nan(self):
         with self.assertRaises(pn.SimulationError):
-            pn.read_ascii_raw(case("pn_noise_nan.raw"), "Noise Spectral Density Curves")
+            self.read(rows=replaced(3, float("nan")))
 
     def test_short(self):
         with self.assertRaises(pn.SimulationError):
-            pn.read_ascii_raw(case("pn_noise_short.raw"), "Noise Spectral Density Curves")
+            self.read(drop_values=4)
 
     def test_old_plot_left_by_a_failed_run(self):
         # a failed .noise leaves the operating point as the current plot
+        path = os.path.join(self.tmp, "noise.raw")
+        write_raw(path, "Operating Point", [("v(tp)", "voltage"), ("v(tn)", "voltage")],
+                  [[0.7426041493294759, 0.7426041493294759]])
         with self.assertRaises(pn.SimulationError):
-            pn.read_ascii_raw(case("pn_noise_opplot.raw"), "Noise Spectral Density Curves")
+            pn.read_ascii_raw(path, NOISE_PLOT)
 
     def test_non_positive_density(self):
-        data = pn.read_ascii_raw(case("pn_noise_zero.raw"), "Noise Spectral Density Curves")
+        data = self.read(rows=replaced(2, 0.0))
         with self.assertRaises(pn.SimulationError):
             pn.noise_shares(data, F0)
 
     def test_contributions_must_add_up(self):
-        data = pn.read_ascii_raw(case("pn_noise_unsummed.raw"), "Noise Spectral Density Curves")
+        # the second pair device left out: the parts sum to 11e-18 of 20e-18
+        data = self.read(rows=[r for r in NOISE_OK if not r[0].startswith(PAIR2)])
         with self.assertRaises(pn.SimulationError):
             pn.noise_shares(data, F0)
 
     def test_wrong_frequency(self):
-        data = pn.read_ascii_raw(case("pn_noise_ok.raw"), "Noise Spectral Density Curves")
         with self.assertRaises(pn.SimulationError):
-            pn.noise_shares(data, 2.0e9)
+            pn.noise_shares(self.read(), 2.0e9)
 
 
 # ---- a known tank, written as ngspice's three-point .ac would leave it
@@ -153,22 +226,17 @@ G_CORE = -3.2e-3
 
 def write_ac(path, g_core=G_CORE):
     fs = [F0 * (1 - pn.AC_SPAN), F0, F0 * (1 + pn.AC_SPAN)]
-    lines = ["Title: hand-written tank", "Date: (none)", "Plotname: AC Analysis",
-             "Flags: complex", "No. Variables: 5", "No. Points: 3", "Variables:",
-             "\t0\tfrequency\tfrequency", "\t1\tv(tp)\tvoltage", "\t2\tv(tn)\tvoltage",
-             "\t3\tv(p2)\tvoltage", "\t4\tv(n2)\tvoltage", "Values:"]
-    for i, f in enumerate(fs):
+    rows = []
+    for f in fs:
         w = 2 * math.pi * f
         yc = complex(g_core, w * C_CORE)
         yr = complex(G_TANK, w * (C_TOTAL - C_CORE) - 1 / (w * L_TANK))
         vw = -1 / (yr + yc)
         vc = -1 / yc
-        vals = [complex(f, 0), vw / 2, -vw / 2, vc / 2, -vc / 2]
-        lines.append(f" {i}\t{vals[0].real!r},{vals[0].imag!r}")
-        lines += [f"\t{v.real!r},{v.imag!r}" for v in vals[1:]]
-        lines.append("")
-    with open(path, "w") as fh:
-        fh.write("\n".join(lines) + "\n")
+        rows.append([complex(f, 0), vw / 2, -vw / 2, vc / 2, -vc / 2])
+    write_raw(path, "AC Analysis", [("frequency", "frequency"), ("v(tp)", "voltage"),
+                                    ("v(tn)", "voltage"), ("v(p2)", "voltage"),
+                                    ("v(n2)", "voltage")], rows, flags="complex")
 
 
 OP_RAW = """Title: hand-written operating point
@@ -211,7 +279,7 @@ class Estimate(unittest.TestCase):
         self.work = os.path.join(self.tmp, "work")
         for d in (self.src, self.bin, self.work):
             os.makedirs(d)
-        shutil.copy(case("pn_noise_ok.raw"), os.path.join(self.src, "noise.raw"))
+        write_noise(os.path.join(self.src, "noise.raw"))
         with open(os.path.join(self.src, "op.raw"), "w") as fh:
             fh.write(OP_RAW)
         write_ac(os.path.join(self.src, "ac.raw"))
