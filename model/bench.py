@@ -88,11 +88,11 @@ def main():
     whole = blocks.whole(workdir, header, netlist, AGREEMENT_CODES)
     worst = 0.0
     for c in AGREEMENT_CODES:
-        err = abs(curve[c] - whole[c]["f"]) / whole[c]["f"] * 100
+        err = (curve[c] - whole[c]["f"]) / whole[c]["f"] * 100
         pr("f_tr_code%d_ghz" % c, whole[c]["f"] / 1e9)
         pr("f_model_code%d_ghz" % c, curve[c] / 1e9)
-        pr("err_code%d_pct" % c, (curve[c] - whole[c]["f"]) / whole[c]["f"] * 100)
-        worst = max(worst, err)
+        pr("err_code%d_pct" % c, err)
+        worst = max(worst, abs(err))
     pr("freq_err_pct", worst)
 
     code_pn = int(np.argmin(np.abs(curve - F_PN)))
@@ -115,6 +115,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (SimulationError, phase_noise.SimulationError, ValueError, OSError) as e:
+    except (SimulationError, ValueError, OSError) as e:
         print("model: %s" % e, file=sys.stderr, flush=True)
         sys.exit(1)

@@ -41,8 +41,9 @@ def wire_loads(netlist):
     return found["CWP"], found["CWN"]
 
 
-def _fields(header, netlist, root=ROOT, **more):
-    f = {"HEADER": header, "NETLIST": netlist}
+def _fields(header, netlist, **more):
+    """A block deck's fields: the corner's header, the cells and the root."""
+    f = {"HEADER": header, "NETLIST": netlist, "ROOT": ROOT}
     f.update(more)
     return f
 
@@ -69,7 +70,7 @@ def loads(workdir, header, netlist, test=0):
     """C and G a side of the CML and the restorers in TEST state `test`."""
     need = ["loads_c_p_ff", "loads_c_n_ff", "loads_g_p_us", "loads_g_n_us"]
     r = ngspice.run("loads_ac_test%d" % test, "loads_ac.sp",
-                    _fields(header, netlist, ROOT=ROOT, TEST=test), workdir, need)
+                    _fields(header, netlist, TEST=test), workdir, need)
     return {s: {"c": r["loads_c_%s_ff" % s] * 1e-15, "g": r["loads_g_%s_us" % s] * 1e-6}
             for s in ("p", "n")}
 
@@ -77,7 +78,7 @@ def loads(workdir, header, netlist, test=0):
 def core(workdir, header, netlist, l_half, known_c, known_g, test, tag):
     """One core run with known C and G a side (dicts p, n): its frequency (Hz)
     and differential swing (V pp)."""
-    fields = _fields(header, netlist, ROOT=ROOT, LH="%.6gn" % (l_half * 1e9), TEST=int(test),
+    fields = _fields(header, netlist, LH="%.6gn" % (l_half * 1e9), TEST=int(test),
                      CP="%.4f" % (known_c["p"] * 1e15), CN="%.4f" % (known_c["n"] * 1e15),
                      GP="%.5f" % (known_g["p"] * 1e6), GN="%.5f" % (known_g["n"] * 1e6))
     r = ngspice.run("core_tran_" + tag, "core_tran.sp", fields, workdir,
@@ -93,7 +94,7 @@ def whole(workdir, header, netlist, codes=(0, 64, 127)):
     with open(os.path.join(ROOT, "benches", "lib", "banlo_top.spice")) as f:
         harness = f.read()
     harness = harness.replace("$ROOT", ROOT)
-    fields = _fields(header, netlist, ROOT=ROOT, CODES=" ".join(str(c) for c in codes),
+    fields = _fields(header, netlist, CODES=" ".join(str(c) for c in codes),
                      SEEDCTL=seedctl, HARNESS=harness)
     need = []
     for c in codes:
@@ -145,9 +146,8 @@ def characterise(workdir, header, netlist, l_half, wire, bank_r, loads_r, test=0
         counted = 0.5 * (c_ls["p"] + c_ls["n"] + loads_r["p"]["c"] + loads_r["n"]["c"])
         load, c_core = core_point(l_half, f, counted, 0.5 * (wire[0] + wire[1]))
         cc.points.append((load, c_core))
-        runs[code] = {"f_ac": f1, "vpp_ac": vpp1, "c_ac": c_ss, "f": f, "vpp": vpp, "c_core": c_core,
-                      "load": load, "swing": {s: c_ls[s] - c_ss[s] for s in ("p", "n")},
-                      "g_ls": g_ls}
+        runs[code] = {"f_ac": f1, "vpp_ac": vpp1, "c_ac": c_ss, "vpp": vpp, "c_core": c_core,
+                      "swing": {s: c_ls[s] - c_ss[s] for s in ("p", "n")}}
     if tuple(codes) != (0, 127):
         raise ValueError("the model's straight lines run from code 0 to 127")
     tp, tn = [Side(bank_r[s]["c127"], bank_r[s]["dc"], loads_r[s]["c"], w,

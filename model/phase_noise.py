@@ -70,6 +70,8 @@ import re
 import shutil
 import subprocess
 
+from .ngspice import SimulationError, fill
+
 K_BOLTZMANN = 1.380649e-23
 ZERO_C_IN_K = 273.15
 
@@ -102,10 +104,6 @@ ACTIVE_CLASSES = (
 )
 # The core-alone circuit of the deck: it must add nothing to v(TP,TN).
 REPLICA = ("xb2.", "xc2.", "rref2", "iac2", "lt1", "lt2", "iref2")
-
-
-class SimulationError(RuntimeError):
-    """A simulation failed or its output is missing or garbled."""
 
 
 # ---------------------------------------------------------------- equations
@@ -363,25 +361,19 @@ def run_deck(workdir, header, netlist, root, code, f0_hz):
         shutil.rmtree(rundir)
     os.makedirs(rundir)
     with open(DECK) as fh:
-        deck = fh.read()
-    subs = {
-        "@HEADER@": os.path.abspath(header),
-        "@NETLIST@": os.path.abspath(netlist),
-        "@CODE@": str(int(code)),
-        "@F0@": repr(float(f0_hz)),
-        "@FLO@": repr(float(f0_hz) * (1 - AC_SPAN)),
-        "@FHI@": repr(float(f0_hz) * (1 + AC_SPAN)),
-    }
-    for key, val in subs.items():
-        deck = deck.replace(key, val)
-    if re.search(r"@[A-Z0-9]+@", deck):
-        raise SimulationError("pn_noise.sp: a placeholder was left unfilled")
+        deck = fill(fh.read(), {
+            "HEADER": os.path.abspath(header),
+            "NETLIST": os.path.abspath(netlist),
+            "CODE": str(int(code)),
+            "F0": repr(float(f0_hz)),
+            "FLO": repr(float(f0_hz) * (1 - AC_SPAN)),
+            "FHI": repr(float(f0_hz) * (1 + AC_SPAN)),
+        })
     with open(os.path.join(rundir, "pn_noise.sp"), "w") as fh:
         fh.write(deck)
-    # the kit's models need ngspice's HSPICE compatibility, read at start-up
-    with open(os.path.join(rundir, ".spiceinit"), "w") as fh:
-        fh.write("set ngbehavior=hsa\nset ng_nomodcheck\nset norefvalue\n"
-                 "set num_threads=1\n")
+    # ngspice takes its start-up settings (the kit's HSPICE compatibility
+    # among them) from the init file that signoff names in the environment,
+    # as every other block run of the model does
     env = dict(os.environ, ROOT=os.path.abspath(root))
     log = os.path.join(rundir, "pn_noise.log")
     with open(log, "w") as out:

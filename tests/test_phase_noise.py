@@ -7,7 +7,6 @@ themselves in ngspice's ASCII raw form (write_raw), each a small table of
 hand-chosen values. ngspice is stood in for by a short script that leaves
 the files a run would leave, so no test needs the kit.
 """
-import importlib.util
 import math
 import os
 import shutil
@@ -19,11 +18,8 @@ import unittest
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(HERE)
 
-# loaded by path, so that the test needs nothing else of the model package
-_spec = importlib.util.spec_from_file_location(
-    "phase_noise", os.path.join(ROOT, "model", "phase_noise.py"))
-pn = importlib.util.module_from_spec(_spec)
-_spec.loader.exec_module(pn)
+sys.path.insert(0, ROOT)
+from model import phase_noise as pn   # noqa: E402
 
 F0 = 2.44e9
 T_HOT = 398.15  # 125 C

@@ -14,30 +14,10 @@ banlo model: the extracted bank's admittance per side at 2.44 GHz, code 127 and 
 .include @NETLIST@
 .option num_threads=1 reltol=1e-7 vntol=1e-12 abstol=1e-16
 .param d0=1 d1=1 d2=1 d3=1 d4=1 d5=1 d6=1
-VDD vdd 0 dc {vdd}
-IREF vdd ibias 50u
-RREF vdd ibias 1meg
-VEN ens 0 dc {vdd}
-REN ens en 1k
-XBIAS vdd 0 ibias en vbp vbc vbn voff vkp vcmb banlo_bias
-VD0 s0 0 dc {d0*vdd}
-VD1 s1 0 dc {d1*vdd}
-VD2 s2 0 dc {d2*vdd}
-VD3 s3 0 dc {d3*vdd}
-VD4 s4 0 dc {d4*vdd}
-VD5 s5 0 dc {d5*vdd}
-VD6 s6 0 dc {d6*vdd}
-RD0 s0 d0 1k
-RD1 s1 d1 1k
-RD2 s2 d2 1k
-RD3 s3 d3 1k
-RD4 s4 d4 1k
-RD5 s5 d5 1k
-RD6 s6 d6 1k
-XDRV vdd 0 d0 d1 d2 d3 d4 d5 d6 on0 on1 on2 on3 on4 on5 on6 banlo_drivers
+.include @ROOT@/model/decks/bias_en.inc
 VTP tp 0 dc 0.7 ac 0.5
 VTN tn 0 dc 0.7 ac 0.5 180
-XBANK tp tn on0 on1 on2 on3 on4 on5 on6 0 voff vkp banlo_bank
+.include @ROOT@/model/decks/bank_drive.inc
 .control
 set num_threads=1
 let w0 = 2*3.14159265358979*2.44e9

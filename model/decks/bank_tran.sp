@@ -13,13 +13,7 @@ banlo model: the extracted bank at one code, large signal, per side
 .include @NETLIST@
 .option num_threads=1
 .param fs=@F@e9 amp=@AMP@
-VDD vdd 0 dc {vdd}
-VDDL vddl 0 dc {vdd}
-IREF vdd ibias 50u
-RREF vdd ibias 1meg
-VEN ens 0 dc {vdd}
-REN ens en 1k
-XBIAS vdd 0 ibias en vbp vbc vbn voff vkp vcmb banlo_bias
+.include @ROOT@/model/decks/bias_en.inc
 VTP tp 0 dc 0.65 sin(0.65 {amp} {fs} 0 0 0)
 VTN tn 0 dc 0.65 sin(0.65 {amp} {fs} 0 0 180)
 .param code=@CODE@
@@ -27,22 +21,7 @@ VTN tn 0 dc 0.65 sin(0.65 {amp} {fs} 0 0 180)
 .param d2={floor(code/4)-2*floor(code/8)} d3={floor(code/8)-2*floor(code/16)}
 .param d4={floor(code/16)-2*floor(code/32)} d5={floor(code/32)-2*floor(code/64)}
 .param d6={floor(code/64)-2*floor(code/128)}
-VD0 s0 0 dc {d0*vdd}
-VD1 s1 0 dc {d1*vdd}
-VD2 s2 0 dc {d2*vdd}
-VD3 s3 0 dc {d3*vdd}
-VD4 s4 0 dc {d4*vdd}
-VD5 s5 0 dc {d5*vdd}
-VD6 s6 0 dc {d6*vdd}
-RD0 s0 d0 1k
-RD1 s1 d1 1k
-RD2 s2 d2 1k
-RD3 s3 d3 1k
-RD4 s4 d4 1k
-RD5 s5 d5 1k
-RD6 s6 d6 1k
-XDRV vdd 0 d0 d1 d2 d3 d4 d5 d6 on0 on1 on2 on3 on4 on5 on6 banlo_drivers
-XBANK tp tn on0 on1 on2 on3 on4 on5 on6 0 voff vkp banlo_bank
+.include @ROOT@/model/decks/bank_drive.inc
 .control
 set num_threads=1
 option klu

@@ -22,13 +22,8 @@ banlo model: the core's large-signal capacitance, from a core run with a known c
 .include @ROOT@/benches/lib/banlo_tank.spice
 .include @ROOT@/benches/lib/cml_latch_load.spice
 .option num_threads=1
-.param lh=@LH@
-VDD vdd 0 dc {vdd}
-IREF vdd ibias 50u
-RREF vdd ibias 1meg
-VEN ens 0 dc {vdd}
-REN ens en 1k
-XBIAS vdd 0 ibias en vbp vbc vbn voff vkp vcmb banlo_bias
+.param lh=@LH@ tst=@TEST@
+.include @ROOT@/model/decks/bias_en.inc
 XCORE vdd 0 tp tn ct vbp vbc en banlo_core
 XIND tp ct tn banlo_tb_inductor lh={lh}
 CKP tp 0 @CP@f
@@ -40,16 +35,7 @@ RKP tp kp {1e6/@GP@}
 CKBP kp 0 100p
 RKN tn kn {1e6/@GN@}
 CKBN kn 0 100p
-VDDL vddl 0 dc {vdd}
-VTEST tests 0 dc {@TEST@*vdd}
-RTEST tests test 1k
-XCML vdd 0 tp tn outp outn vbn vcmb banlo_cml
-XLOAD vddl 0 outp outn cml_latch_load
-XRSP vdd 0 tp clkp test en banlo_restorer
-XRSN vdd 0 tn clkn test en banlo_restorer
-XDIV vdd 0 clkp test en div16 banlo_div16
-XDUM vdd 0 clkn banlo_clkdummy
-CDIV div16 0 50f
+.include @ROOT@/model/decks/tank_loads.inc
 IKICK tp tn pulse(0 100u 0.1n 20p 20p 200p 1)
 .control
 set num_threads=1

@@ -9,24 +9,11 @@ banlo model: the tank's loads other than the core and the bank, per side at 2.44
 .include @NETLIST@
 .include @ROOT@/benches/lib/cml_latch_load.spice
 .option num_threads=1
-VDD vdd 0 dc {vdd}
-VDDL vddl 0 dc {vdd}
-IREF vdd ibias 50u
-RREF vdd ibias 1meg
-VEN ens 0 dc {vdd}
-REN ens en 1k
-VTEST tests 0 dc {@TEST@*vdd}
-RTEST tests test 1k
-XBIAS vdd 0 ibias en vbp vbc vbn voff vkp vcmb banlo_bias
+.param tst=@TEST@
+.include @ROOT@/model/decks/bias_en.inc
 VTP tp 0 dc 0.65 ac 0.5
 VTN tn 0 dc 0.65 ac 0.5 180
-XCML vdd 0 tp tn outp outn vbn vcmb banlo_cml
-XLOAD vddl 0 outp outn cml_latch_load
-XRSP vdd 0 tp clkp test en banlo_restorer
-XRSN vdd 0 tn clkn test en banlo_restorer
-XDIV vdd 0 clkp test en div16 banlo_div16
-XDUM vdd 0 clkn banlo_clkdummy
-CDIV div16 0 50f
+.include @ROOT@/model/decks/tank_loads.inc
 .control
 set num_threads=1
 op
