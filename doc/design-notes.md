@@ -485,3 +485,16 @@ schematic (`--schematic`).
    model runs. Fix: not yet; the start-up transient (100 ns; the swing is
    still falling slowly at its end, doc/img/dsh_startup.png) and the
    whole-circuit windows are where time could go. Open.
+
+## Self-test logic through the flow (flow/)
+
+1. **The DIV16 counter missed setup at the slow corner.** Failed: the
+   14-bit counter missed setup by 1.74 ns at the slow corner (ss, 1.60 V,
+   -40 C, 5.0 ns clock) in the first routed run. Cause: with two clocks the
+   stock flow's synthesis got no clock period, so ABC mapped for area, and
+   the stock adder map built the increment as a ripple of 13 half adders,
+   which the flow's timing repair cannot restructure. Fix: ABC gets the
+   DIV16 period (ABC_CLOCK_PERIOD_IN_PS = 5000), maps for speed (ABC_AREA =
+   0), and the adder map is dropped (ADDER_MAP_FILE empty): slow setup
+   slack +0.43 ns with no RTL change (flow at the slow and fast corners,
+   5% derate).
