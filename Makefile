@@ -4,6 +4,8 @@
 #   make test   the measurement tests, then `signoff run` on every configuration
 # Longer runs, recorded in doc/runs/: review, codestep, crossings.
 SHELL := /bin/bash
+# a recipe that pipes a run into tee fails when the run does
+.SHELLFLAGS := -o pipefail -c
 PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
@@ -127,7 +129,7 @@ plots: deps
 # tank swing per period (the waveforms stay in build/, never committed).
 startup_envelope: deps layout
 	@mkdir -p doc/runs/startup
-	set -o pipefail; signoff sim signoff/banlo.toml startup --corner ss_hot --out build/signoff/startup_env \
+	signoff sim signoff/banlo.toml startup --corner ss_hot --out build/signoff/startup_env \
 	  | tee doc/runs/startup/startup_ss_hot.txt
 	$(PYTHON) tools/startup_envelope.py --out build/signoff/startup_env --corner ss_hot
 
