@@ -164,7 +164,7 @@ undrawn design that has not been run again.
        includes cells/banlo_dco.spice. Fixed.
    * - D7 CI was over its aim before extraction
      - .ci/run on a clean clone on 8 cores, with the extracted bank
-     - **Not met**: 45 minutes for the whole project (dfaed0a: the model,
+     - **Not met**: 45 minutes for the whole project (dfaed0a; 42 on fbdfc11: the model,
        its 40-seed monotonic bench, the self-test logic and its flow, three
        planted faults), against the 30-minute aim; 36 minutes before the
        model and logic were built, 30 before the bank's mismatch rows ran

@@ -50,10 +50,11 @@ operating range, the model's parameters and the main curves.
 
 ### Every row at the locked corners (CI)
 
-From the last `.ci/run` on a clean clone (8 cores; the tree of commit
-dfaed0a, whose circuits, benches, model and logic are those of this
-README; 45 minutes): **SIGNOFF PASS** on signoff/banlo.toml and on
-signoff/bank.toml, nothing pending. The bracket rows take each process
+From `.ci/run` on a clean clone (8 cores): on commit dfaed0a (45 minutes)
+and again on fbdfc11 (42 minutes; the model's decks and phase-noise runner
+refactored, the same worst figure in every row), **SIGNOFF PASS** on
+signoff/banlo.toml and on signoff/bank.toml, nothing pending. The table's
+figures are those runs'. The bracket rows take each process
 corner at both ends of supply and temperature, which covers ss_cold; the
 mismatch rows take 8 fixed-seed samples a corner, the model's monotonic
 rows 40.
@@ -156,13 +157,15 @@ drawn bank's ON5/ON6 bus merge caught by LVS.
 
 ### Run times (D7)
 
-Each bench's wall time a run in the last `.ci/run` (dfaed0a; from its run
+Each bench's wall time a run in the `.ci/run` on dfaed0a (from its run
 folders; 8 cores, one ngspice thread a run; the extracted bank in every
 whole-circuit run). That run took 45 minutes: over the 30-minute aim (D7,
 not met). The summed simulation time of signoff/banlo.toml's rows is about
 15,500 s, and its faults phase took 765 s of wall time after them (the
 crossed-bank fault reruns the model bench at every corner): about 17,000 s
 summed in all, so a machine with 2 cores would need well over 2 hours.
+The run on fbdfc11 took 42 minutes (rows 1980 s, faults 559 s of wall
+time).
 
 | bench | runs | seconds a run | summed seconds |
 |---|---|---|---|

@@ -106,7 +106,8 @@ The project's own rows (signoff/banlo.toml and signoff/bank.toml):
 
 The drawn bank (signoff/bank.toml, CI): zero DRC errors (the kit's KLayout
 deck and Magic's full rules), LVS match, extraction; SIGNOFF PASS. The
-whole project (CI, dfaed0a): SIGNOFF PASS on both configurations.
+whole project (CI on dfaed0a and again on fbdfc11, the same worst figures):
+SIGNOFF PASS on both configurations.
 "extracted" in these tables means the whole circuit as transistors with the
 drawn bank's extraction (each run's cells.spice holds "banlo_bank,
 extracted by Magic"); signoff's own table labels these rows "met on the
