@@ -20,16 +20,20 @@ deps:
 	@$(PYTHON) -c 'import numpy' 2>/dev/null || $(PYTHON) -m pip install --no-cache-dir --quiet numpy
 
 # The main job: the whole circuit as transistors at the typical corner.
-main: deps
+main: deps layout
 	signoff sim signoff/banlo.toml dco --corner tt
 
 unit: deps
 	$(PYTHON) -m unittest discover -s tests -v
 
 # signoff's last line is its verdict; only SIGNOFF PASS is signed off.
+# Each configuration's output is also kept in build/ci/NAME.log (the record
+# that .ci/run prints and doc/runs/ci/ keeps).
 signoff: deps layout
 	@echo "open items (signoff/pending):"; if [ -s signoff/pending ]; then cat signoff/pending; else echo "  none"; fi
-	@rc=0; for c in $(CONFIGS); do signoff run $$c || rc=1; done; exit $$rc
+	@mkdir -p build/ci
+	@rc=0; for c in $(CONFIGS); do n=$$(basename $$c .toml); \
+	  signoff run $$c 2>&1 | tee build/ci/$$n.log || rc=1; done; exit $$rc
 
 test: unit
 	$(MAKE) --no-print-directory signoff

@@ -30,7 +30,7 @@ XBIAS vdd 0 ibias en vbp vbc vbn voff vkp vcmb banlo_bias
 VD6 s6 0 pwl(0 {vdd} {t_dn} {vdd} {t_dn+0.2n} 0 {t_up} 0 {t_up+0.2n} {vdd})
 RD6 s6 d6 1k
 RDH vdd dh 1k
-XDRV vdd 0 dh dh dh dh dh dh d6 on0 on1 on2 on3 on4 on5 on6 banlo_drivers
+XDRV vdd 0 en dh dh dh dh dh dh d6 on0 on1 on2 on3 on4 on5 on6 banlo_drivers
 VTP tp 0 dc 0.7
 VTN tn 0 dc 0.7
 XBANK tp tn on0 on1 on2 on3 on4 on5 on6 0 voff vkp banlo_bank

@@ -15,16 +15,24 @@
 *          keeper current (about 55 nA a keeper, a copy of IBIAS)
 *   VCMB   about 1.1 V from a second follower: the CML input bias
 * No output is a divided VDD.
-* Sleep (EN low, D1): the reference leg's NMOS sink is opened and VBP is
+* Sleep (EN low, D1, D9): the reference leg's NMOS sink is opened and VBP is
 * pulled to VDD, so the core tail and every PMOS copy of the reference (VBN,
-* VR, VOFF and VCMB legs) are off; VR falls to VSS, the followers then let
-* VOFF and VCMB fall toward VSS, and VKP follows VOFF down, so the keepers
-* (source VOFF) carry no current against the bank's on pull-downs. Only the
-* IBIAS diode conducts, and leakage.
+* VR, VOFF and VCMB legs) are off, each copy behind its own switch on ENB
+* (the low-threshold copies, gate at VDD, leaked 0.4 to 0.6 uA each into VR,
+* VOFF and VCMB at ff, 125 C, 1.98 V without one); VR falls to VSS, the
+* followers then let VOFF and VCMB fall toward VSS (under 7 mV), and VKP
+* follows VOFF down, so the keepers (source VOFF) carry no current against
+* the bank's on pull-downs. Only the IBIAS diode conducts, and leakage: 0.17
+* uA for the block at ff, 125 C, 1.98 V (sleep bench).
 * Wake (R5): VBP is pulled from VDD by a 200 uA leg (four reference
 * fingers), not by a 50 uA one, and the core tail is switched by its series
 * device as VBP settles; VOFF then rises at 50 uA into its decap and the
-* bank's off nodes follow through their keepers (about 55 nA each).
+* bank's off nodes follow through their keepers (about 55 nA each). The
+* IBIAS node (about 11 pF of gate on the 50 uA diode) is kicked at EN: the
+* leg sink's channel charge as its drain rises when XMN1S closes, then the
+* VKP stack's as VKP rises with VOFF. The leg runs up to 27% high and
+* relaxes with about 45 ns: the tank's swing and frequency settle with it
+* (wake bench, ss_hot, code 127: doc/runs/wake/wake_ss_hot.txt).
 .subckt banlo_bias VDD VSS IBIAS EN VBP VBC VBN VOFF VKP VCMB
 * --- reference: IBIAS into a wide, long NMOS diode: low overdrive (its
 * copies stay in saturation with 0.15 V across them) and low output
@@ -68,18 +76,30 @@ XMP2 P2 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.
 XMP2S VBN ENB P2 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMN2 VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMN2D VBN ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* EN inverter: minimum devices, it drives two small gates.
-XMIP ENB EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMIN ENB EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* EN inverter: it drives about 18 um of switch gate (XMP2S, XMN2D and the
+* three copies' source switches, about 30 fF): 2/0.15 pull-down, so the
+* switches close within about 0.2 ns of EN rising; 2/0.15 pull-up, since
+* opening them (sleep) is not timed.
+XMIP ENB EN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMIN ENB EN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * --- level for the followers: a copy of the reference finger (50 uA) into a wide
 * NMOS diode near weak inversion, about 0.5 V; the followers add a PMOS VSG
 * on top of it.
-XMP3 VR VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* source switch (gate ENB) of each 50 uA copy (VR, VOFF, VCMB legs): one 5 um
+* finger of the reference's replica switch XMPS (20/0.15 at 200 uA), so each
+* copy sits under the same 20 mV as the reference fingers and copies them
+* more exactly than from VDD itself; with EN low it opens the copy, whose
+* low-threshold finger (gate VBP at VDD) leaked 0.4 to 0.6 uA a copy at ff,
+* 125 C, 1.98 V into VR, VOFF and VCMB (D9), and now sits in a stack of two
+* off devices.
+XMS3 S3 ENB VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMP3 VR VBP S3 VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMN3 VR VR VSS VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=8 ad=5.8 as=7.0 pd=11.2 ps=13.4
 * --- VOFF: a copy of the reference finger (50 uA) pulls up; a wide 40/0.5 PMOS
 * source follower with its gate on VR sinks; VOFF = VR + VSG, about 1.1 V,
 * 1/gm about 1 kohm, with the decap below for the code steps (R7).
-XMP4 VOFF VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMS4 S4 ENB VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMP4 VOFF VBP S4 VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMF4 VSS VR VOFF VOFF sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 nf=8 ad=5.8 as=7.0 pd=11.2 ps=13.4
 * VOFF decap: NMOS gate capacitance in inversion, 40/4 um, about 5 pF.
 XCOF VSS VOFF VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=4 nf=4 ad=5.8 as=7.0 pd=11.2 ps=13.4
@@ -160,7 +180,8 @@ XMKR40 VKP VKP VOFF VOFF sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.05
 * keepers' gates follow VOFF and hold against the kick of a code step.
 XCKP VOFF VKP VOFF VOFF sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=1.16 as=1.4 pd=3.2 ps=3.9
 * --- VCMB: a second follower like VOFF's, 50 uA, for the CML input bias.
-XMP5 VCMB VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMS5 S5 ENB VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMP5 VCMB VBP S5 VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMF5 VSS VR VCMB VCMB sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 nf=8 ad=5.8 as=7.0 pd=11.2 ps=13.4
 * VCMB decap: NMOS gate capacitance 10/4 um, about 1.3 pF.
 XCCM VSS VCMB VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=4 nf=2 ad=1.45 as=1.74 pd=3.6 ps=4.3

@@ -2,8 +2,9 @@
 * Ports: VDD VSS TP TN CT VBP VBC EN
 *   TP, TN  tank sides (the bench's lumped inductor runs TP-CT-TN)
 *   CT      inductor centre tap, fed from the PMOS tail above
-*   VBP     tail gate bias from banlo_bias (kept biased while EN is low)
-*   VBC     tail cascode gate bias from banlo_bias
+*   VBP     tail gate bias from banlo_bias (at VDD while EN is low); the tail
+*           takes it through a filter (below)
+*   VBC     tail cascode gate bias from banlo_bias; filtered like VBP
 *   EN      1.8 V CMOS enable; low opens the tail's series switch
 * The tail is cascoded and copies a cascoded reference of the same fingers,
 * so its current, and with it the swing, barely moves with VDD: the swing's
@@ -26,11 +27,11 @@ XM2 TN TP VSS VSS sky130_fd_pr__nfet_01v8 w=70 l=0.15 nf=14 ad=10.15 as=11.6 pd=
 * ss_hot 3.27 (20 fingers: 16.4 and 3.02). Low threshold and 8 um fingers
 * for a small VSG, which keeps the reference's own current sink in
 * saturation at 1.62 V.
-XMT NC VBP NS VDD sky130_fd_pr__pfet_01v8_lvt w=176 l=0.5 nf=22 ad=25.48 as=27.68 pd=28.78 ps=31.17
+XMT NC VBPF NS VDD sky130_fd_pr__pfet_01v8_lvt w=176 l=0.5 nf=22 ad=25.48 as=27.68 pd=28.78 ps=31.17
 * --- tail cascode: the same finger, gate on VBC (about 0.35 V under VBP), so
 * the tail sees 0.3 to 0.38 V across it whatever VDD; its n-well on its own
 * source. It leaves 0.5 V or more across itself at 1.62 V with CT at 0.76 V.
-XMC CT VBC NC NC sky130_fd_pr__pfet_01v8_lvt w=176 l=0.5 nf=22 ad=25.48 as=27.68 pd=28.78 ps=31.17
+XMC CT VBCF NC NC sky130_fd_pr__pfet_01v8_lvt w=176 l=0.5 nf=22 ad=25.48 as=27.68 pd=28.78 ps=31.17
 * --- series enable switch between VDD and the tail source: wide and short so
 * that it drops about 20 mV at 1.1 mA (the reference leg carries a 4/22
 * replica of it) and turns the tail on within a few ns while VBP and VBC stay
@@ -56,6 +57,56 @@ XDC1 VSS CT VSS VSS sky130_fd_pr__pfet_01v8 w=48 l=2 nf=8 ad=6.96 as=8.35 pd=13.
 * on TN (C(127) 272 against 252 fF), and the sides stay balanced.
 XFP VSS TP VSS VSS sky130_fd_pr__pfet_01v8 w=28 l=1 nf=7 ad=4.06 as=4.64 pd=8.2 ps=9.3
 XFN VSS TN VSS VSS sky130_fd_pr__pfet_01v8 w=25.6 l=1 nf=7 ad=3.71 as=4.29 pd=7.8 ps=8.9
+* --- tail gate filter (D11): the tail's gate VBPF follows VBP through 800
+* kohm with about 6 pF to VDD, a 33 kHz corner. Without it the bias block's
+* noise (the IBIAS diode 75%, its 200 uA sink 19%, the reference fingers 3%
+* of the tail current's noise at 1 MHz, 111 pA/sqrt(Hz) at ss_hot) and any
+* noise on the IBIAS reference reach the tail at x5.5 of the reference leg,
+* and the voltage-limited tank turns the tail current into frequency at
+* about 58 MHz/mA: -106.8 dBc/Hz at 1 MHz on its own, against the -105 row.
+* At 1 MHz the filter passes 1/30 of that; its own resistor's noise current
+* into the 6 pF sets what is left (4 kT / R into 1/(w C): about 4 nV/sqrt(Hz)
+* at the gate at 125 C), which is why C is large and R follows from it.
+* resistor: high-res poly 0.35 um wide, about 2280 squares (800 kohm)
+XRF VBP VBPF VSS sky130_fd_pr__res_high_po w=0.35 l=800
+* decap to VDD: low-threshold PMOS gate capacitance (gate VBPF, diffusion
+* and n-well on VDD): the tail's VSG of 0.55 to 0.75 V inverts it (3.7 to
+* 5.8 fF/um2, where a standard pfet, near its threshold, gives 2.5), 60/20
+* um in six 10 um fingers (the models bin L up to 20 um), 4.5 to 7 pF; referred to VDD so that the tail's VSG, not its gate,
+* holds against supply steps
+XCF VDD VBPF VDD VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=20 nf=6 ad=8.7 as=10.15 pd=17.4 ps=20.3
+* wake bypass: a transmission gate across XRF, on while EN is low and for
+* about 0.2 us after EN rises, so that VBPF follows VBP out of sleep as fast
+* as VBP itself (the tail's gate, about 6 pF more than before, is then pulled
+* from VDD by the bias block's 200 uA leg through the gate) and the filter
+* closes once the bias has settled. Small, so that the charge each device
+* injects as it opens (opposite signs, partly cancelling) moves VBPF by
+* under a millivolt; low-threshold PMOS so that it still conducts with
+* VBP at 0.87 V (ss, -40 C, 1.62 V).
+XBN VBP BYP VBPF VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XBP VBP FLT VBPF VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* the cascode's gate VBCF takes VBC through the same kind of filter: with
+* VBP's filter alone, the bias block's noise still reached the tail through
+* VBC (about 37 of 40 pA/sqrt(Hz) at 1 MHz, ss_hot: the tail, at 0.3 V of
+* VSD, lets its cascode's gate through at about 1/r_o). 800 kohm and 40/10
+* um of low-threshold PMOS (VSG about 1 V: about 2.5 pF), a 80 kHz corner;
+* this path's gain is some thirty times under the tail gate's, so the
+* resistor's own noise matters less here. Its bypass is the same as VBP's.
+XRC VBC VBCF VSS sky130_fd_pr__res_high_po w=0.35 l=800
+XCC VDD VBCF VDD VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=10 nf=4 ad=5.8 as=7.0 pd=11.2 ps=13.4
+XBN2 VBC BYP VBCF VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XBP2 VBC FLT VBCF VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* the bypass's timer: EN charges DLY through 400 kohm of high-res poly into
+* an NMOS gate of 10/10 um (about 0.8 pF: 0.3 us), discharged at once by ENB
+* while EN is low; an inverter with long devices (little shoot-through as DLY
+* rises slowly) gives BYP, a minimum inverter FLT.
+XRD EN DLY VSS sky130_fd_pr__res_high_po w=0.35 l=400
+XCD DLY VSS VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMDR DLY ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XID1P BYP DLY VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XID1N BYP DLY VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XID2P FLT BYP VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XID2N FLT BYP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * --- estimated wire load: the TP and TN straps from the core to the bank
 * and the pads of the inductor, about 40 fF a side on met4/met5 (estimate:
 * 200 um of 3 um wide top metal at about 0.07 fF/um, doubled for fringe).

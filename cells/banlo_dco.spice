@@ -10,7 +10,7 @@
 .subckt banlo_dco VDD VSS IBIAS EN TEST D0 D1 D2 D3 D4 D5 D6 TP TN CT OUTP OUTN DIV16
 XBIAS VDD VSS IBIAS EN VBP VBC VBN VOFF VKP VCMB banlo_bias
 XCORE VDD VSS TP TN CT VBP VBC EN banlo_core
-XDRV VDD VSS D0 D1 D2 D3 D4 D5 D6 ON0 ON1 ON2 ON3 ON4 ON5 ON6 banlo_drivers
+XDRV VDD VSS EN D0 D1 D2 D3 D4 D5 D6 ON0 ON1 ON2 ON3 ON4 ON5 ON6 banlo_drivers
 XBANK TP TN ON0 ON1 ON2 ON3 ON4 ON5 ON6 VSS VOFF VKP banlo_bank
 XCML VDD VSS TP TN OUTP OUTN VBN VCMB banlo_cml
 * restorers, one a tank side, so that both sides carry the same load (R6)

@@ -9,11 +9,20 @@ it runs, in order:
      the row's TEST state (TEST low, the mission mode), and the core with a
      known capacitance at the loads of codes 0 and 127;
   2. the model: f(code) for every code;
-  3. the whole circuit on transistors at codes 0, 64 and 127 (TEST low);
-  4. the phase-noise estimate at the code nearest 2.44 GHz.
+  3. the whole circuit on transistors (TEST low) at the agreement codes:
+     0, 64 and 127, which the row names, and 32, 63 and 96, which no fit
+     uses (the core's capacitance is fitted from core runs at the bank's
+     values of codes 0 and 127, so at those two codes the model returns
+     nearly its own fit; 1 and 126 differ from them by one unit, 0.1% in
+     frequency, and would test little more); and at code 64 with the IBIAS
+     reference 2% low and 2% high, for the tail's sensitivity;
+  4. the phase-noise estimate at the code nearest 2.44 GHz: Leeson and the
+     tail current's noise turned into frequency noise (model/phase_noise.py).
 It prints the figures as "name = number": freq_err_pct (the worst of the
-three codes' |model - transistors| / transistors), pn_dbc_hz (an estimate),
-and the terms behind them. It writes curve.txt (f(code) of the model) in
+agreement codes' |model - transistors| / transistors), freq_err_unfit_pct
+(the worst of the codes no fit uses), freq_err_variant_pct (the same for
+the variant without the bank's swing term that the monotonic bench runs),
+pn_dbc_hz (an estimate: the two terms added), and the terms behind them. It writes curve.txt (f(code) of the model) in
 its run folder and shares nothing with another bench. It exits non-zero
 when any simulation fails.
 """
@@ -28,7 +37,16 @@ from . import phase_noise
 from .ngspice import SimulationError
 
 F_PN = 2.44e9
-AGREEMENT_CODES = (0, 64, 127)
+ROW_CODES = (0, 64, 127)            # the codes model_agreement names
+FIT_CODES = (0, 127)                # the core runs' codes
+AGREEMENT_CODES = (0, 32, 63, 64, 96, 127)
+TAIL_CODE = 64
+IREF_STEP = 0.02                    # the reference +-2% for df/dI_tail
+# The corner of the phase-noise row: there the bench runs the two extra
+# whole-circuit runs of the tail's sensitivity and adds the tail's term to
+# the estimate; elsewhere it prints the Leeson term alone (pn_leeson_dbc_hz),
+# which no row judges, and no total (a CI run's budget, D14).
+PN_CORNERS = ("ss_hot",)
 
 
 def pr(name, value, fmt="%.6g"):
@@ -85,15 +103,41 @@ def main():
     pr("step_ratio_model_ac", step_ratio(variant))
     pr("reversals_model", reversals(curve), "%d")
 
-    whole = blocks.whole(workdir, header, netlist, AGREEMENT_CODES)
-    worst = 0.0
+    corner = os.environ.get("SIGNOFF_CORNER", "")
+    tail_term = corner in PN_CORNERS
+    iref_lo = blocks.IREF_UA * (1 - IREF_STEP)
+    iref_hi = blocks.IREF_UA * (1 + IREF_STEP)
+    whole = blocks.whole(workdir, header, netlist, AGREEMENT_CODES,
+                         iref_runs=((TAIL_CODE, iref_lo), (TAIL_CODE, iref_hi))
+                         if tail_term else ())
+    worst = worst_unfit = worst_variant = 0.0
     for c in AGREEMENT_CODES:
         err = (curve[c] - whole[c]["f"]) / whole[c]["f"] * 100
+        err_v = (variant[c] - whole[c]["f"]) / whole[c]["f"] * 100
         pr("f_tr_code%d_ghz" % c, whole[c]["f"] / 1e9)
         pr("f_model_code%d_ghz" % c, curve[c] / 1e9)
         pr("err_code%d_pct" % c, err)
+        pr("err_variant_code%d_pct" % c, err_v)
         worst = max(worst, abs(err))
+        worst_variant = max(worst_variant, abs(err_v))
+        if c not in FIT_CODES:
+            worst_unfit = max(worst_unfit, abs(err))
+    pr("freq_err_row_codes_pct", max(abs(curve[c] - whole[c]["f"]) / whole[c]["f"] * 100
+                                     for c in ROW_CODES))
+    pr("freq_err_unfit_pct", worst_unfit)
+    pr("freq_err_variant_pct", worst_variant)
     pr("freq_err_pct", worst)
+
+    # the tail's and the reference's sensitivity, code 64, reference +-2%
+    pr("itail_code64_ma", whole[TAIL_CODE]["itail"] * 1e3)
+    k_tail = k_ref = None
+    if tail_term:
+        lo = whole["%di%g" % (TAIL_CODE, iref_lo)]
+        hi = whole["%di%g" % (TAIL_CODE, iref_hi)]
+        k_tail = phase_noise.sensitivity(lo["f"], hi["f"], lo["itail"], hi["itail"])
+        k_ref = phase_noise.sensitivity(lo["f"], hi["f"], lo["iref"], hi["iref"])
+        pr("df_dibias_mhz_per_ua", k_ref / 1e6 * 1e-6)
+        pr("df_ditail_mhz_per_ma", k_tail / 1e6 * 1e-3)
 
     code_pn = int(np.argmin(np.abs(curve - F_PN)))
     codes = np.array(AGREEMENT_CODES, dtype=float)
@@ -102,13 +146,16 @@ def main():
     pr("pn_vpp_v", vpp)
     pr("pn_itail_ma", itail * 1e3)
     pn = phase_noise.estimate(workdir, header, netlist, blocks.ROOT, code_pn,
-                              float(curve[code_pn]), vpp, itail)
+                              float(curve[code_pn]), vpp, itail, k_tail, k_ref)
     for line in phase_noise.report_lines(pn):
         print(line, flush=True)
     with open(os.path.join(workdir, "pn_curve.txt"), "w") as f:
-        f.write("# phase-noise estimate (Leeson, model/phase_noise.py) at corner %s, "
-                "code %d: offset_hz L_dbc_hz L_underated_dbc_hz\n"
-                % (os.environ.get("SIGNOFF_CORNER", "?"), code_pn))
+        f.write("# phase-noise estimate (model/phase_noise.py) at corner %s, "
+                "code %d: offset_hz L_dbc_hz (Leeson, derated Q%s) "
+                "L_underated_dbc_hz (Leeson alone, the linear tank's Q)\n"
+                % (corner or "?", code_pn,
+                   ", with the tail's AM-FM term" if tail_term
+                   else "; the tail's term is run only at the phase-noise row's corner"))
         for df, l, lr in zip(pn["offsets_hz"], pn["l_dbc_hz"], pn["l_raw_dbc_hz"]):
             f.write("%.6g %.4f %.4f\n" % (df, l, lr))
 

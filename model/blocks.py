@@ -79,6 +79,7 @@ def core(workdir, header, netlist, l_half, known_c, known_g, test, tag):
     """One core run with known C and G a side (dicts p, n): its frequency (Hz)
     and differential swing (V pp)."""
     fields = _fields(header, netlist, LH="%.6gn" % (l_half * 1e9), TEST=int(test),
+                     **_window_fields(),
                      CP="%.4f" % (known_c["p"] * 1e15), CN="%.4f" % (known_c["n"] * 1e15),
                      GP="%.5f" % (known_g["p"] * 1e6), GN="%.5f" % (known_g["n"] * 1e6))
     r = ngspice.run("core_tran_" + tag, "core_tran.sp", fields, workdir,
@@ -86,22 +87,62 @@ def core(workdir, header, netlist, l_half, known_c, known_g, test, tag):
     return r["core_f_ghz"] * 1e9, r["core_vpp_v"]
 
 
-def whole(workdir, header, netlist, codes=(0, 64, 127)):
+# The whole-circuit runs' window: frequency from the differential rising
+# zero crossings over NPER periods after TD, swing and tail current over TD
+# to TEND, the transient TSTOP long (seconds; as the dco and bracket benches).
+WINDOW = {"TD": 8e-9, "NPER": 8, "TEND": 12e-9, "TSTOP": 12.5e-9}
+IREF_UA = 50.0
+
+
+def _window_fields():
+    """WINDOW as deck fields (ns), with NPER1 the closing crossing's index."""
+    return {"TD": "%gn" % (WINDOW["TD"] * 1e9), "TEND": "%gn" % (WINDOW["TEND"] * 1e9),
+            "TSTOP": "%gn" % (WINDOW["TSTOP"] * 1e9), "NPER": WINDOW["NPER"],
+            "NPER1": WINDOW["NPER"] + 1}
+
+
+def _run_tag(code, iref_ua):
+    """Figure tag of one whole-circuit run: '64' at the 50 uA reference,
+    '64i51' at 51 uA."""
+    if abs(iref_ua - IREF_UA) < 1e-9:
+        return "%d" % code
+    return "%di%g" % (code, iref_ua)
+
+
+def whole(workdir, header, netlist, codes=(0, 64, 127), iref_runs=()):
     """The whole circuit on transistors: frequency (Hz), swing (V pp) and
-    the core's tail current (A) at each code."""
+    the core's tail current (A) at each code with the 50 uA reference, and
+    at each (code, iref_ua) of iref_runs. Returns {tag: figures}, tags as
+    _run_tag gives them (an int code for the 50 uA runs)."""
     with open(os.path.join(ROOT, "benches", "lib", "seed_from_noise.ctl")) as f:
         seedctl = f.read()
     with open(os.path.join(ROOT, "benches", "lib", "banlo_top.spice")) as f:
         harness = f.read()
+    with open(os.path.join(ngspice.DECKS, "whole_run.inc")) as f:
+        one_run = f.read()
     harness = harness.replace("$ROOT", ROOT)
-    fields = _fields(header, netlist, CODES=" ".join(str(c) for c in codes),
-                     SEEDCTL=seedctl, HARNESS=harness)
+    runs = [(int(c), IREF_UA) for c in codes] + [(int(c), float(i)) for c, i in iref_runs]
+    blocks_text = []
     need = []
-    for c in codes:
-        need += ["whole_f%d_ghz" % c, "whole_vpp%d_v" % c, "whole_itail%d_ma" % c]
+    for code, iref in runs:
+        if not 0 <= code <= 127 or not iref > 0:
+            raise ValueError("whole-circuit run out of range: code %r, IBIAS %r uA" % (code, iref))
+        tag = _run_tag(code, iref)
+        blocks_text.append(ngspice.fill(one_run, {
+            "CODE": code, "IREF": "%g" % iref, "TAG": tag, **_window_fields()}))
+        need += ["whole_f%s_ghz" % tag, "whole_vpp%s_v" % tag, "whole_itail%s_ma" % tag]
+    if len(set(need)) != len(need):
+        raise ValueError("a whole-circuit run is listed twice")
+    fields = _fields(header, netlist, SEEDCTL=seedctl, HARNESS=harness,
+                     RUNS="\n".join(blocks_text))
     r = ngspice.run("whole_tran", "whole_tran.sp", fields, workdir, need)
-    return {c: {"f": r["whole_f%d_ghz" % c] * 1e9, "vpp": r["whole_vpp%d_v" % c],
-                "itail": r["whole_itail%d_ma" % c] * 1e-3} for c in codes}
+    out = {}
+    for code, iref in runs:
+        tag = _run_tag(code, iref)
+        key = code if abs(iref - IREF_UA) < 1e-9 else tag
+        out[key] = {"f": r["whole_f%s_ghz" % tag] * 1e9, "vpp": r["whole_vpp%s_v" % tag],
+                    "itail": r["whole_itail%s_ma" % tag] * 1e-3, "iref": iref * 1e-6}
+    return out
 
 
 def bank_at(bank_r, side, code):

@@ -5,12 +5,15 @@ monotonic and step_ratio have samples = 40), with that sample's seed in
 the header. Each run is one drawn bank: the block runs of the model
 (model/bench.py) at this seed, so the extracted bank's 127 units, their
 switches and keepers each carry their own mismatch draw, then the model's
-f(code) from them. The model here leaves out the bank's large-signal term
-(dC_swing, a straight line in the code: it takes the same small share from
-every step, so it moves neither a reversal nor the step ratio by more than
-that share; the model bench prints its step ratio with and without it at
-each corner) and takes the core's capacitance from one core run a code,
-on the bank's .ac values: half the block runs a sample. It prints:
+f(code) from them. The model here is the variant without the bank's
+large-signal term (dC_swing, a straight line in the code) that takes the
+core's capacitance from one core run a code on the bank's .ac values: half
+the block runs a sample. The model bench holds this variant to the
+transistors at every agreement code (its row model_variant_agreement, the
+same 1% as model_agreement) and prints its step ratio beside the full
+model's at each corner (step_ratio_model_ac and step_ratio_model). The
+rows run at tt and at ss_cold, where the nominal step ratio is highest. It
+prints:
   reversals    codes at which f(code) fails to rise over f(code - 1)
   step_ratio   the largest step f(c+1) - f(c) over the smallest
 and the smallest and largest steps with their codes. It exits non-zero

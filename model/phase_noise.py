@@ -52,10 +52,33 @@ q_eff. Where R_eff >= R_p the tank is current-limited and Q is not derated.
 F and P_sig stay the linear tank's: the estimate prints both the underated
 (pn_raw_dbc_hz) and the derated (pn_dbc_hz) figure.
 
+The tail current's noise (design review D11). The tail's noise is common
+mode at the operating point, so .noise of v(TP,TN) cannot see it; but the
+voltage-limited tank's swing, and with it the capacitance of the fill, the
+pair and the bank's off units, follows the tail current, so its noise
+modulates the frequency (AM to FM). The term is taken directly:
+
+    S_i(df)   the tail current's noise density (A^2/Hz, one-sided), from
+              .noise of the core-alone circuit's sensed tail current at
+              the offset (pn_noise.sp, circuit (b), on its own banlo_bias)
+    K_tail    df/dI_tail (Hz/A), from two whole-circuit transients at code
+              64 with the IBIAS reference 2% low and 2% high, the
+              frequency's change over the mean tail current's change
+    L_tail(df) = 10 log10[ K_tail^2 S_i(df) / (2 df^2) ]
+
+(narrow-band FM: a frequency noise S_f = K^2 S_i gives S_phi = S_f / df^2
+and L = S_phi / 2). The row's figure is the sum of the two terms' powers,
+L = 10 log10(10^(L_Leeson/10) + 10^(L_tail/10)); each term is printed.
+The IBIAS reference's own noise adds the same way through K_ref = df/dIBIAS
+(the same runs); the bench's reference is noiseless, so the estimate
+carries none of it, and the datasheet gives K_ref and the reference noise
+density that alone would reach REF_TERM_DBC_HZ.
+
 What .noise at the balanced point cannot see, either way: the pair's noise
 is taken at its start-up gm (a loop gain of about 3), larger than its
 cycle-averaged share under full swing, and the tail's noise, common mode at
-the operating point, reaches the tank only by upconversion under switching.
+the operating point, reaches the tank by upconversion under switching as
+well as by the AM-to-FM path above; only the latter is counted.
 Every figure here is an estimate and is labelled so.
 
 The tail current i_tail_a is the one the caller reads from the transient
@@ -85,6 +108,9 @@ OFFSET_HZ = 1e6
 AC_SPAN = 1e-3
 # the device contributions must add up to ngspice's total within this
 SUM_TOLERANCE = 0.01
+# the level of a reference-noise term that the datasheet sizes IBIAS's
+# noise density for: 10 dB under the phase-noise row's -105 dBc/Hz
+REF_TERM_DBC_HZ = -115.0
 
 # Tank loss: instance-path prefixes (lower case, as ngspice names them).
 TANK_CLASSES = (
@@ -118,6 +144,75 @@ def leeson_dbc_hz(df_hz, f0_hz, noise_factor, temp_k, p_sig_w, q):
         raise ValueError(f"Leeson: a noise factor under 1 ({noise_factor}) is garbled")
     floor = 2 * noise_factor * K_BOLTZMANN * temp_k / p_sig_w
     return 10 * math.log10(floor * (1 + (f0_hz / (2 * q * df_hz)) ** 2))
+
+
+def am_fm_dbc_hz(df_hz, k_hz_per_a, s_i_a2_hz):
+    """A current noise turned into frequency noise: L = 10 log10[K^2 S_i /
+    (2 df^2)], dBc/Hz. K may have either sign (only its size counts)."""
+    for name, v in (("df", df_hz), ("S_i", s_i_a2_hz)):
+        if not (isinstance(v, (int, float)) and math.isfinite(v) and v > 0):
+            raise ValueError(f"AM-FM: {name} must be finite and positive, got {v!r}")
+    if not (isinstance(k_hz_per_a, (int, float)) and math.isfinite(k_hz_per_a) and k_hz_per_a != 0):
+        raise ValueError(f"AM-FM: K must be finite and non-zero, got {k_hz_per_a!r}")
+    return 10 * math.log10(k_hz_per_a ** 2 * s_i_a2_hz / (2 * df_hz ** 2))
+
+
+def current_noise_for_dbc_hz(df_hz, k_hz_per_a, l_dbc_hz):
+    """The current noise density (A/sqrt Hz) whose AM-FM term is l_dbc_hz:
+    the inverse of am_fm_dbc_hz."""
+    if not (isinstance(k_hz_per_a, (int, float)) and math.isfinite(k_hz_per_a) and k_hz_per_a != 0):
+        raise ValueError(f"K must be finite and non-zero, got {k_hz_per_a!r}")
+    if not (df_hz > 0 and math.isfinite(l_dbc_hz)):
+        raise ValueError("offset and level must be finite, the offset positive")
+    return math.sqrt(2 * df_hz ** 2 * 10 ** (l_dbc_hz / 10)) / abs(k_hz_per_a)
+
+
+def power_sum_dbc(*levels):
+    """Uncorrelated terms in dBc/Hz added as powers."""
+    if not levels:
+        raise ValueError("no term to add")
+    for v in levels:
+        if not (isinstance(v, (int, float)) and math.isfinite(v)):
+            raise ValueError(f"a term is not a finite level: {v!r}")
+    return 10 * math.log10(sum(10 ** (v / 10) for v in levels))
+
+
+def sensitivity(f_lo_hz, f_hi_hz, x_lo, x_hi):
+    """df/dx from two runs: (f_hi - f_lo) / (x_hi - x_lo). The two runs must
+    differ in x and give finite frequencies."""
+    for name, v in (("f_lo", f_lo_hz), ("f_hi", f_hi_hz), ("x_lo", x_lo), ("x_hi", x_hi)):
+        if not (isinstance(v, (int, float)) and math.isfinite(v)):
+            raise ValueError(f"sensitivity: {name} is {v!r}")
+    if not f_lo_hz > 0 or not f_hi_hz > 0:
+        raise ValueError("sensitivity: a frequency is not positive")
+    if x_hi == x_lo:
+        raise ValueError("sensitivity: the two runs have the same input")
+    return (f_hi_hz - f_lo_hz) / (x_hi - x_lo)
+
+
+def tail_density_at(tail, df_hz):
+    """The tail noise density (A^2/Hz) at an offset, from the .noise sweep
+    {frequency: [...], onoise_spectrum: [...]} (A/sqrt Hz through the 1 V/A
+    probe), interpolated in log-log between its points; an offset outside
+    the sweep fails."""
+    for need in ("frequency", "onoise_spectrum"):
+        if need not in tail:
+            raise SimulationError(f"tail noise: no {need} vector")
+    fr = [abs(f) for f in tail["frequency"]]
+    sp = [abs(v) for v in tail["onoise_spectrum"]]
+    if len(fr) < 2 or len(fr) != len(sp) or any(b <= a for a, b in zip(fr, fr[1:])):
+        raise SimulationError("tail noise: frequencies missing or not rising")
+    if any(not v > 0 for v in sp):
+        raise SimulationError("tail noise: a density is not positive")
+    if not fr[0] * (1 - 1e-9) <= df_hz <= fr[-1] * (1 + 1e-9):
+        raise SimulationError(f"tail noise: {df_hz} Hz is outside {fr[0]}..{fr[-1]} Hz")
+    for k in range(len(fr) - 1):
+        if df_hz <= fr[k + 1] * (1 + 1e-9):
+            a, b = fr[k], fr[k + 1]
+            t = (math.log(df_hz) - math.log(a)) / (math.log(b) - math.log(a))
+            t = min(max(t, 0.0), 1.0)
+            return math.exp((1 - t) * math.log(sp[k] ** 2) + t * math.log(sp[k + 1] ** 2))
+    raise SimulationError("tail noise: offset not found")
 
 
 def r_eff_large_signal(vpp_diff, i_tail_a):
@@ -392,20 +487,27 @@ def run_deck(workdir, header, netlist, root, code, f0_hz):
                            "Noise Spectral Density Curves")
     op = read_ascii_raw(os.path.join(rundir, "pn_op.raw"), "Operating Point")
     ac = read_ascii_raw(os.path.join(rundir, "pn_ac.raw"), "AC Analysis")
-    return noise, op, ac
+    tail = read_ascii_raw(os.path.join(rundir, "pn_tail.raw"),
+                          "Noise Spectral Density Curves")
+    return noise, op, ac, tail
 
 
-def estimate(workdir, header, netlist, root, code, f0_hz, vpp_diff, i_tail_a):
+def estimate(workdir, header, netlist, root, code, f0_hz, vpp_diff, i_tail_a,
+             k_tail_hz_per_a, k_ref_hz_per_a):
     """The phase-noise estimate at one corner (see the module's docstring).
-    Returns pn_dbc_hz (L at 1 MHz with the derated Q, the figure of the
-    row), pn_raw_dbc_hz (with the linear tank's Q), F, q_loaded, q_eff,
-    p_sig_w, the tank's figures, the noise shares, and offsets_hz with
-    l_dbc_hz and l_raw_dbc_hz for a plot. Every figure is an estimate."""
+    Returns pn_dbc_hz (L at 1 MHz: the Leeson term with the derated Q and
+    the tail's AM-FM term, added; the figure of the row), pn_leeson_dbc_hz
+    and pn_tail_dbc_hz (the two terms), pn_raw_dbc_hz (Leeson with the
+    linear tank's Q), F, q_loaded, q_eff, p_sig_w, the tank's figures, the
+    noise shares, the tail's noise density and sensitivities, the reference
+    noise density that alone reaches REF_TERM_DBC_HZ, and offsets_hz with
+    l_dbc_hz (total), l_leeson_dbc_hz and l_raw_dbc_hz for a plot. Every
+    figure is an estimate."""
     for name, v in (("f0_hz", f0_hz), ("vpp_diff", vpp_diff), ("i_tail_a", i_tail_a)):
         if not (isinstance(v, (int, float)) and math.isfinite(v) and v > 0):
             raise ValueError(f"{name} must be finite and positive, got {v!r}")
     temp_k = _temp_k(header)
-    noise, op, ac = run_deck(workdir, header, netlist, root, code, f0_hz)
+    noise, op, ac, tail = run_deck(workdir, header, netlist, root, code, f0_hz)
     ns = noise_shares(noise, f0_hz)
     tank = tank_from_ac(ac, f0_hz)
     # the noise's gain from ISEED to v(TP,TN) is the .ac's |Zw| at f0: a
@@ -427,6 +529,22 @@ def estimate(workdir, header, netlist, root, code, f0_hz, vpp_diff, i_tail_a):
     def curve(q):
         return [leeson_dbc_hz(df, f0_hz, F, temp_k, p_sig, q) for df in PLOT_OFFSETS_HZ]
 
+    def tail_term(df):
+        return am_fm_dbc_hz(df, k_tail_hz_per_a, tail_density_at(tail, df))
+
+    leeson = leeson_dbc_hz(OFFSET_HZ, f0_hz, F, temp_k, p_sig, q_eff)
+    l_leeson_curve = curve(q_eff)
+    with_tail = k_tail_hz_per_a is not None
+    if with_tail != (k_ref_hz_per_a is not None):
+        raise ValueError("give both sensitivities (tail and reference) or neither")
+    if with_tail:
+        l_tail = tail_term(OFFSET_HZ)
+        l_total_curve = [power_sum_dbc(a, tail_term(df))
+                         for a, df in zip(l_leeson_curve, PLOT_OFFSETS_HZ)]
+    else:
+        l_tail = None
+        l_total_curve = l_leeson_curve
+
     result = {
         "label": "estimate (Leeson on .noise and .ac of the whole circuit at its operating point)",
         "code": int(code),
@@ -436,7 +554,16 @@ def estimate(workdir, header, netlist, root, code, f0_hz, vpp_diff, i_tail_a):
         "i_tail_a": float(i_tail_a),
         "i_tail_op_a": abs(i_op[0]),
         "vcm_v": vcm[0],
-        "pn_dbc_hz": leeson_dbc_hz(OFFSET_HZ, f0_hz, F, temp_k, p_sig, q_eff),
+        "with_tail": with_tail,
+        "pn_dbc_hz": power_sum_dbc(leeson, l_tail) if with_tail else None,
+        "pn_leeson_dbc_hz": leeson,
+        "pn_tail_dbc_hz": l_tail,
+        "tail_noise_a_rthz": math.sqrt(tail_density_at(tail, OFFSET_HZ)),
+        "k_tail_hz_per_a": k_tail_hz_per_a,
+        "k_ref_hz_per_a": k_ref_hz_per_a,
+        "ref_noise_max_a_rthz": (current_noise_for_dbc_hz(OFFSET_HZ, k_ref_hz_per_a,
+                                                          REF_TERM_DBC_HZ)
+                                 if with_tail else None),
         "pn_raw_dbc_hz": leeson_dbc_hz(OFFSET_HZ, f0_hz, F, temp_k, p_sig, tank["q_loaded"]),
         "F": F,
         "inoise_a_rthz": ns["inoise_a_rthz"],
@@ -453,14 +580,24 @@ def estimate(workdir, header, netlist, root, code, f0_hz, vpp_diff, i_tail_a):
         "q_eff": q_eff,
         "p_sig_w": p_sig,
         "offsets_hz": list(PLOT_OFFSETS_HZ),
-        "l_dbc_hz": curve(q_eff),
+        "l_dbc_hz": l_total_curve,
+        "l_leeson_dbc_hz": l_leeson_curve,
         "l_raw_dbc_hz": curve(tank["q_loaded"]),
     }
     return result
 
 
+# printed only with the tail's term (the phase-noise row's corner)
+TAIL_FIGURES = (
+    ("pn_dbc_hz", "pn_dbc_hz"),          # the row's figure: Leeson + tail
+    ("pn_tail_dbc_hz", "pn_tail_dbc_hz"),      # the tail's AM-FM term
+    ("pn_k_tail_hz_per_a", "k_tail_hz_per_a"),
+    ("pn_k_ref_hz_per_a", "k_ref_hz_per_a"),
+    ("pn_ref_noise_max_a_rthz", "ref_noise_max_a_rthz"),
+)
 REPORT_FIGURES = (
-    ("pn_dbc_hz", "pn_dbc_hz"),          # the row's figure: derated Q
+    ("pn_leeson_dbc_hz", "pn_leeson_dbc_hz"),  # Leeson, derated Q
+    ("pn_tail_noise_a_rthz", "tail_noise_a_rthz"),
     ("pn_raw_dbc_hz", "pn_raw_dbc_hz"),  # the linear tank's Q, not derated
     ("pn_f", "F"),
     ("pn_q_loaded", "q_loaded"),
@@ -481,7 +618,7 @@ def report_lines(result):
     """The estimate's figures as 'name = number' lines (lower case, as
     signoff reads them); every one of them is a model estimate."""
     lines = []
-    for name, key in REPORT_FIGURES:
+    for name, key in (TAIL_FIGURES if result["with_tail"] else ()) + REPORT_FIGURES:
         v = result[key]
         if not (isinstance(v, (int, float)) and math.isfinite(v)):
             raise SimulationError(f"estimate: {key} is {v!r}")

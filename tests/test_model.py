@@ -151,7 +151,7 @@ class Reading(unittest.TestCase):
             blocks.wire_loads(os.path.join(CASES, "model_netlist_nowire.spice"))
 
     def test_harness_inductor(self):
-        self.assertAlmostEqual(blocks.harness_lh() / 1e-9, 5.38, places=6)
+        self.assertAlmostEqual(blocks.harness_lh() / 1e-9, 5.33, places=6)
 
 
 if __name__ == "__main__":

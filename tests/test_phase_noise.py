@@ -250,6 +250,22 @@ Values:
 
 """
 
+# The tail's noise: a flat 4e-21 A^2/Hz from 10 kHz to 100 MHz (10 a
+# decade), as (b)'s sensed tail current through the 1 V/A probe; and a
+# sensitivity of 65 MHz/mA. By hand, at 1 MHz: K^2 S_i / (2 df^2) =
+# (6.5e10)^2 * 4e-21 / 2e12 = 8.45e-12: -110.73 dBc/Hz.
+TAIL_S_I = 4e-21
+K_TAIL = 6.5e10
+K_REF = 22 * K_TAIL
+
+
+def write_tail(path, density=TAIL_S_I, plotname=NOISE_PLOT, points=41):
+    fs = [10 ** (4 + k / 10) for k in range(points)]
+    write_raw(path, plotname, [("frequency", "frequency"),
+                               ("onoise_spectrum", "voltage-density")],
+              [[f, math.sqrt(density)] for f in fs])
+
+
 FAKE_NGSPICE = """#!{python}
 import os, shutil, sys
 mode = os.environ["PN_FAKE_MODE"]
@@ -260,6 +276,8 @@ if mode != "nowrite":
     shutil.copy(os.path.join(src, "noise.raw"), "pn_noise.raw")
 shutil.copy(os.path.join(src, "op.raw"), "pn_op.raw")
 shutil.copy(os.path.join(src, "ac.raw"), "pn_ac.raw")
+if mode != "notail":
+    shutil.copy(os.path.join(src, "tail.raw"), "pn_tail.raw")
 if mode == "error":
     print("Error: no such plot named noise1")
 print("pn_noise_done = 1")
@@ -279,6 +297,7 @@ class Estimate(unittest.TestCase):
         with open(os.path.join(self.src, "op.raw"), "w") as fh:
             fh.write(OP_RAW)
         write_ac(os.path.join(self.src, "ac.raw"))
+        write_tail(os.path.join(self.src, "tail.raw"))
         fake = os.path.join(self.bin, "ngspice")
         with open(fake, "w") as fh:
             fh.write(FAKE_NGSPICE.format(python=sys.executable))
@@ -301,7 +320,8 @@ class Estimate(unittest.TestCase):
 
     def run_estimate(self, mode, i_tail=1.2e-3):
         os.environ["PN_FAKE_MODE"] = mode
-        return pn.estimate(self.work, self.header, self.netlist, ROOT, 99, F0, 2.0, i_tail)
+        return pn.estimate(self.work, self.header, self.netlist, ROOT, 99, F0, 2.0, i_tail,
+                           K_TAIL, K_REF)
 
     def test_known_answer(self):
         r = self.run_estimate("ok")
@@ -315,17 +335,43 @@ class Estimate(unittest.TestCase):
         # R_eff = pi * 1.0 / 2.4e-3 = 1309.0 ohm against R_p 1428.6: Q x 0.9163
         # = 7.330, -110.60 dBc/Hz
         self.assertAlmostEqual(r["q_eff"], 7.330, delta=0.001)
-        self.assertAlmostEqual(r["pn_dbc_hz"], -110.60, delta=0.01)
+        self.assertAlmostEqual(r["pn_leeson_dbc_hz"], -110.60, delta=0.01)
+        # the tail term (see TAIL_S_I): -110.73; the two added as powers:
+        # 8.700e-12 + 8.450e-12 = 1.715e-11: -107.66 dBc/Hz
+        self.assertAlmostEqual(r["pn_tail_dbc_hz"], -110.73, delta=0.01)
+        self.assertAlmostEqual(r["pn_dbc_hz"], -107.66, delta=0.01)
+        self.assertAlmostEqual(r["tail_noise_a_rthz"], math.sqrt(TAIL_S_I), delta=1e-15)
+        # the reference density that alone gives -115 dBc/Hz through 22 x K:
+        # sqrt(2e12 * 3.1623e-12) / 1.43e12 = 1.7588e-12 A/sqrt(Hz)
+        self.assertAlmostEqual(r["ref_noise_max_a_rthz"] * 1e12, 1.7588, delta=0.0005)
         self.assertEqual(len(r["offsets_hz"]), len(r["l_dbc_hz"]))
         self.assertIn("estimate", r["label"])
         lines = pn.report_lines(r)
-        self.assertIn("pn_dbc_hz = -110.604", lines)
+        self.assertIn("pn_dbc_hz = -107.657", lines)
+        self.assertIn("pn_leeson_dbc_hz = -110.604", lines)
         self.assertIn("pn_raw_dbc_hz = -111.364", lines)
 
     def test_current_limited_not_derated(self):
         r = self.run_estimate("ok", i_tail=1.0e-3)   # R_eff 1570.8 > R_p
         self.assertEqual(r["q_eff"], r["q_loaded"])
-        self.assertEqual(r["pn_dbc_hz"], r["pn_raw_dbc_hz"])
+        self.assertEqual(r["pn_leeson_dbc_hz"], r["pn_raw_dbc_hz"])
+
+    def test_without_the_tail_term(self):
+        os.environ["PN_FAKE_MODE"] = "ok"
+        r = pn.estimate(self.work, self.header, self.netlist, ROOT, 99, F0, 2.0, 1.2e-3,
+                        None, None)
+        self.assertIsNone(r["pn_dbc_hz"])
+        self.assertAlmostEqual(r["pn_leeson_dbc_hz"], -110.60, delta=0.01)
+        lines = pn.report_lines(r)
+        self.assertFalse(any(ln.startswith("pn_dbc_hz") for ln in lines))
+        self.assertIn("pn_leeson_dbc_hz = -110.604", lines)
+        with self.assertRaises(ValueError):
+            pn.estimate(self.work, self.header, self.netlist, ROOT, 99, F0, 2.0, 1.2e-3,
+                        K_TAIL, None)
+
+    def test_tail_file_not_written(self):
+        with self.assertRaises(pn.SimulationError):
+            self.run_estimate("notail")
 
     def test_error_in_log(self):
         with self.assertRaises(pn.SimulationError):
@@ -352,3 +398,53 @@ class Estimate(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class TailTerm(unittest.TestCase):
+    def test_known_answer_and_factor_two(self):
+        self.assertAlmostEqual(pn.am_fm_dbc_hz(1e6, K_TAIL, TAIL_S_I), -110.73, delta=0.01)
+        # twice the sensitivity is 6 dB more; twice the density 3 dB; twice
+        # the offset 6 dB less; the sign of K does not count
+        base = pn.am_fm_dbc_hz(1e6, K_TAIL, TAIL_S_I)
+        self.assertAlmostEqual(pn.am_fm_dbc_hz(1e6, 2 * K_TAIL, TAIL_S_I) - base, 6.02, delta=0.01)
+        self.assertAlmostEqual(pn.am_fm_dbc_hz(1e6, K_TAIL, 2 * TAIL_S_I) - base, 3.01, delta=0.01)
+        self.assertAlmostEqual(pn.am_fm_dbc_hz(2e6, K_TAIL, TAIL_S_I) - base, -6.02, delta=0.01)
+        self.assertEqual(pn.am_fm_dbc_hz(1e6, -K_TAIL, TAIL_S_I), base)
+
+    def test_inverse(self):
+        i_n = pn.current_noise_for_dbc_hz(1e6, K_TAIL, -110.73)
+        self.assertAlmostEqual(i_n ** 2 / TAIL_S_I, 1.0, delta=0.003)
+
+    def test_power_sum(self):
+        self.assertAlmostEqual(pn.power_sum_dbc(-110.0, -110.0), -106.99, delta=0.01)
+        self.assertAlmostEqual(pn.power_sum_dbc(-100.0, -130.0), -99.996, delta=0.001)
+        self.assertEqual(pn.power_sum_dbc(-100.0, -130.0), pn.power_sum_dbc(-130.0, -100.0))
+        self.assertRaises(ValueError, pn.power_sum_dbc)
+        self.assertRaises(ValueError, pn.power_sum_dbc, -100.0, float("nan"))
+
+    def test_sensitivity_sign_and_order(self):
+        # 2% more reference: the frequency falls 3.6 MHz over 28 uA of tail
+        k = pn.sensitivity(2.4436e9, 2.4400e9, 1.372e-3, 1.400e-3)
+        self.assertAlmostEqual(k, -3.6e6 / 28e-6, delta=1e3)
+        self.assertEqual(pn.sensitivity(2.4400e9, 2.4436e9, 1.400e-3, 1.372e-3), k)
+        self.assertRaises(ValueError, pn.sensitivity, 2.44e9, 2.45e9, 1e-3, 1e-3)
+        self.assertRaises(ValueError, pn.sensitivity, float("nan"), 2.45e9, 1e-3, 2e-3)
+        self.assertRaises(ValueError, pn.am_fm_dbc_hz, 1e6, 0.0, TAIL_S_I)
+
+    def test_density_interpolates_in_log(self):
+        tail = {"frequency": [1e5, 1e7], "onoise_spectrum": [1e-10, 1e-11]}
+        # 1/f in power: 1e-20 at 100 kHz, 1e-22 at 10 MHz, 1e-21 at 1 MHz
+        self.assertAlmostEqual(pn.tail_density_at(tail, 1e6) / 1e-21, 1.0, delta=1e-9)
+        self.assertRaises(pn.SimulationError, pn.tail_density_at, tail, 2e7)
+        self.assertRaises(pn.SimulationError, pn.tail_density_at,
+                          {"frequency": [1e7, 1e5], "onoise_spectrum": [1e-11, 1e-10]}, 1e6)
+        self.assertRaises(pn.SimulationError, pn.tail_density_at,
+                          {"frequency": [1e5, 1e7], "onoise_spectrum": [1e-10, 0.0]}, 1e6)
+        self.assertRaises(pn.SimulationError, pn.tail_density_at, {"frequency": [1e5]}, 1e6)
+
+    def test_tail_raw_wrong_plot_fails(self):
+        with tempfile.TemporaryDirectory() as d:
+            path = os.path.join(d, "tail.raw")
+            write_tail(path, plotname="Integrated Noise")
+            with self.assertRaises(pn.SimulationError):
+                pn.read_ascii_raw(path, NOISE_PLOT)

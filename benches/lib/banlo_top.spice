@@ -6,18 +6,24 @@
 *         EN high; default 0)
 *   cfrom, tstep  a code step: the D pins hold code cfrom until tstep, then
 *         take code (100 ps edges); by default there is no step
-* The inductor half lh is set here: 5.38 nH centres codes 0 and 127 between
-* the bracket's two binding cases (f(127) at the ss corner, -40 C, 1.98 V and
-* f(0) at the ff corner, 125 C, 1.62 V), on the extracted bank, L =
-* 1/((2 pi f)^2 C) following the capacitance as the plan asks. It was
-* re-centred once after the bank was first drawn and extracted (from the
-* schematic's 5.15 nH; the fill changed with it); see doc/design-notes.md,
-* frequency plan.
+*   iref  the IBIAS reference current (default 50 uA; the model's runs
+*         of the tail's sensitivity move it by +-2%)
+* The inductor half lh is set here: 5.33 nH, each half TP-CT and CT-TN
+* (10.66 nH differential), the two halves uncoupled (k = 0). L follows the
+* capacitance, L = 1/((2 pi f)^2 C), as the plan asks. 5.38 nH centred codes
+* 0 and 127 between the bracket's two binding cases (f(127) at the ss corner,
+* -40 C, 1.98 V and f(0) at the ff corner, 125 C, 1.62 V) on the extracted
+* bank, after one re-centring from the schematic's 5.15 nH when the bank was
+* first drawn; 5.33 nH (-0.9%, +0.47% in frequency) lifts the typical curve's
+* f(127) over the specification's 2.62 GHz (2.617 at 5.38 nH) and leaves
+* f(0) at the ff corner, 125 C, 1.62 V about 27 MHz under 2.36 GHz (D15;
+* doc/design-notes.md, frequency plan). The drawn core will move the curve
+* again; the typical rows stand for its centring.
 * Sources are 1.8 V-style logic through 1 kohm with 100 ps edges; IBIAS is a
 * 50 uA bench current source with 1 Mohm in parallel, drawn from VDD so that
 * the supply current counts it; the CML drives the PLL divider's first latch
 * pair (cml_latch_load, its own supply apart: VDDL) and DIV16 drives 50 fF.
-.param en0=0 cfrom=-1 tstep=1 seedts=100p
+.param en0=0 cfrom=-1 tstep=1 seedts=100p iref=50u
 .param cf={cfrom < 0 ? code : cfrom}
 .param a0={floor(cf/1)-2*floor(cf/2)}
 .param a1={floor(cf/2)-2*floor(cf/4)}
@@ -26,7 +32,7 @@
 .param a4={floor(cf/16)-2*floor(cf/32)}
 .param a5={floor(cf/32)-2*floor(cf/64)}
 .param a6={floor(cf/64)-2*floor(cf/128)}
-.param lh=5.38n
+.param lh=5.33n
 .param b0={floor(code/1)-2*floor(code/2)}
 .param b1={floor(code/2)-2*floor(code/4)}
 .param b2={floor(code/4)-2*floor(code/8)}
@@ -44,7 +50,7 @@ VDDL VDDL 0 {vdd}
 XIND TP CT TN banlo_tb_inductor lh={lh}
 XLOAD VDDL VSS OUTP OUTN cml_latch_load
 CDIV DIV16 VSS 50f
-IREF VDD IBIAS 50u
+IREF VDD IBIAS {iref}
 RREF VDD IBIAS 1meg
 VEN ENS VSS pwl(0 {en0*vdd} {ten} {en0*vdd} {ten+100p} {vdd})
 REN ENS EN 1k

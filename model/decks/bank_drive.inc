@@ -15,5 +15,5 @@ RD3 s3 d3 1k
 RD4 s4 d4 1k
 RD5 s5 d5 1k
 RD6 s6 d6 1k
-XDRV vdd 0 d0 d1 d2 d3 d4 d5 d6 on0 on1 on2 on3 on4 on5 on6 banlo_drivers
+XDRV vdd 0 en d0 d1 d2 d3 d4 d5 d6 on0 on1 on2 on3 on4 on5 on6 banlo_drivers
 XBANK tp tn on0 on1 on2 on3 on4 on5 on6 0 voff vkp banlo_bank

@@ -14,9 +14,10 @@ banlo model: the core's large-signal capacitance, from a core run with a known c
 * measured admittance here. The run starts from the operating point with EN
 * high; a 100 uA, 200 ps bench current pulse across TP-TN breaks the
 * symmetry (not an initial condition: the tank still grows from it).
-* Frequency from differential rising zero crossings over 16 periods after
-* 10 ns, maxstep 3 ps, as the whole-circuit benches; swing peak-to-peak over
-* 10-19 ns.
+* Frequency from differential rising zero crossings over a number of
+* periods after a start time, maxstep 3 ps, swing peak-to-peak over the
+* window: the window of the model's whole-circuit runs (model/blocks.py,
+* WINDOW), so that both sides of the agreement are read alike.
 .include @HEADER@
 .include @NETLIST@
 .include @ROOT@/benches/lib/banlo_tank.spice
@@ -41,18 +42,18 @@ IKICK tp tn pulse(0 100u 0.1n 20p 20p 200p 1)
 set num_threads=1
 option klu
 save v(tp) v(tn)
-tran 3p 20n 0 3p
+tran 3p @TSTOP@ 0 3p
 let vd = v(tp)-v(tn)
-meas tran ta when vd=0 rise=1 td=10n
-meas tran tb when vd=0 rise=17 td=10n
-meas tran dmax max vd from=10n to=19n
-meas tran dmin min vd from=10n to=19n
+meas tran ta when vd=0 rise=1 td=@TD@
+meas tran tb when vd=0 rise=@NPER1@ td=@TD@
+meas tran dmax max vd from=@TD@ to=@TEND@
+meas tran dmin min vd from=@TD@ to=@TEND@
 let per = tb-ta
 if per le 0
   echo "model_error: the core run does not oscillate"
   quit 1
 end
-let fg = 16/per/1e9
+let fg = @NPER@/per/1e9
 let vpp = dmax-dmin
 echo "core_f_ghz = $&fg"
 echo "core_vpp_v = $&vpp"

@@ -13,7 +13,8 @@ pn_noise: small-signal runs of the whole DCO for the phase-noise estimate (model
 *     driven by 1 A ac across its drains: the core's own admittance Yc.
 *     The rest of the tank (inductor, bank, loads, wiring) is Yr = Yw - Yc.
 * (b) shares only the ideal supplies with (a), so its devices add no noise
-* to v(TP,TN).
+* to v(TP,TN). (b) also gives the tail current's noise density (.noise of
+* its sensed tail current, offsets 10 kHz to 100 MHz).
 .include @HEADER@
 .include @NETLIST@
 .include $ROOT/benches/lib/banlo_tank.spice
@@ -24,9 +25,17 @@ XB2 VDD VSS IB2 VDD VBP2 VBC2 VBN2 VOFF2 VKP2 VCMB2 banlo_bias
 IREF2 VDD IB2 50u
 RREF2 VDD IB2 1meg
 XC2 VDD VSS P2 N2 CT2 VBP2 VBC2 VDD banlo_core
-LT1 CT2 P2 1m
-LT2 CT2 N2 1m
+LT1 CT2S P2 1m
+LT2 CT2S N2 1m
 IAC2 P2 N2 dc 0 ac 1
+* (b)'s tail current, sensed between its CT and the bias tees: a zero-volt
+* source, read as a voltage by a 1 V/A transresistance (a probe outside the
+* circuit), so that .noise gives the tail current's noise density in
+* A/sqrt(Hz) as V/sqrt(Hz) on TSN. It is what the tail feeds the tank's
+* common mode, where the swing (and with it the voltage-limited tank's
+* capacitance) follows it.
+VTS CT2 CT2S 0
+HTS TSN 0 VTS 1
 .control
 set num_threads=1
 set filetype=ascii
@@ -44,6 +53,16 @@ write pn_op.raw all
 * three points about f0 for the admittances and their slope
 ac lin 3 @FLO@ @FHI@
 write pn_ac.raw v(TP) v(TN) v(P2) v(N2)
+* the tail current's noise density from 10 kHz to 100 MHz (10 a decade, so
+* 1 MHz is a point): the offsets at which it modulates the tank's swing
+* (the save list set for the operating point would drop onoise_spectrum:
+* delete it first). The first .noise, with its summary, made noise1; this
+* one makes noise2 (the spectrum) and noise3 (integrated); the reader checks
+* the plot's name.
+delete all
+noise v(TSN) IAC2 dec 10 1e4 1e8
+setplot noise2
+write pn_tail.raw onoise_spectrum
 echo "pn_noise_done = 1"
 .endc
 .end

@@ -28,6 +28,8 @@ module tb_selftest;
   localparam real   WINDOW_NS    = WINDOW * TREF_NS;   // 64,000 ns
   localparam real   STEP_MIN_HZ  = 0.50e6;       // smallest step the step_ratio row allows
   localparam real   F_FLAT_HZ    = 2.5e9;        // 10,000 DIV16 periods in the window
+  localparam real   F_OFFGRID_HZ = 2.4001234e9;  // 9600.49 counts: off the counting grid
+  localparam real   STEP_OFFGRID_HZ = 0.504e6;   // 2.016 counts: walks the window's phase
   localparam int    CYCLE_LIMIT  = 128 * (SETTLE + WINDOW + 200) + 1000;  // sweep bound
 
   logic       refclk = 1'b0;
@@ -140,6 +142,9 @@ module tb_selftest;
   int     mon_errors;
   real    t_code, t_en_rise;
   int     count_errors;
+  int     last_cap;        // the count of the code below, -1 at a sweep's start
+  int     rise_ones;       // rises counted as 1 in the sweep
+  int     rise_threes;     // rises counted as 3 in the sweep
 
   real    t_change;        // time of the last change of code
 
@@ -197,6 +202,14 @@ module tb_selftest;
         if (count_errors < 5)
           $display("  code %0d counted %0d, expected %.2f", dut.sweep, dut.cnt_cap, expect_cnt);
       end
+      // the rise over the code below, as the logic compares it: a fixed
+      // window counts a step of 2.016 counts as 2 or 3, and as 1 where the
+      // window's phase walks across a count
+      if (last_cap >= 0) begin
+        if (int'(dut.cnt_cap) - last_cap == 1) rise_ones++;
+        else if (int'(dut.cnt_cap) - last_cap == 3) rise_threes++;
+      end
+      last_cap = int'(dut.cnt_cap);
     end
   end
 
@@ -211,6 +224,7 @@ module tb_selftest;
     test = 1'b0;
     repeat (8) @(posedge refclk);
     mon_last = 0; mon_codes = 1; mon_errors = 0; count_errors = 0;
+    last_cap = -1; rise_ones = 0; rise_threes = 0;
     @(negedge refclk);
     test = 1'b1;
     t_code = $realtime; t_en_rise = $realtime;
@@ -313,10 +327,16 @@ module tb_selftest;
     sweep($sformatf("flat step at %0d (2.5 GHz)", k_flat), 1'b0, k_flat);
 
     // 4. smallest steps the step_ratio row allows still pass: every step
-    // 0.50 MHz (2.0 counts), then the model's curve with 0.50 MHz steps at
-    // 1, at the carry and at 127
-    for (int i = 0; i < 128; i++) fcur[i] = 2.40e9 + i * STEP_MIN_HZ;
-    sweep("every step 0.50 MHz", 1'b1, 0);
+    // 0.504 MHz (2.016 counts) from a base off the counting grid
+    // (2.4001234 GHz: 9600.49 counts), so the window's phase walks through
+    // a whole count over the sweep and the +-1 count of a fixed window is
+    // met (a count difference of 1 on some steps); then the model's curve
+    // with 0.50 MHz steps at 1, at the carry and at 127
+    for (int i = 0; i < 128; i++) fcur[i] = F_OFFGRID_HZ + i * STEP_OFFGRID_HZ;
+    sweep("every step 0.504 MHz, off the counting grid", 1'b1, 0);
+    check(rise_ones > 0 && rise_threes > 0,
+          $sformatf("every step 0.504 MHz: rises counted as 1 (%0d) and as 3 (%0d): the +-1 count is met",
+                    rise_ones, rise_threes));
 
     foreach (fcur[i]) fcur[i] = fbase[i];
     fcur[1]   = fbase[0]   + STEP_MIN_HZ;

@@ -57,7 +57,7 @@ banlo_selftest (rtl/banlo_selftest.sv, standard cells):
 | supply | 1.62 to 1.98 V |
 | temperature | -40 to 125 C |
 | reference | 50 uA into IBIAS |
-| inductor | 2 x 5.38 nH (TP-CT, CT-TN), series loss for Q 10 at 2.44 GHz (the bench model) |
+| inductor | two halves TP-CT and CT-TN of 5.33 nH each, uncoupled (k = 0): 10.66 nH differential between TP and TN; each half with its series loss for Q 10 at 2.44 GHz (the bench model, benches/lib/banlo_tank.spice). A centre-tapped spiral whose halves couple (k > 0) has a differential inductance of 2 L_half (1 + k): for the same tank, its halves must be 5.33 / (1 + k) nH |
 | loads | OUTP/OUTN into the PLL divider's latch pair; DIV16 50 fF |
 | corners judged | tt 1.8 V 27 C; ss_hot ss 1.62 V 125 C (res, cap high); ss_cold ss 1.62 V -40 C (high); ff_cold ff 1.98 V -40 C (low); the bracket rows at both ends of supply and temperature at tt, ss and ff |
 

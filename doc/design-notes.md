@@ -121,6 +121,28 @@ The tail's reference leg, the wide IBIAS diode and VBC: see core, item 8.
    noiseless transient (a 20 uA, 0.2 ns kick into one latch output breaks
    it), and with 700 ohm loads it self-oscillated above the band (900 ohm and
    the next stage's 15 fF).
+6. **The divider did not divide from a 0.8 V pp tank (D10).** Failed: at
+   ss, 1.62 V, 125 C with res and cap low (crossing ss_hot_caplow), the
+   one-stage buffer swung 0.65 V pp, from 1.04 to 1.38 V, and the latch
+   pair's ratio was 0 to 0.40 in all 8 samples (the old cell at ss_hot with
+   the reduced bias also failed: ratio 0.85, seed 1). Cause: the divider's
+   clock pair has its source held near 0.35 V by the sense pair above it, so
+   the off clock device kept 0.69 V of VGS and both conducted; the latch
+   moved 0.05 V and the count read clock feedthrough. The clock pair switches
+   only with its low level under about VDD - 0.7 V and 0.45 V or more a
+   side. Tried first, not kept: one stage with larger loads (35 mV of margin
+   at the weak corner; at res high the pair fell into triode and the tank saw
+   22 to 25 kohm). Fix: two stages. Stage 1, the tank's only load, as before
+   but with 520 ohm loads straight to VDD; stage 2 an lvt 20/0.15 pair, 713
+   ohm loads, 209 ohm common drop and a 24-unit tail from VBN. The load
+   divides by 2 in every case and sample at the four corners and the three
+   crossings (cml_block, 8 samples each); 1.04 V pp or more; 13.1 to 15.4 fF
+   and 30.5 to 35.2 kohm a side; 2.3 to 2.7 mA. Cost: the macro's power at
+   tt rose from 6.94 to about 9.7 mW (limit 15).
+7. Bench: the ratio of crossing counts over a fixed window has a +-1 edge
+   error at the window's ends, and a clock-following latch read 0.5 or 1.
+   Replaced by an exact count a latch interval (div_miscount: the sum of
+   |n - 2| over the intervals between the latch output's crossings).
 
 ## Restorer and prescaler (banlo_restorer, banlo_div16)
 
@@ -498,3 +520,56 @@ schematic (`--schematic`).
    0), and the adder map is dropped (ADDER_MAP_FILE empty): slow setup
    slack +0.43 ns with no RTL change (flow at the slow and fast corners,
    5% derate).
+
+## Phase noise with the tail's noise (D11)
+
+1. **The tail's noise took the estimate to 0.9 dB of the row.** Failed:
+   with the tail current's noise turned into frequency noise added to the
+   Leeson term, the estimate at ss_hot was -105.9 dBc/Hz at 1 MHz (row
+   -105; scratch model run at ss_hot, before the fix): the tail current's
+   noise density at 1 MHz was 111 pA/sqrt(Hz) (.noise of the core-alone
+   circuit's sensed tail current) and df/dI_tail -58.4 MHz/mA (code 64,
+   IBIAS +-2%), -106.8 dBc/Hz on its own beside Leeson's -113.3. Cause: 99%
+   of that noise is the bias block's: the IBIAS diode (75%), its 200 uA
+   sink (19%) and the reference fingers (3%), copied x5.5 from the
+   reference leg into the tail; the tail device itself gives 0.6%. The
+   IBIAS reference's own noise adds through the same copy (df/dIBIAS
+   -1.19 MHz/uA). Fix: the tail's gate takes VBP through an 800 kohm, 6 pF
+   filter (33 kHz), with a transmission gate that bypasses the resistor
+   while EN is low and for about 0.2 us after EN (banlo_core). At ss_hot
+   the tail's noise at 1 MHz fell to 39 pA/sqrt(Hz) (now mostly the
+   filter resistor's own noise into the 6 pF), the tail's term to -116.2
+   and the total to -111.4 dBc/Hz (scratch model run at ss_hot; the
+   recorded run is make model's). Cost: about 1300 um2 of decap and a
+   0.35 x 800 um poly resistor in the core; the tail's gate carries 6 pF
+   more, which the bias block's 200 uA leg pulls from VDD on wake (the
+   start-up figures are the startup bench's); the filter's corner makes the
+   tail follow a change of IBIAS with a 4.8 us time constant.
+2. The first tail-noise deck wrote no spectrum: the operating point's save
+   list, still set, dropped onoise_spectrum from the second .noise
+   ("no writable vector found"). Fix: `delete all` before it.
+3. A comment in the whole-circuit deck named its own field (@RUNS@), and
+   the filled runs landed in the netlist before .control ("can't find model
+   'vd'"). Fix: the comment no longer names the field.
+
+## The model judged away from its fit (D12)
+
+1. **Agreement at the fit's own codes.** The core's capacitance is fitted
+   from core runs at the bank's values of codes 0 and 127, so the model
+   returned those runs' frequencies at 0 and 127 almost exactly; only code
+   64 was a prediction. The agreement now also runs codes 32, 63 and 96,
+   which no fit uses (worst of all six printed; 0.135% at code 96, ss_hot,
+   scratch run). The monotonic bench's variant (no swing term) has its own
+   row against the same transistor runs: 0.66% at code 127, ss_hot
+   (scratch run; limit 1%): the swing term is worth about 0.6% at code 127
+   and almost nothing at code 0.
+
+## Typical curve (D15)
+
+1. **f(127) at tt 2.617 GHz against the typical curve's 2.62.** The
+   specification asks the typical curve to reach 2.62 GHz; the bracket
+   rows were centred between their binding cases instead. Fix: L_half
+   from 5.38 to 5.33 nH (+0.47% in frequency), which keeps f(0) at the ff
+   corner, 125 C, 1.62 V about 27 MHz under 2.36 GHz. The drawn core will
+   move the curve again: the rows typical_code0 and typical_code127 stay
+   for its centring.
