@@ -68,11 +68,12 @@ codestep: deps
 	signoff sim signoff/banlo.toml codestep codestep_carry --corner ff_cold,ss_hot -j 4 \
 	  --out build/signoff/codestep | tee doc/runs/codestep/codestep.txt
 
-# The frequency benches' window against a 150 ns run (D8), at tt and ss_hot.
+# The frequency benches' windows against a 110 ns run at codes 0, 64 and 127
+# (D8, D14), at tt and ss_hot: about 22 minutes a corner.
 settle: deps layout
-	@mkdir -p doc/runs
+	@mkdir -p doc/runs/durations
 	signoff sim signoff/banlo.toml settle --corner tt,ss_hot -j 2 --out build/signoff/settle \
-	  | tee doc/runs/settle.txt
+	  | tee doc/runs/durations/settle_make.txt
 
 # Crossings, once outside CI: each block's shortest bench at ff 1.62 V 125 C
 # (fast and hot at low supply) and with the passives crossed against the

@@ -11,8 +11,12 @@ bracket: whole DCO at codes 0 and 127, TEST low (the mission mode)
 .control
 .include $ROOT/benches/lib/seed_from_noise.ctl
 * steady state: start from the operating point with EN high (the seed is
-* sized above with EN low); the frequency is within 0.1 MHz of its final
-* value by 7 ns at tt, ss_hot and ff_cold (settle bench)
+* sized above with EN low). Window against a 110 ns run (settle bench at tt
+* and ss_hot, doc/runs/durations/settle.txt): 16 periods from 10 ns read
+* within 0.20 MHz of it at codes 0 and 64, but 1.12 MHz (tt) and 1.86 MHz
+* (ss_hot) high at code 127, whose frequency still falls at 100 ns (the
+* switched-out units' nodes settle under swing through their keepers); an
+* earlier window reads higher, so the window is not moved (D14; open)
 alterparam en0 = 1
 foreach c 0 127
   alterparam code = $c

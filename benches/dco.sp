@@ -7,10 +7,11 @@ dco: whole DCO, steady state at codes 0, 64 and 127 with TEST low, and code 64 w
 * codes 0, 64, 127: how deep the pair's on-device is driven into triode;
 * D5), seed_ua (the start-up seed's sigma, from the tank's .noise).
 * Steady state: each run starts from the operating point with EN high (the
-* bias and the bank's off nodes already settled; the start-up from sleep is
-* the startup bench's) and the seed starts the tank; the frequency is within
-* 0.1 MHz (under 0.1 LSB) of its final value by 7 ns (settle bench, a 150 ns
-* run). Frequency: differential rising zero crossings over 16 periods after
+* bias settled; the start-up from sleep is the startup bench's) and the seed
+* starts the tank. The off units' nodes take their level under swing after
+* the tank starts: at code 127 the window reads 1.1 to 1.9 MHz above a 110
+* ns run (0.4 to 0.7 LSB), at codes 0 and 64 within 0.2 MHz (settle bench,
+* see below). Frequency: differential rising zero crossings over 16 periods after
 * 10 ns, maxstep 3 ps (under T/100 at 2.8 GHz). Swings: peak-to-peak over
 * 10-19 ns. Power: VDD current averaged over 10-19 ns, times VDD (the 50 uA
 * reference is drawn from VDD and counted).
@@ -21,8 +22,12 @@ dco: whole DCO, steady state at codes 0, 64 and 127 with TEST low, and code 64 w
 .control
 .include $ROOT/benches/lib/seed_from_noise.ctl
 * steady state: start from the operating point with EN high (the seed is
-* sized above with EN low); the frequency is within 0.1 MHz of its final
-* value by 7 ns at tt, ss_hot and ff_cold (settle bench)
+* sized above with EN low). Window against a 110 ns run (settle bench at tt
+* and ss_hot, doc/runs/durations/settle.txt): 16 periods from 10 ns read
+* within 0.20 MHz of it at codes 0 and 64, but 1.12 MHz (tt) and 1.86 MHz
+* (ss_hot) high at code 127, whose frequency still falls at 100 ns (the
+* switched-out units' nodes settle under swing through their keepers); an
+* earlier window reads higher, so the window is not moved (D14; open)
 alterparam en0 = 1
 setplot const
 let vppmin = 100

@@ -9,8 +9,12 @@ pushing: whole DCO at code 64, TEST low, supply 1.62, 1.80 and 1.98 V
 .control
 .include $ROOT/benches/lib/seed_from_noise.ctl
 * steady state: start from the operating point with EN high (the seed is
-* sized above with EN low); the frequency is within 0.1 MHz of its final
-* value by 7 ns at tt, ss_hot and ff_cold (settle bench)
+* sized above with EN low). Window against a 110 ns run (settle bench at tt
+* and ss_hot, doc/runs/durations/settle.txt): at code 64, 16 periods from
+* 10 ns read 0.13 MHz (tt) and 0.19 MHz (ss_hot) above it, from 8 ns 0.16
+* and 0.24 MHz, from 7 ns 0.18 and 0.26 MHz: an earlier start leaves under
+* 0.05 MHz of the 0.1 LSB (0.27 MHz) budget at 1.80 V and 1.62 V, so the
+* window is not moved (D14)
 alterparam en0 = 1
 setplot const
 let fs = vector(3)

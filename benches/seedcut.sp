@@ -11,6 +11,8 @@ seedcut: start-up with the seed cut tenfold (R5)
 .control
 set wr_singlescale
 set wr_vecnames
+* t90 needs the long run (benches/lib/startup_runs.ctl) at any corner
+set su_long = 1
 .include $ROOT/benches/lib/seed_from_noise.ctl
 set seedtag = seed
 .include $ROOT/benches/lib/startup_runs.ctl

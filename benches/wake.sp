@@ -8,12 +8,13 @@ wake: the first microsecond after EN, code 127, TEST high: frequency, swing and 
 * The table (one "wake" line a window; t_ns is the window's start after
 * the EN edge): f_mhz from differential rising zero crossings in the window,
 * vpp the differential peak-to-peak in it, and one sample at the window's
-* middle of VOFF, VKP, VBP, VBC, CT and node A of bank unit xb6u0 (switched
+* middle of VOFF, VKP, VBP, VBC, CT, node A of bank unit xb6u0 (switched
 * out at code 127; the extracted bank's flat net xb6u0_a, so the deck runs
 * on the drawn bank only: signoff maps a schematic name to it only at the
 * top level). A sample carries the tank's ripple: a few mV on VOFF, VKP and
 * CT, and on node A the coupled swing, several hundred mV, so that column
-* shows the swing's phase, not the node's level. Windows of 2 ns to 40 ns
+* shows the swing's phase, not the node's level), and the core's filtered tail
+* gates VBPF and VBCF (their bypass opens some 0.3 us after EN). Windows of 2 ns to 40 ns
 * (3 periods counted), then 10 ns windows (23 periods) every 10 ns to
 * 200 ns and every 25 ns to 1 us. A window in the first 20 ns may hold too
 * few clean crossings while the tank grows from its seed: it prints -1.
@@ -32,7 +33,7 @@ wake: the first microsecond after EN, code 127, TEST high: frequency, swing and 
 .include $ROOT/benches/lib/seed_from_noise.ctl
 reset
 * reset drops the save list: name the vectors again
-save v(TP) v(TN) v(CT) v(xdut.voff) v(xdut.vkp) v(xdut.vbp) v(xdut.vbc) v(xdut.xbank.xb6u0_a)
+save v(TP) v(TN) v(CT) v(xdut.voff) v(xdut.vkp) v(xdut.vbp) v(xdut.vbc) v(xdut.xbank.xb6u0_a) v(xdut.xcore.vbpf) v(xdut.xcore.vbcf)
 tran 5p 1005n 0 5p
 let vd = v(TP)-v(TN)
 let va = v(xdut.xbank.xb6u0_a)
@@ -67,7 +68,7 @@ let ws[nw-1] = 990
 let fw = vector(88)
 let vw = vector(88)
 setplot tran1
-echo "wake table: t_ns f_mhz vpp_v voff_v vkp_v vbp_v vbc_v ct_v nodeA_v"
+echo "wake table: t_ns f_mhz vpp_v voff_v vkp_v vbp_v vbc_v ct_v nodeA_v vbpf_v vbcf_v"
 let i = 0
 while i < const.nw
   let t0 = (const.ws[i] + 5)*1e-9
@@ -89,6 +90,8 @@ while i < const.nw
   meas tran xvbc find v(xdut.vbc) at=$&tm
   meas tran xct find v(CT) at=$&tm
   meas tran xva find va at=$&tm
+  meas tran xvbpf find v(xdut.xcore.vbpf) at=$&tm
+  meas tran xvbcf find v(xdut.xcore.vbcf) at=$&tm
   let tw = const.ws[i]
   * a window in the first 20 ns may hold too few clean crossings while the
   * tank is still growing from its seed: it prints f_mhz = -1 (counted as
@@ -114,7 +117,7 @@ while i < const.nw
   end
   let const.fw[i] = fm
   let const.vw[i] = vpp
-  echo "wake $&tw $&fm $&vpp $&xvoff $&xvkp $&xvbp $&xvbc $&xct $&xva"
+  echo "wake $&tw $&fm $&vpp $&xvoff $&xvkp $&xvbp $&xvbc $&xct $&xva $&xvbpf $&xvbcf"
   let i = i + 1
 end
 setplot const

@@ -76,15 +76,17 @@ XRF VBP VBPF VSS sky130_fd_pr__res_high_po w=0.35 l=800
 * holds against supply steps
 XCF VDD VBPF VDD VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=20 nf=6 ad=8.7 as=10.15 pd=17.4 ps=20.3
 * wake bypass: a transmission gate across XRF, on while EN is low and for
-* about 0.2 us after EN rises, so that VBPF follows VBP out of sleep as fast
-* as VBP itself (the tail's gate, about 6 pF more than before, is then pulled
-* from VDD by the bias block's 200 uA leg through the gate) and the filter
-* closes once the bias has settled. Small, so that the charge each device
-* injects as it opens (opposite signs, partly cancelling) moves VBPF by
-* under a millivolt; low-threshold PMOS so that it still conducts with
+* about 0.3 us after EN rises, so that VBPF follows VBP out of sleep as fast
+* as VBP itself allows (the tail's gate, about 6 pF more than before, is
+* pulled from VDD by the bias block's 200 uA leg through the gate: VBPF lags
+* VBP by 83 mV at 30 ns, 6 mV at 100 ns and under 1 mV from 200 ns at
+* ss_hot) and the filter closes once the bias has settled. Small, so that
+* the charge each device injects as it opens (opposite signs, partly
+* cancelling) moves VBPF by under a millivolt (-0.05 mV at ss_hot, +0.5 mV
+* at ff_cold; VBCF by about 1 mV); low-threshold PMOS so that it still conducts with
 * VBP at 0.87 V (ss, -40 C, 1.62 V).
-XBN VBP BYP VBPF VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XBP VBP FLT VBPF VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XBN VBP BYP VBPF VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XBP VBP FLT VBPF VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * the cascode's gate VBCF takes VBC through the same kind of filter: with
 * VBP's filter alone, the bias block's noise still reached the tail through
 * VBC (about 37 of 40 pA/sqrt(Hz) at 1 MHz, ss_hot: the tail, at 0.3 V of
@@ -94,14 +96,22 @@ XBP VBP FLT VBPF VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8
 * resistor's own noise matters less here. Its bypass is the same as VBP's.
 XRC VBC VBCF VSS sky130_fd_pr__res_high_po w=0.35 l=800
 XCC VDD VBCF VDD VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=10 nf=4 ad=5.8 as=7.0 pd=11.2 ps=13.4
-XBN2 VBC BYP VBCF VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XBP2 VBC FLT VBCF VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* the bypass's timer: EN charges DLY through 400 kohm of high-res poly into
-* an NMOS gate of 10/10 um (about 0.8 pF: 0.3 us), discharged at once by ENB
-* while EN is low; an inverter with long devices (little shoot-through as DLY
-* rises slowly) gives BYP, a minimum inverter FLT.
-XRD EN DLY VSS sky130_fd_pr__res_high_po w=0.35 l=400
-XCD DLY VSS VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XBN2 VBC BYP VBCF VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XBP2 VBC FLT VBCF VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* the bypass's timer: EN charges DLY through 800 kohm of high-res poly into
+* a PMOS gate of 10/10 um to VDD (inverted over the whole rise to the
+* inverter's threshold, so its capacitance holds; an NMOS gate to VSS, below
+* its threshold over the same rise, let the bypass open 17 ns after EN and
+* left the tail's gate 0.25 V high), about 0.35 us at ss_hot and 0.26 us at
+* ff_cold (scratch runs of the bias block and core alone), discharged at
+* once by ENB while EN is low; an inverter with long devices (little shoot-through as DLY rises
+* slowly) gives BYP, a minimum inverter FLT. 0.3 us rather than less: the
+* bias block's own wake transient (VBP 55 mV and VBC 148 mV off at first,
+* relaxing with about 45 ns at ss_hot; wake bench) must be over when the
+* filter closes, or its rest would settle with the filter's 4.8 us
+* (doc/runs/wake/).
+XRD EN DLY VSS sky130_fd_pr__res_high_po w=0.35 l=800
+XCD VDD DLY VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMDR DLY ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XID1P BYP DLY VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XID1N BYP DLY VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

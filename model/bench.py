@@ -42,11 +42,9 @@ FIT_CODES = (0, 127)                # the core runs' codes
 AGREEMENT_CODES = (0, 32, 63, 64, 96, 127)
 TAIL_CODE = 64
 IREF_STEP = 0.02                    # the reference +-2% for df/dI_tail
-# The corner of the phase-noise row: there the bench runs the two extra
-# whole-circuit runs of the tail's sensitivity and adds the tail's term to
-# the estimate; elsewhere it prints the Leeson term alone (pn_leeson_dbc_hz),
-# which no row judges, and no total (a CI run's budget, D14).
-PN_CORNERS = ("ss_hot",)
+# The two extra whole-circuit runs of the tail's sensitivity run at every
+# corner, so that the estimate (Leeson and the tail's term) and the macro's
+# sensitivity to IBIAS are printed at each; the row judges ss_hot.
 
 
 def pr(name, value, fmt="%.6g"):
@@ -104,7 +102,7 @@ def main():
     pr("reversals_model", reversals(curve), "%d")
 
     corner = os.environ.get("SIGNOFF_CORNER", "")
-    tail_term = corner in PN_CORNERS
+    tail_term = True
     iref_lo = blocks.IREF_UA * (1 - IREF_STEP)
     iref_hi = blocks.IREF_UA * (1 + IREF_STEP)
     whole = blocks.whole(workdir, header, netlist, AGREEMENT_CODES,
@@ -154,8 +152,7 @@ def main():
                 "code %d: offset_hz L_dbc_hz (Leeson, derated Q%s) "
                 "L_underated_dbc_hz (Leeson alone, the linear tank's Q)\n"
                 % (corner or "?", code_pn,
-                   ", with the tail's AM-FM term" if tail_term
-                   else "; the tail's term is run only at the phase-noise row's corner"))
+                   ", with the tail's AM-FM term" if tail_term else ""))
         for df, l, lr in zip(pn["offsets_hz"], pn["l_dbc_hz"], pn["l_raw_dbc_hz"]):
             f.write("%.6g %.4f %.4f\n" % (df, l, lr))
 

@@ -87,9 +87,15 @@ def core(workdir, header, netlist, l_half, known_c, known_g, test, tag):
     return r["core_f_ghz"] * 1e9, r["core_vpp_v"]
 
 
-# The whole-circuit runs' window: frequency from the differential rising
-# zero crossings over NPER periods after TD, swing and tail current over TD
-# to TEND, the transient TSTOP long (seconds; as the dco and bracket benches).
+# The whole-circuit and core runs' window: frequency from the differential
+# rising zero crossings over NPER periods after TD, swing and tail current
+# over TD to TEND, the transient TSTOP long (seconds). Shorter than the dco
+# and bracket benches' 16 periods from 10 ns (a CI run's budget, D14): both
+# sides of the agreement are read in it alike. Against a 110 ns run (settle
+# bench, doc/runs/durations/settle.txt) 8 periods from 8 ns read within
+# 0.24 MHz at codes 0 and 64 (0.01%); at code 127 every window of this
+# length reads 1 to 2 MHz high (about 0.07%; the switched-out units' nodes
+# still settle under swing), far under the 1% row.
 WINDOW = {"TD": 8e-9, "NPER": 8, "TEND": 12e-9, "TSTOP": 12.5e-9}
 IREF_UA = 50.0
 

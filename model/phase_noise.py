@@ -69,10 +69,13 @@ modulates the frequency (AM to FM). The term is taken directly:
 (narrow-band FM: a frequency noise S_f = K^2 S_i gives S_phi = S_f / df^2
 and L = S_phi / 2). The row's figure is the sum of the two terms' powers,
 L = 10 log10(10^(L_Leeson/10) + 10^(L_tail/10)); each term is printed.
-The IBIAS reference's own noise adds the same way through K_ref = df/dIBIAS
-(the same runs); the bench's reference is noiseless, so the estimate
-carries none of it, and the datasheet gives K_ref and the reference noise
-density that alone would reach REF_TERM_DBC_HZ.
+The IBIAS reference's own noise adds the same way: at DC through K_ref =
+df/dIBIAS (the same runs), at an offset through K_tail times the gain from
+a reference current to the tail current there (the same .noise sweep,
+referred to the reference source; the tail gate's filter takes it far under
+its DC value of about 22 at 1 MHz). The bench's reference is noiseless, so
+the estimate carries none of it; the datasheet gives K_ref and the
+reference noise density at 1 MHz that alone would reach REF_TERM_DBC_HZ.
 
 What .noise at the balanced point cannot see, either way: the pair's noise
 is taken at its start-up gm (a loop gain of about 3), larger than its
@@ -213,6 +216,21 @@ def tail_density_at(tail, df_hz):
             t = min(max(t, 0.0), 1.0)
             return math.exp((1 - t) * math.log(sp[k] ** 2) + t * math.log(sp[k + 1] ** 2))
     raise SimulationError("tail noise: offset not found")
+
+
+def ref_gain_at(tail, df_hz):
+    """|i_tail / i_ref| at an offset: the .noise sweep's output density over
+    its input-referred density (referred to the reference source), log-log
+    interpolated as tail_density_at does."""
+    if "inoise_spectrum" not in tail:
+        raise SimulationError("tail noise: no inoise_spectrum vector")
+    ratio = {"frequency": tail.get("frequency", []),
+             "onoise_spectrum": [abs(o) / abs(i) if abs(i) > 0 else 0.0
+                                 for o, i in zip(tail.get("onoise_spectrum", []),
+                                                 tail["inoise_spectrum"])]}
+    if len(ratio["onoise_spectrum"]) != len(ratio["frequency"]):
+        raise SimulationError("tail noise: spectra of unequal length")
+    return math.sqrt(tail_density_at(ratio, df_hz))
 
 
 def r_eff_large_signal(vpp_diff, i_tail_a):
@@ -561,9 +579,10 @@ def estimate(workdir, header, netlist, root, code, f0_hz, vpp_diff, i_tail_a,
         "tail_noise_a_rthz": math.sqrt(tail_density_at(tail, OFFSET_HZ)),
         "k_tail_hz_per_a": k_tail_hz_per_a,
         "k_ref_hz_per_a": k_ref_hz_per_a,
-        "ref_noise_max_a_rthz": (current_noise_for_dbc_hz(OFFSET_HZ, k_ref_hz_per_a,
-                                                          REF_TERM_DBC_HZ)
-                                 if with_tail else None),
+        "ref_gain_1mhz": ref_gain_at(tail, OFFSET_HZ),
+        "ref_noise_max_a_rthz": (current_noise_for_dbc_hz(
+            OFFSET_HZ, k_tail_hz_per_a * ref_gain_at(tail, OFFSET_HZ), REF_TERM_DBC_HZ)
+            if with_tail else None),
         "pn_raw_dbc_hz": leeson_dbc_hz(OFFSET_HZ, f0_hz, F, temp_k, p_sig, tank["q_loaded"]),
         "F": F,
         "inoise_a_rthz": ns["inoise_a_rthz"],
@@ -598,6 +617,7 @@ TAIL_FIGURES = (
 REPORT_FIGURES = (
     ("pn_leeson_dbc_hz", "pn_leeson_dbc_hz"),  # Leeson, derated Q
     ("pn_tail_noise_a_rthz", "tail_noise_a_rthz"),
+    ("pn_ref_gain_1mhz", "ref_gain_1mhz"),
     ("pn_raw_dbc_hz", "pn_raw_dbc_hz"),  # the linear tank's Q, not derated
     ("pn_f", "F"),
     ("pn_q_loaded", "q_loaded"),

@@ -93,6 +93,87 @@ class Startup(unittest.TestCase):
         self.assertGreater(r["t90"], 79e-9)
         self.assertLess(r["t90"], 81e-9)
 
+    def test_final_window_reads_its_own_span(self):
+        # The envelope overshoots and falls: 1.2 V pp settling towards 1.0 V
+        # with tau 30 ns after reaching full swing. The final swing read from
+        # a window at 150 ns is the envelope there, not the end's.
+        t_en = 10e-9
+        t, vd, clk = self.make(t_en=t_en, clk_delay=30e-9)
+        x = np.clip(t - 60e-9, 0, None)
+        vd = vd * (1.0 - (0.2 / 1.2) * (1 - np.exp(-x / 30e-9)))
+        r_late = bw.startup(t, vd, t_en, clk, 1.8, t_final=190e-9)
+        sel = t < 110e-9   # a record that ends at 110 ns, window from 100 ns
+        r_mid = bw.startup(t[sel], vd[sel], t_en, clk[sel], 1.8, t_final=100e-9)
+        env = lambda tt: 1.2 - 0.2 * (1 - np.exp(-(tt - 60e-9) / 30e-9))  # noqa: E731
+        self.assertAlmostEqual(r_late["vpp_final"], env(195e-9), delta=0.005)
+        self.assertAlmostEqual(r_mid["vpp_final"], env(105e-9), delta=0.005)
+        self.assertAlmostEqual(r_mid["t_clk"], 30e-9, delta=1.0 / F0 + 1e-12)
+
+    def test_final_window_too_short_fails(self):
+        t, vd, clk = self.make(clk_delay=30e-9)
+        with self.assertRaises(bw.MeasureError):
+            bw.startup(t, vd, 10e-9, clk, 1.8, t_final=t[-1] - 2e-9)
+
+    def test_restored_clock_alone_short_run(self):
+        # The restorer's figure from a 60 ns record: the same t_clk as the
+        # long record.
+        t, vd, clk = self.make(clk_delay=30e-9)
+        sel = t < 60e-9
+        tc_short = bw.restored_clock(t[sel], vd[sel], clk[sel], 1.8, 10e-9)
+        tc_long = bw.restored_clock(t, vd, clk, 1.8, 10e-9)
+        self.assertAlmostEqual(tc_short, 30e-9, delta=1.0 / F0 + 1e-12)
+        self.assertAlmostEqual(tc_short, tc_long, delta=1e-13)
+
+    def test_restored_clock_too_late_in_a_short_run_fails(self):
+        t, vd, clk = self.make(clk_delay=55e-9)
+        sel = t < 58e-9
+        with self.assertRaises(bw.MeasureError):
+            bw.restored_clock(t[sel], vd[sel], clk[sel], 1.8, 10e-9)
+
+    def _run_startup(self, d, long_run, later=None, extra=()):
+        t_en = 10e-9
+        for code in ("code0", "code127"):
+            delay = 45e-9 if code == later else 30e-9
+            t, vd, clk = self.make(t_en=t_en, delay=delay - 10e-9, clk_delay=delay)
+            write_wrdata(os.path.join(d, f"startup_{code}_seed.dat"),
+                         {"time": t, "vd": vd, "clk": clk})
+        with open(os.path.join(d, "startup.params"), "w") as fh:
+            fh.write(f"t_en = {t_en}\nvdd = 1.8\nlong = {long_run}\nswing_from = 150e-9\n")
+        return subprocess.run([sys.executable, SCRIPT, "startup", *extra], capture_output=True,
+                              text=True, env=dict(os.environ, SIGNOFF_DIR=d))
+
+    def test_cli_short_run_prints_the_clock_alone(self):
+        for later in ("code0", "code127"):
+            with tempfile.TemporaryDirectory() as d:
+                out = self._run_startup(d, 0, later)
+                self.assertEqual(out.returncode, 0, out.stderr)
+                self.assertNotIn("t90_ns", out.stdout)
+                self.assertNotIn("vpp_final", out.stdout)
+                line = [x for x in out.stdout.splitlines() if x.startswith("t_clk_ns = ")]
+                self.assertEqual(len(line), 1)
+                # the later code's clock (45 ns) is the figure, in either order
+                self.assertAlmostEqual(float(line[0].split("=")[1]), 45.0, delta=0.5)
+
+    def test_cli_long_run_prints_every_figure(self):
+        for later in ("code0", "code127"):
+            with tempfile.TemporaryDirectory() as d:
+                out = self._run_startup(d, 1, later)
+                self.assertEqual(out.returncode, 0, out.stderr)
+                for name in ("t90_ns = ", "vpp_final = ", "t_clk_ns = "):
+                    self.assertIn(name, out.stdout)
+                t_clk = float(out.stdout.split("t_clk_ns = ")[1].split()[0])
+                self.assertAlmostEqual(t_clk, 45.0, delta=0.5)
+
+    def test_cli_bad_mode_or_seed_shift_in_short_run_fails(self):
+        with tempfile.TemporaryDirectory() as d:
+            out = self._run_startup(d, 0, extra=("seed", "seed_tenth"))
+            self.assertNotEqual(out.returncode, 0)
+            self.assertNotIn("t_clk_ns =", out.stdout)
+        with tempfile.TemporaryDirectory() as d:
+            out = self._run_startup(d, 2)
+            self.assertNotEqual(out.returncode, 0)
+            self.assertNotIn("t_clk_ns =", out.stdout)
+
     def test_no_oscillation_fails(self):
         t = np.arange(0, 100e-9, DT)
         with self.assertRaises(bw.MeasureError):
@@ -124,40 +205,75 @@ class Prescale(unittest.TestCase):
 
     def test_exact(self):
         t, vd, div = self.make()
-        err, n = bw.count_error(t, vd, div, 1.8, 0.0)
+        err, n, _ = bw.count_error(t, vd, div, 1.8, 0.0)
         self.assertEqual(err, 0)
         self.assertGreater(n, 16 * 16)
 
     def test_lag_near_a_tank_edge(self):
         for lag in (0.0, 0.999, 1.0, 2.5):
             t, vd, div = self.make(lag=lag)
-            err, _ = bw.count_error(t, vd, div, 1.8, 0.0)
+            err, _, _ = bw.count_error(t, vd, div, 1.8, 0.0)
             self.assertEqual(err, 0, lag)
 
     def test_missed_edge(self):
         t, vd, div = self.make(missing_at=5)
-        err, _ = bw.count_error(t, vd, div, 1.8, 0.0)
+        err, _, _ = bw.count_error(t, vd, div, 1.8, 0.0)
         self.assertEqual(err, 1)
 
     def test_divide_by_8_is_caught(self):
         t = np.arange(0, 300e-9, 2e-12)
         vd = tank(t)
         div = (np.sin(2 * np.pi * F0 / 8 * t) > 0) * 1.8
-        err, _ = bw.count_error(t, vd, div, 1.8, 0.0)
+        err, _, _ = bw.count_error(t, vd, div, 1.8, 0.0)
         self.assertEqual(err, 8)
 
-    def _run_main(self, d, worse):
+    def _run_main(self, d, worse, periods=16):
         t, vd, div = self.make()
         _, _, bad = self.make(missing_at=3)
         for tag in ("code0", "code127"):
             write_wrdata(os.path.join(d, f"prescale_{tag}.dat"),
                          {"time": t, "vd": vd, "div16": bad if tag == worse else div})
         with open(os.path.join(d, "prescale.params"), "w") as fh:
-            fh.write("vdd = 1.8\nt_from = 0\n")
+            fh.write(f"vdd = 1.8\nt_from = 0\nperiods = {periods}\n")
         out = subprocess.run([sys.executable, SCRIPT, "prescale"], capture_output=True, text=True,
                              env=dict(os.environ, SIGNOFF_DIR=d))
+        if periods > 40:
+            return out
         self.assertEqual(out.returncode, 0, out.stderr)
         return out.stdout
+
+    def test_periods_counted(self):
+        # 300 ns at 2.44 GHz holds 45 prescaler periods; the window ends cut
+        # one on each side.
+        t, vd, div = self.make()
+        err, n, nper = bw.count_error(t, vd, div, 1.8, 0.0, min_periods=8)
+        self.assertEqual(err, 0)
+        self.assertEqual(n, 16 * nper)
+        self.assertGreaterEqual(nper, 43)
+        self.assertLessEqual(nper, 45)
+
+    def test_fewer_periods_than_the_deck_asks_fails(self):
+        t, vd, div = self.make()
+        sel = t < 60e-9   # about 8 prescaler periods
+        with self.assertRaises(bw.MeasureError):
+            bw.count_error(t[sel], vd[sel], div[sel], 1.8, 0.0, min_periods=16)
+        err, _, nper = bw.count_error(t[sel], vd[sel], div[sel], 1.8, 0.0, min_periods=6)
+        self.assertEqual(err, 0)
+        self.assertGreaterEqual(nper, 6)
+
+    def test_cli_periods_missing_or_too_many_fails(self):
+        with tempfile.TemporaryDirectory() as d:
+            out = self._run_main(d, "code0", periods=50)
+            self.assertNotEqual(out.returncode, 0)
+            self.assertNotIn("count_err =", out.stdout)
+        with tempfile.TemporaryDirectory() as d:
+            self._run_main(d, "code0")
+            with open(os.path.join(d, "prescale.params"), "w") as fh:
+                fh.write("vdd = 1.8\nt_from = 0\n")
+            out = subprocess.run([sys.executable, SCRIPT, "prescale"], capture_output=True,
+                                 text=True, env=dict(os.environ, SIGNOFF_DIR=d))
+            self.assertNotEqual(out.returncode, 0)
+            self.assertNotIn("count_err =", out.stdout)
 
     def test_worst_in_both_orders(self):
         for worse in ("code0", "code127"):

@@ -259,11 +259,14 @@ K_TAIL = 6.5e10
 K_REF = 22 * K_TAIL
 
 
-def write_tail(path, density=TAIL_S_I, plotname=NOISE_PLOT, points=41):
+def write_tail(path, density=TAIL_S_I, plotname=NOISE_PLOT, points=41, gain=22.0):
+    """The tail's .noise sweep referred to the reference: inoise is onoise
+    over a flat gain of 22 (the reference's DC copy ratio into the tail)."""
     fs = [10 ** (4 + k / 10) for k in range(points)]
     write_raw(path, plotname, [("frequency", "frequency"),
-                               ("onoise_spectrum", "voltage-density")],
-              [[f, math.sqrt(density)] for f in fs])
+                               ("onoise_spectrum", "voltage-density"),
+                               ("inoise_spectrum", "current-density")],
+              [[f, math.sqrt(density), math.sqrt(density) / gain] for f in fs])
 
 
 FAKE_NGSPICE = """#!{python}
@@ -341,6 +344,7 @@ class Estimate(unittest.TestCase):
         self.assertAlmostEqual(r["pn_tail_dbc_hz"], -110.73, delta=0.01)
         self.assertAlmostEqual(r["pn_dbc_hz"], -107.66, delta=0.01)
         self.assertAlmostEqual(r["tail_noise_a_rthz"], math.sqrt(TAIL_S_I), delta=1e-15)
+        self.assertAlmostEqual(r["ref_gain_1mhz"], 22.0, delta=1e-6)
         # the reference density that alone gives -115 dBc/Hz through 22 x K:
         # sqrt(2e12 * 3.1623e-12) / 1.43e12 = 1.7588e-12 A/sqrt(Hz)
         self.assertAlmostEqual(r["ref_noise_max_a_rthz"] * 1e12, 1.7588, delta=0.0005)
@@ -448,3 +452,16 @@ class TailTerm(unittest.TestCase):
             write_tail(path, plotname="Integrated Noise")
             with self.assertRaises(pn.SimulationError):
                 pn.read_ascii_raw(path, NOISE_PLOT)
+
+
+class RefGain(unittest.TestCase):
+    def test_gain_from_the_two_spectra(self):
+        tail = {"frequency": [1e5, 1e7], "onoise_spectrum": [1e-10, 1e-12],
+                "inoise_spectrum": [1e-10 / 20, 1e-12 / 0.2]}
+        # 20 at 100 kHz, 0.2 at 10 MHz: 2 at 1 MHz in log-log
+        self.assertAlmostEqual(pn.ref_gain_at(tail, 1e6), 2.0, delta=1e-9)
+        self.assertRaises(pn.SimulationError, pn.ref_gain_at,
+                          {"frequency": [1e5, 1e7], "onoise_spectrum": [1e-10, 1e-12]}, 1e6)
+        self.assertRaises(pn.SimulationError, pn.ref_gain_at,
+                          {"frequency": [1e5, 1e7], "onoise_spectrum": [1e-10, 1e-12],
+                           "inoise_spectrum": [0.0, 1e-12]}, 1e6)

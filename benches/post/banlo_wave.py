@@ -9,21 +9,27 @@ signoff judges. Any missing file, missing column, unparsed line, too short a
 record or an undefined figure is an error (exit status 1): a figure is never
 printed from a measurement that could not be made.
 
-    banlo_wave.py startup [seed [LEVEL]]  t90_ns, vpp_final, t_clk_ns; with a
-                                  second seed level, the shift of t90
-    banlo_wave.py prescale        count_err (the worst of codes 0 and 127)
+    banlo_wave.py startup [seed [LEVEL]]  t_clk_ns; in the long run (the deck
+                                  writes long = 1) also t90_ns and vpp_final;
+                                  with a second seed level, the shift of t90
+    banlo_wave.py prescale        count_err (the worst of codes 0 and 127) over
+                                  the periods the run holds, at least the
+                                  deck's periods (prescale.params)
     banlo_wave.py codestep STEP.. settle_ns, the longest of the steps named
 
 Definitions (the figures of the specification's rows):
 - Tank frequency and swing come from the differential tank voltage vd =
   v(TP) - v(TN): rising zero crossings by linear interpolation, and the
   peak-to-peak of vd within each period between two rising crossings.
+- vpp_final: the final swing, the mean swing of the periods that start at
+  or after t_final (the deck's swing window, written into startup.params as
+  swing_from; it ends with the run), 8 periods or more.
 - t90_ns: from the enable edge to the first rising crossing from which
-  every later period's swing is at least 90% of the final swing (the mean
-  swing of the last 16 periods).
+  every later period's swing is at least 90% of the final swing.
 - t_clk_ns: from the enable edge to the start of the first period (of the
   restored clock, between its rising mid-rail crossings) from which every
-  later period swings below 10% and above 90% of the supply.
+  later period swings below 10% and above 90% of the supply, at the tank's
+  frequency (no skipped period) from that start to the run's end.
 - count_err: for each prescaler period (between rising mid-rail crossings
   of DIV16), the number of rising tank zero crossings inside it less 16; the
   figure is the largest magnitude. Windows are placed half a tank period
@@ -113,49 +119,81 @@ def frequency(t, v, t_from, periods=32):
     return periods / (tc[periods] - tc[0])
 
 
-def startup(t, vd, t_en, clk=None, vdd=None, final_periods=16):
-    """t90 (s), final swing (V pp) and, given the restored clock, t_clk (s)."""
+def final_swing(t, vd, tc, sw, t_final, min_periods=8):
+    """Mean swing of the periods (between crossings tc, swings sw) that
+    start at or after t_final; at least min_periods of them."""
+    sel = tc[:-1] >= t_final
+    n = int(np.count_nonzero(sel))
+    if n < min_periods:
+        raise MeasureError(f"only {n} periods in the final-swing window from {t_final:g} s, "
+                           f"{min_periods} needed")
+    return float(np.mean(sw[sel])), n
+
+
+def restored_clock(t, vd, clk, vdd, t_en, min_periods=16):
+    """Time (s) from t_en to the start of the first restored-clock period
+    from which every later period swings below 10% and above 90% of vdd,
+    with the clock at the tank's frequency over that span."""
+    if vdd is None or vdd <= 0:
+        raise MeasureError("t_clk needs the supply voltage")
+    cc = rising_crossings(t, clk, vdd / 2)
+    cc = cc[cc > t_en]
+    if len(cc) < min_periods + 2:
+        raise MeasureError("the restored clock did not toggle after enable")
+    good = np.empty(len(cc) - 1, dtype=bool)
+    for k in range(len(cc) - 1):
+        sel = (t >= cc[k]) & (t <= cc[k + 1])
+        seg = clk[sel]
+        good[k] = seg.min() <= 0.1 * vdd and seg.max() >= 0.9 * vdd
+    badc = np.nonzero(~good)[0]
+    firstc = 0 if len(badc) == 0 else badc[-1] + 1
+    if firstc >= len(good) - min_periods // 2:
+        raise MeasureError("the restored clock never held full swing")
+    # A full-swing clock must also be as fast as the tank: no skipped period.
+    tail_t = cc[firstc:]
+    tc = rising_crossings(t, vd)
+    tc = tc[(tc >= tail_t[0]) & (tc <= tail_t[-1])]
+    if len(tc) < 2:
+        raise MeasureError("the tank did not oscillate under the restored clock")
+    f_clk = (len(tail_t) - 1) / (tail_t[-1] - tail_t[0])
+    f_tank = (len(tc) - 1) / (tc[-1] - tc[0])
+    ratio = f_clk / f_tank
+    if abs(ratio - 1) > 0.01:
+        raise MeasureError(f"restored clock runs at {ratio:.3f} of the tank frequency")
+    return cc[firstc] - t_en
+
+
+def startup(t, vd, t_en, clk=None, vdd=None, t_final=None, final_periods=16):
+    """t90 (s), final swing (V pp) and, given the restored clock, t_clk (s).
+
+    The final swing is the mean over the periods from t_final on (8 or
+    more), or, with no t_final, over the last final_periods periods."""
     tc = rising_crossings(t, vd)
     tc = tc[tc > t_en]
     if len(tc) < final_periods + 2:
         raise MeasureError("the tank did not oscillate after enable")
     sw = period_swings(t, vd, tc)
-    final = float(np.mean(sw[-final_periods:]))
+    if t_final is None:
+        final = float(np.mean(sw[-final_periods:]))
+        n_final = final_periods
+    else:
+        final, n_final = final_swing(t, vd, tc, sw, t_final)
     ok = sw >= 0.9 * final
     bad = np.nonzero(~ok)[0]
     first = 0 if len(bad) == 0 else bad[-1] + 1
-    if first >= len(sw) - final_periods // 2:
+    if first >= len(sw) - n_final // 2:
         raise MeasureError("the swing never held 90% of its final value")
     t90 = tc[first] - t_en
     res = {"t90": t90, "vpp_final": final}
     if clk is not None:
-        if vdd is None or vdd <= 0:
-            raise MeasureError("t_clk needs the supply voltage")
-        cc = rising_crossings(t, clk, vdd / 2)
-        cc = cc[cc > t_en]
-        if len(cc) < final_periods + 2:
-            raise MeasureError("the restored clock did not toggle after enable")
-        good = np.empty(len(cc) - 1, dtype=bool)
-        for k in range(len(cc) - 1):
-            sel = (t >= cc[k]) & (t <= cc[k + 1])
-            seg = clk[sel]
-            good[k] = seg.min() <= 0.1 * vdd and seg.max() >= 0.9 * vdd
-        badc = np.nonzero(~good)[0]
-        firstc = 0 if len(badc) == 0 else badc[-1] + 1
-        if firstc >= len(good) - final_periods // 2:
-            raise MeasureError("the restored clock never held full swing")
-        # A full-swing clock must also be as fast as the tank: no skipped period.
-        tail_t = cc[firstc:]
-        ratio = (len(tail_t) - 1) / (tail_t[-1] - tail_t[0]) / (
-            (len(tc[first:]) - 1) / (tc[-1] - tc[first]))
-        if abs(ratio - 1) > 0.01:
-            raise MeasureError(f"restored clock runs at {ratio:.3f} of the tank frequency")
-        res["t_clk"] = cc[firstc] - t_en
+        res["t_clk"] = restored_clock(t, vd, clk, vdd, t_en, final_periods)
     return res
 
 
 def count_error(t, vd, div, vdd, t_from, ratio=16, min_periods=16):
-    """Largest deviation from `ratio` tank periods per prescaler period.
+    """Largest deviation from `ratio` tank periods per prescaler period,
+    the tank edges counted and the prescaler periods counted (at least
+    min_periods).
 
     The prescaler's edges lag the tank by a nearly fixed delay, which may
     fall close to a tank edge. Each counting window therefore starts half a
@@ -181,7 +219,7 @@ def count_error(t, vd, div, vdd, t_from, ratio=16, min_periods=16):
     if len(bounds) < min_periods + 1:
         raise MeasureError(f"only {max(len(bounds) - 1, 0)} prescaler periods inside the tank record")
     counts = np.array([np.count_nonzero((tc >= a) & (tc < b)) for a, b in zip(bounds[:-1], bounds[1:])])
-    return int(np.max(np.abs(counts - ratio))), int(np.sum(counts))
+    return int(np.max(np.abs(counts - ratio))), int(np.sum(counts)), len(counts)
 
 
 def settle_time(t, vd, t_step, lsb, window=8, final_periods=32):
@@ -234,22 +272,33 @@ def main(argv):
         params = os.path.join(run_dir, "startup.params")
         t_en = _param(params, "t_en")
         vdd = _param(params, "vdd")
+        long_run = _param(params, "long")
+        if long_run not in (0, 1):
+            raise MeasureError(f"{params}: long is {long_run:g}, not 0 or 1")
         seeds = argv[2:] or ["seed"]
         if seeds[0] != "seed" or len(seeds) > 2:
             raise MeasureError("startup takes 'seed' and optionally one more seed level")
+        if len(seeds) == 2 and not long_run:
+            raise MeasureError("the shift of t90 needs the long run (long = 1)")
+        t_final = _param(params, "swing_from") if long_run else None
         codes = ("code0", "code127")
         res = {}
         for code in codes:
             for seed in seeds:
                 f = os.path.join(run_dir, f"startup_{code}_{seed}.dat")
                 w = read_wrdata(f, ["time", "vd", "clk"])
-                r = startup(w["time"], w["vd"], t_en, w["clk"], vdd)
+                if long_run:
+                    r = startup(w["time"], w["vd"], t_en, w["clk"], vdd, t_final=t_final)
+                    print(f"t90_{code}_{seed}_ns = {r['t90'] * 1e9:.3f}")
+                else:
+                    r = {"t_clk": restored_clock(w["time"], w["vd"], w["clk"], vdd, t_en)}
                 res[code, seed] = r
-                print(f"t90_{code}_{seed}_ns = {r['t90'] * 1e9:.3f}")
                 print(f"t_clk_{code}_{seed}_ns = {r['t_clk'] * 1e9:.3f}")
-                print(f"vpp_final_{code}_{seed} = {r['vpp_final']:.4f}")
-        print(f"t90_ns = {max(res[c, 'seed']['t90'] for c in codes) * 1e9:.3f}")
-        print(f"vpp_final = {min(res[c, 'seed']['vpp_final'] for c in codes):.4f}")
+                if long_run:
+                    print(f"vpp_final_{code}_{seed} = {r['vpp_final']:.4f}")
+        if long_run:
+            print(f"t90_ns = {max(res[c, 'seed']['t90'] for c in codes) * 1e9:.3f}")
+            print(f"vpp_final = {min(res[c, 'seed']['vpp_final'] for c in codes):.4f}")
         print(f"t_clk_ns = {max(res[c, 'seed']['t_clk'] for c in codes) * 1e9:.3f}")
         if len(seeds) == 2:
             other = seeds[1]
@@ -257,14 +306,19 @@ def main(argv):
             print(f"t90_shift_{other}_ns = {shift * 1e9:.3f}")
     elif mode == "prescale":
         params = os.path.join(run_dir, "prescale.params")
+        periods = _param(params, "periods")
+        if periods != int(periods) or periods < 1:
+            raise MeasureError(f"{params}: periods is {periods:g}, not a whole number of 1 or more")
+        periods = int(periods)
         worst = None
         for tag in ("code0", "code127"):
             f = os.path.join(run_dir, f"prescale_{tag}.dat")
             w = read_wrdata(f, ["time", "vd", "div16"])
-            err, n = count_error(w["time"], w["vd"], w["div16"], _param(params, "vdd"),
-                                 _param(params, "t_from"))
+            err, n, nper = count_error(w["time"], w["vd"], w["div16"], _param(params, "vdd"),
+                                 _param(params, "t_from"), min_periods=periods)
             print(f"count_err_{tag} = {err}")
             print(f"edges_{tag} = {n}")
+            print(f"periods_{tag} = {nper}")
             worst = err if worst is None else max(worst, err)
         print(f"count_err = {worst}")
     elif mode == "codestep":

@@ -22,7 +22,7 @@ pn_noise: small-signal runs of the whole DCO for the phase-noise estimate (model
 .param code=@CODE@ test=0 ten=1n sig=0
 .include $ROOT/benches/lib/banlo_top.spice
 XB2 VDD VSS IB2 VDD VBP2 VBC2 VBN2 VOFF2 VKP2 VCMB2 banlo_bias
-IREF2 VDD IB2 50u
+IREF2 VDD IB2 dc 50u ac 0
 RREF2 VDD IB2 1meg
 XC2 VDD VSS P2 N2 CT2 VBP2 VBC2 VDD banlo_core
 LT1 CT2S P2 1m
@@ -54,15 +54,17 @@ write pn_op.raw all
 ac lin 3 @FLO@ @FHI@
 write pn_ac.raw v(TP) v(TN) v(P2) v(N2)
 * the tail current's noise density from 10 kHz to 100 MHz (10 a decade, so
-* 1 MHz is a point): the offsets at which it modulates the tank's swing
+* 1 MHz is a point): the offsets at which it modulates the tank's swing;
+* referred to (b)'s reference source IREF2, whose inoise_spectrum is then
+* onoise over the gain from a reference current to the tail current (A/A)
 * (the save list set for the operating point would drop onoise_spectrum:
 * delete it first). The first .noise, with its summary, made noise1; this
 * one makes noise2 (the spectrum) and noise3 (integrated); the reader checks
 * the plot's name.
 delete all
-noise v(TSN) IAC2 dec 10 1e4 1e8
+noise v(TSN) IREF2 dec 10 1e4 1e8
 setplot noise2
-write pn_tail.raw onoise_spectrum
+write pn_tail.raw onoise_spectrum inoise_spectrum
 echo "pn_noise_done = 1"
 .endc
 .end

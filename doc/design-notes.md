@@ -216,6 +216,46 @@ The tail's reference leg, the wide IBIAS diode and VBC: see core, item 8.
    5.9 fF and its loss from 12.6 to 80 kohm. Decision: they stay on with
    TEST low; the cost is 0.40 mA at tt (0.73 mA at ff_cold), about 0.7 mW.
 
+6. **Sleep over its row at ff, 125 C, 1.98 V (D9).** Failed: 10.32 uA at
+   code 127 (`sim sleep ff_cold --at temp=125`; row 10 uA), VOFF lifted to
+   0.12 V; the row had run only at the four locked corners. Cause: at code
+   127 every bit driver's PMOS was off against VDD (2.69 uA), and the
+   low-threshold VR, VOFF and VCMB copies (gate at VDD in sleep) leaked
+   1.6 uA. Fix: each driver is a NAND of its D and EN (one shared footer on
+   EN; a minimum PMOS on EN holds ON high in sleep, so every unit is in and
+   no driver PMOS is held off), and each copy has a source switch on ENB.
+   Result: 6.21 uA worst over four corners at both ends of supply and
+   temperature (ff, 125 C, 1.98 V: restorers 3.23, divider 1.23, the bench's
+   1 Mohm beside IBIAS 1.25 uA), 6.35 uA at the crossings (sleep, with `at`).
+7. Sleep states by `alter` without a reset drifted: the second state's
+   current moved from 6.20 to 6.09 uA over 12 ns. Fix: `reset` between the
+   states.
+8. A short mean of the sleep current was unsteady (2-7 ns against 7-12 ns
+   differed by up to 0.22 uA). Cause: the PLL divider's latch load free-runs
+   while the CML is off (+-1.5 uA of ripple on its own supply). Fix: the
+   figure is the operating-point current; a 6 ns transient shows it settled
+   (VOFF flat; mean within 5% + 0.3 uA).
+9. KLU after a reset stopped the sleep bench ("timestep too small" at tt,
+   125 C, 1.98 V). Fix: the default solver in that bench.
+10. A bank node named as in the schematic (xdut.xbank.xb6u0.a) is not mapped
+   inside a nested instance of the extracted bank. Fix: the wake bench
+   probes its flat extracted name xdut.xbank.xb6u0_a.
+11. **The swing and frequency settle slowly after EN (D14; open).** At
+   ss_hot, code 127 (wake bench, 1 us): the swing peaks at 2.53 V pp at 8 to
+   12 ns and settles at 2.23 V pp (within 1% from 110 ns); the frequency
+   starts 56 MHz low and settles within 0.25 MHz from 275 ns. VOFF is near
+   its level by about 40 ns and is not the cause. Cause: the reference leg
+   runs up to 27% high just after EN, and VBP and VBC (55 and 148 mV off at
+   first) relax with about 45 ns: the IBIAS node (about 11 pF of gate on
+   the 50 uA diode) is kicked at EN, first by the 200 uA sink's channel
+   charge as its sleep switch closes (IBIAS from 0.755 to 0.831 V), then by
+   the keeper current stack's ten 16/4 gates as VKP rises with VOFF over
+   about 50 ns (a bias-block-only scratch deck; with the stack's gates off
+   IBIAS, VBP settled within 1.3 mV by 55 ns). A 43/4 charge-cancelling
+   dummy on ENB cut the first peak to +25 mV but left the 50 ns tail; not
+   kept. Not shortened yet: a stack gate of its own that keeps the exact
+   1/10 copy of IBIAS is the candidate.
+
 ## Bank on the real bias (D3)
 
 1. **Switched-out nodes recover too slowly on the real bias.** Failed:
@@ -535,20 +575,38 @@ schematic (`--schematic`).
    reference leg into the tail; the tail device itself gives 0.6%. The
    IBIAS reference's own noise adds through the same copy (df/dIBIAS
    -1.19 MHz/uA). Fix: the tail's gate takes VBP through an 800 kohm, 6 pF
-   filter (33 kHz), with a transmission gate that bypasses the resistor
-   while EN is low and for about 0.2 us after EN (banlo_core). At ss_hot
-   the tail's noise at 1 MHz fell to 39 pA/sqrt(Hz) (now mostly the
-   filter resistor's own noise into the 6 pF), the tail's term to -116.2
-   and the total to -111.4 dBc/Hz (scratch model run at ss_hot; the
-   recorded run is make model's). Cost: about 1300 um2 of decap and a
-   0.35 x 800 um poly resistor in the core; the tail's gate carries 6 pF
-   more, which the bias block's 200 uA leg pulls from VDD on wake (the
-   start-up figures are the startup bench's); the filter's corner makes the
-   tail follow a change of IBIAS with a 4.8 us time constant.
-2. The first tail-noise deck wrote no spectrum: the operating point's save
+   filter (33 kHz), and the cascode's gate VBC through 800 kohm and 2.5 pF,
+   each with a transmission gate that bypasses the resistor while EN is low
+   and for about 0.3 us after EN (banlo_core). With VBP's filter alone the
+   tail's noise at 1 MHz fell only to 40 pA/sqrt(Hz): the bias block's noise
+   still reached the tail through its cascode's gate (37 pA of it; with VBC
+   held quiet in a scratch run, 13.8 pA), since the tail, at 0.3 V of VSD,
+   lets its cascode's gate through at about 1/r_o. With both filters, at
+   ss_hot: the tail's noise 14.7 pA/sqrt(Hz), its term -124.9 dBc/Hz, the
+   total -112.9 dBc/Hz (scratch model run; the recorded figures are CI's).
+   The gain from IBIAS to the tail current at 1 MHz fell from about 22 to
+   0.64. Cost: about 1700 um2 of decap and two 0.35 x 800 um poly resistors
+   in the core; the tail's gates carry 8.5 pF more, which the bias block's
+   200 uA leg pulls from VDD on wake, so the tail reaches its current later
+   (the start-up figures are the startup bench's); the tail follows a
+   change of IBIAS with a 4.8 us time constant; the bypass's opening leaves
+   the tail's gate within about 0.5 mV of VBP, which then relaxes with that
+   time constant.
+2. **The first wake bypass opened at once.** Failed: at ss_hot, code 127,
+   the swing settled near 0.7 V pp (against 2.2) and the frequency crept by
+   27 MHz over the first microsecond after EN (wake bench). Cause: the
+   bypass timer's NMOS gate capacitor, below its threshold while DLY rose to
+   the inverter's threshold, was a few tenths of its inverted value, so the
+   bypass opened about 17 ns after EN with the tail's gate still 0.25 V
+   above VBP; it then relaxed through the 800 kohm (4.8 us). Fix: the timer
+   capacitor is a PMOS gate to VDD (inverted over that rise; the bypass
+   opens at 0.35 us at ss_hot, 0.26 us at ff_cold) and the transmission
+   gates are twice as wide; VBPF then lies within 1 mV of VBP from 200 ns
+   (scratch runs of the bias block and core alone at ss_hot and ff_cold).
+3. The first tail-noise deck wrote no spectrum: the operating point's save
    list, still set, dropped onoise_spectrum from the second .noise
    ("no writable vector found"). Fix: `delete all` before it.
-3. A comment in the whole-circuit deck named its own field (@RUNS@), and
+4. A comment in the whole-circuit deck named its own field (@RUNS@), and
    the filled runs landed in the netlist before .control ("can't find model
    'vd'"). Fix: the comment no longer names the field.
 
@@ -573,3 +631,38 @@ schematic (`--schematic`).
    corner, 125 C, 1.62 V about 27 MHz under 2.36 GHz. The drawn core will
    move the curve again: the rows typical_code0 and typical_code127 stay
    for its centring.
+
+## Run lengths (D14)
+
+1. **The frequency windows read code 127 high (open).** Failed: a 16-period
+   window from 10 ns reads +1.12 MHz (tt) and +1.86 MHz (ss_hot) above a
+   110 ns run at code 127 (settle, doc/runs/durations/settle.txt), 0.4 to
+   0.7 LSB against D8's 0.1 LSB; codes 0 and 64 read within 0.2 MHz.
+   Cause: starting from the EN-high operating point, the switched-out
+   units' nodes take their level under swing over about 0.3 us; D8 had
+   checked code 64 only. An earlier window reads higher still, so no
+   frequency window was shortened. Not fixed: it needs the off nodes to
+   settle faster, or a settled reference value. The typical_code127 row's
+   reading is about 1.1 MHz optimistic by it.
+2. The start-up deck lost its run length: "TSTOP is invalid" at every
+   corner. Cause: a vector made after the seed's .noise and .ac lives in
+   that plot, and the transients after `reset` do not see it. Fix: the run
+   length is kept in a variable.
+3. signoff gives a deck no corner name (no SIGNOFF_* variable in the
+   running ngspice's environment), and ngspice lower-cases environment
+   names in `set` and `strcmp`. Fix: the startup deck takes its long run
+   from the rows' own conditions, the temperature and the supply (100 C or
+   more at 1.70 V or less: among the locked corners, ss_hot alone).
+4. A vector named `tn` shadowed node TN in the settle deck: `meas ... v(TN)`
+   read 0. Fix: vector names are kept apart from node names.
+5. The 35 ns restorer run was too short on the filtered core: t_clk grew
+   from 8 to 12 ns to 18 to 35 ns (the tail's gates carry 8.5 pF more).
+   Fix: the short start-up run is 60 ns and fails (never passes) if the
+   clock comes later than it can read.
+6. **CI over its budget (open).** With the new rows (sleep at both ends of
+   supply and temperature, the CML's divide row with 8 samples at every
+   corner, the model at six codes and the tail's runs, 40 more monotonic
+   seeds at ss_cold) and the windows kept, the prescale runs' cut (150/125
+   to 88/72 ns: 3011 to 1753 s over the four corners, count_err 0 in both)
+   and the shorter start-up runs at three corners do not bring a CI run to
+   12,000 s of simulation; the CI record gives the sum.
