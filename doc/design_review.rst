@@ -4,7 +4,8 @@ Banlo design review table
 The project's one review table: each finding of the design review of the
 plan (R1 to R10), of the design review of the first circuit (D1 to D8), and
 each case of the second review of the plan (C1 to C3, its cases 1 to 3),
-with the run that shows it and its result.
+with the run that shows it and its result; and each finding of the
+review of the built specification (D9 to D17).
 
 How runs are named: ``sim BENCH C`` is ``signoff sim signoff/banlo.toml
 BENCH --corner C``; "CI" is ``signoff run`` on signoff/banlo.toml and
@@ -62,10 +63,12 @@ undrawn design that has not been run again.
        (doc/runs/seedcut_ss_hot.txt)
      - EN now wakes the bias too (D1): a 200 uA four-finger reference
        pulls the tail gates from VDD and the tail is switched by its series
-       device. t90 7.44 ns at ss_hot, 1.62 V, worst of codes 0 and 127
-       (150 ns or less: met); final swing 1.78 V pp (CI). Seed cut tenfold:
-       t90 moves by 0.93 ns at most (code 0: 7.44 to 8.36 ns; under 2 ns:
-       met).
+       device. On 7145bdb, with the core's tail-gate filters (D11) the
+       tail's gates carry 8.5 pF more and the tank starts later: t90 59.5 ns
+       at ss_hot, 1.62 V, worst of codes 0 and 127 (150 ns or less: met);
+       final swing 1.727 V pp (CI). The 30 ns of R5's plan is no longer met
+       (7.44 ns before the filters). Seed cut tenfold (before the filters,
+       not run again): t90 moved by 0.93 ns at most (under 2 ns: met).
    * - R6 the TEST state moved the frequency
      - dco at every corner, f_test_shift_mhz (CI)
      - Code 64, TEST high less TEST low: 0.182 MHz tt, 0.143 ss_hot,
@@ -95,12 +98,13 @@ undrawn design that has not been run again.
        at codes 0, 64 and 127: worst error 0.040% tt, 0.105% ss_hot,
        0.155% ss_cold, 0.079% ff_cold (1% or less: met; aim 0.3%: met).
    * - R9 the pair's gm was overstated
-     - ``sim corecap ss_hot``
-     - Small-signal loop gain 3.52 at ss_hot, code 0 (extracted bank, L_half
-       5.38 nH): 3 or more, met.
+     - ``sim corecap ss_hot`` on the present core (doc/runs/review/corecap_ss_hot.txt)
+     - Small-signal loop gain 3.26 at ss_hot, code 0 (22-finger tail,
+       extracted bank's loss, L_half 5.33 nH; recorded): 3 or more, met.
+       (3.52 belonged to a superseded tail.)
    * - R10 the pull-ups' n-wells tied the tank to VDD
      - pushing at every corner (CI)
-     - The keepers' n-wells are on VOFF. Pushing 15.4 MHz/V tt, 14.1 ss_hot, 16.0 ss_cold, 18.1 ff_cold (CI;
+     - The keepers' n-wells are on VOFF. Pushing 15.7 MHz/V tt, 13.9 ss_hot, 16.5 ss_cold, 18.7 ff_cold (CI on 7145bdb;
        limit 20: met;
        stretch 5: missed at every corner). The largest term is the swing's
        growth with VDD in a voltage-limited tank (design notes, pushing);
@@ -111,10 +115,11 @@ undrawn design that has not been run again.
      - EN low opens the reference sink and holds VBP at VDD (every mirror
        leg off), the restorers' first inverters and the divider switch off.
        VDD current beyond the 50 uA reference, worst of TEST low/high and
-       codes 0/127: 1.04 uA tt, 1.05 ss_hot, 0.83 ss_cold, 1.22 ff_cold (CI;
-       10 uA or less: met); 6.3 uA at ff 1.62 V
-       125 C. Start-up from that state: t90 7.44 ns at ss_hot, restored
-       clock within 7.9 to 11.9 ns at every corner (CI).
+       codes 0/127, now at both ends of supply and temperature (D9): 6.35 uA
+       at worst (ff, 125 C, 1.98 V), 2.09 uA or less at the other corners
+       (CI on 7145bdb; 10 uA or less: met). Start-up from that state: t90
+       59.5 ns at ss_hot, restored clock within 18.3 to 34.9 ns at every
+       corner (CI).
    * - D2 the restorers burn power in the mission mode
      - dco p_mw and f_test_shift_mhz at tt; scratch copy with the restorers
        off with TEST low
@@ -152,10 +157,9 @@ undrawn design that has not been run again.
        gain of 3. The phase-noise estimate counts the triode loading by a
        large-signal parallel resistance, R_eff = pi V_amp / (2 I_tail),
        derating Q by R_eff/R_p where that is under the linear tank's R_p
-       (model/phase_noise.py): at ss_hot, code 99 (2.441 GHz), R_eff 1473
-       ohm against R_p 1425 ohm, so no derating applies there (the swing,
-       2.10 V pp, is above the current-limited value); estimate -113.3
-       dBc/Hz at 1 MHz (``make model``; -105 or better: met; stretch -112:
+       (model/phase_noise.py): at ss_hot, code 97 (2.44 GHz), R_eff 1455
+       ohm against R_p 1407 ohm, so no derating applies there; estimate
+       (with the tail's term, D11) -112.9 dBc/Hz at 1 MHz (``make model``; -105 or better: met; stretch -112:
        met; F 8.4, loaded Q 8.66, 0.39 mW in the tank).
    * - D6 a listed parent hid its child's layout
      - every whole-circuit run (CI): the run's cells.spice holds
@@ -172,14 +176,21 @@ undrawn design that has not been run again.
        the faults phase takes 765 s of wall time after them (design notes,
        CI time). The README's table gives each bench's run time from that
        run's folders. The frequency benches start from an EN-high operating
-       point and read 16 periods (D8), which halved their transients.
+       point and read 16 periods (D8), which halved their transients. On
+       7145bdb, with this revision's rows: 63 minutes, 21,907 s of
+       processor time (D14, below).
    * - D8 frequency was read before it settled
-     - ``make settle`` (doc/runs/settle.txt) at tt and ss_hot, code 64
+     - ``make settle`` at tt and ss_hot, codes 0, 64 and 127
+       (doc/runs/durations/settle.txt)
      - The frequency benches (dco, bracket, pushing; prescale too) start
        from the operating point with EN high and read 16 periods from
-       10 ns. Against the frequency over 64 periods from 110 ns of a 150 ns
-       run, the window reads 0.13 MHz high at tt and 0.17 MHz at ss_hot
-       (0.1 LSB is about 0.3 MHz): met. The D8 case itself (16 to 30 ns
+       10 ns. Against a 110 ns run the window reads 0.13 to 0.19 MHz high
+       at code 64 and within 0.12 MHz at code 0 (0.1 LSB is about 0.27
+       MHz): met there; at code 127 it reads 1.12 MHz (tt) and 1.86 MHz
+       (ss_hot) high, 0.4 to 0.7 LSB: **not met** at code 127 (the
+       switched-out units' nodes settle under swing over about 0.3 us;
+       design notes, run lengths 1). The earlier record checked code 64
+       only. The D8 case itself (16 to 30 ns
        after an EN edge read 2.7 MHz high at tt, 1.62 V) was shown on the
        first circuit by a scratch 400 ns run (design notes, D8).
    * - C1 no bench measured the CML output
@@ -209,7 +220,102 @@ undrawn design that has not been run again.
        least 2.589 GHz (ff with cap high, -40 C, 1.98 V) at the crossings,
        rows code0_below_crossed and code127_above_crossed: met. The blocks
        there: carries 1.47 fF or more (bankmm, 8 samples), slowest switched
-       node 628 ns (bankstep, 8 samples), CML 0.654 V pp or more (cml_block,
-       8 samples), restorer margin 68.3 deg or more, testpath count_err 0
-       (8 samples), sleep 6.3 uA or less (ff 1.62 V 125 C), loop gain 4.0 or
-       more (corecap): all met.
+       node 628 ns (bankstep, 8 samples), restorer margin 68.3 deg or more,
+       testpath count_err 0 (8 samples), loop gain 4.0 or more (corecap):
+       met. The CML's swing was met there (0.654 V pp or more) but its
+       printed divide ratio failed at ss with cap low and ff at 1.62 V
+       125 C, with no row to carry it (D10): mended and rerun, with a row
+       (D10). Sleep was run at 1.62 V only (6.3 uA); with both ends of
+       supply and temperature it is D9's run.
+   * - D9 sleep missed its row at fast, hot, high supply
+     - sleep at every corner and both ends of supply and temperature (CI,
+       row sleep_current with ``at``); the crossings (``signoff sim
+       benches/crossings.toml sleep``, doc/runs/crossings/sleep.txt); the
+       start-up rows from that sleep (CI)
+     - The failing case reproduced: 10.32 uA at ff, 125 C, 1.98 V, code 127
+       (drivers 2.69 uA, bias copies 1.6 uA). Fixed: the bit drivers are
+       NANDs with EN (every unit in, no driver PMOS held off, in sleep) and
+       the VR, VOFF and VCMB copies have source switches; the bench prints
+       each block's current. sleep_current at every corner and both ends of supply and temperature: 6.35 uA worst (ff, 125 C, 1.98 V), 2.09 uA or less elsewhere (CI; 10 uA or less: met); 6.35 uA or less at the crossings.
+       Start-up from that sleep: t90 59.5 ns and final swing 1.727 V pp at ss_hot, the restored clock full swing 18.3 to 34.9 ns after EN (CI; met). The bank's state in sleep is in
+       the datasheet (every unit in, switch nodes at VSS).
+   * - D10 the CML did not clock the divider at the crossings
+     - cml_block at every corner with 8 samples (CI, rows
+       cml_divide_mismatch and cml_swing_mismatch); the crossings
+       (doc/runs/crossings/cml_block.txt, 8 samples each)
+     - The failing case reproduced (ss_hot_caplow: ratio 0 to 0.40 in all 8
+       samples; the old cell also failed at ss_hot with the reduced bias).
+       Fixed: a two-stage buffer (design notes, CML 6). cml_divide_mismatch 0 edges in all 32 samples of the four corners, cml_swing_mismatch 1.367 V pp or more (CI; met); at the three
+       crossings miscount 0 in all 24 samples, 1.25 V pp or more. A planted
+       fault (stage 2's pair on stage 1's tail) is caught by
+       cml_divide_mismatch. The buffer's header states its load and input
+       swing as measured.
+   * - D11 the phase-noise estimate omitted the tail's noise
+     - model at every corner (CI; ``make model``, doc/runs/model/): the
+       Leeson term, the tail's term from .noise of the sensed tail current
+       and df/dI_tail from code-64 runs at IBIAS +-2%, and their total
+     - With the tail's term added the estimate was -105.9 dBc/Hz at ss_hot
+       (0.9 dB of the row; the bias block's noise, 111 pA/sqrt(Hz) of tail
+       noise at 1 MHz, -58 MHz/mA). Fixed: the tail's gate and its
+       cascode's gate are filtered (800 kohm with 6 and 2.5 pF, a wake
+       bypass for 0.35 us). At ss_hot -112.9 dBc/Hz (Leeson -113.2, tail -124.9; CI, row phase_noise: met by 7.9 dB; stretch -112 met by 0.9 dB). The datasheet gives df/dIBIAS and the
+       reference noise at 1 MHz that alone gives -115 dBc/Hz (26 to 83
+       pA/sqrt(Hz)). Cost: the tank starts about 22 ns after EN instead of
+       5 (start-up rows still met, above).
+   * - D12 the model agreed by construction at codes 0 and 127
+     - model at every corner at codes 0, 32, 63, 64, 96, 127 (CI, row
+       model_agreement; row model_variant_agreement for the monotonic
+       bench's variant); planted fault model_bit_step_column (CI)
+     - model_agreement 0.154% at worst over codes 0, 32, 63, 64, 96 and 127 at every corner (ss_cold, code 0; CI: met). The worst at codes no fit uses is printed
+       (freq_err_unfit_pct: 0.037 to 0.135%, ``make model``). The variant
+       without the swing term that the monotonic bench runs: 0.700% at worst (ss_cold, code 127; CI, row model_variant_agreement: met), so the monotonic rows run a model held to the transistors. The
+       fault (bit 5's step read from bit 6's column) moves the model's own
+       curve and is caught by model_agreement: freq_err_pct 3.3 to 4.2% at the four corners, code 0 within 0.1% (the fit takes it up there; CI, faults). It replaces
+       the crossed-bits fault, which moved the transistors. D16's rows run
+       in the same bench (below).
+   * - D13 the signed-off figures had no record
+     - doc/runs/ci/ (the CI run's row tables, verdict lines and run times,
+       written by .ci/run); ``sim corecap ss_hot``
+       (doc/runs/review/corecap_ss_hot.txt); the self-test curve test
+       (tests/test_records.py)
+     - The README, datasheet and this table cite the CI record. R9 on the
+       present core: loop gain 3.26 at ss_hot, code 0 (recorded). The
+       self-test curve file must equal the model run it names (a unit test
+       in CI). The self-test's smallest-step case now steps 0.504 MHz from
+       2.4001234 GHz: rises counted as 1 (23 codes) and as 3 (26) occur and
+       the sweep passes. The datasheet states the inductor: two uncoupled
+       halves of 5.33 nH, 10.66 nH differential.
+   * - D14 CI would not land on two cores
+     - .ci/run on a clean clone: processor time and wall time printed,
+       run times by bench (doc/runs/ci/); long runs against the shortened
+       ones (doc/runs/durations/, doc/runs/wake/)
+     - **Not met**: 21,907 s of processor time summed over every process of the clean-clone CI run on 7145bdb and 63 minutes of wall time on 8 cores (doc/runs/ci/record_7145bdb.txt; run folders sum 21,647 s). Cut: prescale to 8 DIV16 periods (count_err
+       0 in the long and the short runs at every corner), the start-up's
+       long run only at the slow, hot, low-supply conditions (60 ns
+       elsewhere), the crossed-bits fault's four model runs, the model's
+       whole runs to 8 periods. Not cut: the frequency windows, which read
+       code 127 1.1 to 1.9 MHz high already (settle at codes 0, 64, 127;
+       design notes, run lengths 1); with the new rows the sum stays over
+       the budget. Each bench's longest run is a third of its time-out or
+       less on an idle machine (startup 50 minutes). The slow start-up
+       tail: cause found (kicks on the IBIAS node at EN; the off units'
+       nodes under swing), its effect over the first microsecond recorded
+       (doc/runs/wake/), not shortened; the startup bench reads its final
+       swing where it has settled (within 1% from 80 ns at code 127).
+   * - D15 the typical curve stopped short of 2.62 GHz
+     - dco at tt (CI, rows typical_code0 and typical_code127); the bracket
+       at every corner and both ends (CI)
+     - L_half 5.38 to 5.33 nH: f(0) 2.181 and f(127) 2.629 GHz at tt (CI, rows typical_code0 and typical_code127: met); bracket: f(0) 2.333 GHz at ff, 125 C, 1.62 V and f(127) 2.589 GHz at ss, -40 C, 1.98 V (CI): 27 and 69 MHz inside. The drawn
+       core will move the curve again; the rows stay for its centring. The
+       typical f(127) reads about 1.1 MHz high in the dco window (D14's
+       settle record).
+   * - D16 monotonicity was judged where least stressed
+     - monotonic with 40 seeds at ss_cold (CI, rows monotonic_ss_cold and
+       step_ratio_ss_cold)
+     - At ss_cold, 40 seeds: 0 reversals and step ratio 2.015 at worst (CI, rows monotonic_ss_cold and step_ratio_ss_cold: met); at tt 1.739. The model bench prints the nominal ratio with the swing term beside the variant's: 2.020 against 1.992 at ss_cold (``make model``).
+   * - D17 ``make main`` failed on a fresh clone
+     - ``make main`` in a fresh clone with an empty HOME (7145bdb)
+     - ``make main`` now draws the bank first; in a fresh clone with an
+       empty HOME it drew the bank and ran the dco bench at tt: main_tt
+       1.960 V pp, power 9.69 mW, typical_code0 2.181 and typical_code127
+       2.629 GHz, every row met. ``make test`` is CI's command.

@@ -18,7 +18,9 @@ Files read, and each plot's source (its caption):
     step_ratio row, which is judged over 40 mismatch seeds by the monotonic
     bench) dotted. Source: make model.
   dsh_phase_noise.png: the phase-noise estimate against offset (Leeson from
-    .noise at the operating point, pn_curve_C.txt) at each corner, ss_hot
+    .noise at the operating point with the tail current's noise turned into
+    frequency noise, pn_curve_C.txt; dashed, Leeson alone with the linear
+    tank's Q where it differs) at each corner, ss_hot
     bold, with the phase_noise row (-105 dBc/Hz) and its stretch (-112) at
     1 MHz. Source: make model; an estimate, and labelled so.
 - doc/runs/startup/envelope_ss_hot.txt, written by tools/startup_envelope.py
@@ -327,7 +329,7 @@ def plot_phase_noise(runs, rows, labels, path):
                     zorder=3 if bold else 2, label=f"{labels[corner]}{code}: {at1m:.1f} dBc/Hz at 1 MHz")
         if np.max(np.abs(pn["l_underated_dbc_hz"] - pn["l_dbc_hz"])) > UNDERATED_SHOWN_DB:
             ax.semilogx(pn["offset_hz"], pn["l_underated_dbc_hz"], color=COLORS[corner], lw=0.8,
-                        ls="--", label=f"{corner} with the linear tank's Q (not derated)")
+                        ls="--", label=f"{corner}: Leeson alone, the linear tank's Q")
     ax.plot([1e6], [lim], "v", color="k", ms=8, zorder=4,
             label=f"row phase_noise: {lim:g} dBc/Hz at 1 MHz, {'/'.join(row_corners)}")
     ax.plot([1e6], [stretch], "v", color="k", mfc="none", ms=8, zorder=4,
@@ -335,8 +337,8 @@ def plot_phase_noise(runs, rows, labels, path):
     ax.axvline(1e6, color="0.6", lw=0.6, ls=":")
     ax.set_xlabel("offset from the carrier (Hz)")
     ax.set_ylabel("L (dBc/Hz)")
-    ax.set_title("Phase noise, estimate (Leeson from .noise at the operating point), model,\n"
-                 "make model; near 2.44 GHz at each corner")
+    ax.set_title("Phase noise, estimate (Leeson and the tail's noise, from .noise at the\n"
+                 "operating point), model, make model; near 2.44 GHz at each corner")
     ax.grid(True, which="both", lw=0.3)
     ax.legend(loc="upper right")
     _save(plt, fig, path)

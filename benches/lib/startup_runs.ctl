@@ -18,8 +18,10 @@
 * swing_from_ns is the one parameter that moves the final-swing window: it
 * opens swing_from_ns after the EN edge and the long run ends 8 ns later
 * (16 or more periods of the slowest code). 87 ns reads the same window as
-* the 100 ns runs before it (92-100 ns); the envelope is still falling there
-* at ss_hot (doc/runs/durations/startup.txt).
+* the 100 ns runs before it (92-100 ns). On the core with its tail-gate
+* filters the swing at ss_hot, code 127, is within 1% of its value at 1 us
+* from 80 ns after EN (wake bench, doc/runs/wake/wake_ss_hot.txt), so the
+* window reads a settled swing there.
 set swing_from_ns = 87
 if $su_long = 1
   let su_stop = (5 + $swing_from_ns + 8)*1e-9

@@ -50,47 +50,50 @@ operating range, the model's parameters and the main curves.
 
 ### Every row at the locked corners (CI)
 
-From `.ci/run` on a clean clone (8 cores): on commit dfaed0a (45 minutes)
-and again on fbdfc11 (42 minutes; the model's decks and phase-noise runner
-refactored, the same worst figure in every row), **SIGNOFF PASS** on
-signoff/banlo.toml and on signoff/bank.toml, nothing pending. The table's
-figures are those runs'. The bracket rows take each process
-corner at both ends of supply and temperature, which covers ss_cold; the
-mismatch rows take 8 fixed-seed samples a corner, the model's monotonic
-rows 40.
+From `.ci/run` on a clean clone of 7145bdb (8 cores, empty HOME), recorded
+in doc/runs/ci/ (signoff's row tables and verdict lines for both
+configurations, the run times): **SIGNOFF PASS** on signoff/banlo.toml (36 rows, 4 planted faults caught) and on signoff/bank.toml, nothing pending; 63 minutes of wall time, 21,907 s of processor time. The table's figures are that
+run's. The bracket rows take each process corner at both ends of supply and
+temperature, which covers ss_cold; so does sleep_current; the mismatch rows
+take 8 fixed-seed samples a corner, the model's monotonic rows 40. "schematic
+block" marks a row from a block's own bench (the block's schematic, or the
+extracted bank on the bias block), not the whole circuit.
 
 | row (limit) | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| main_tt, main_corners: smallest steady tank swing, codes 0, 64, 127 (0.8 V pp or more) | 1.962 | 1.743 | 1.822 | 2.071 |
-| f at code 0 / 64 / 127, TEST low, GHz (dco) | 2.171 / 2.366 / 2.618 | 2.049 / 2.281 / 2.597 | 2.030 / 2.264 / 2.586 | 2.295 / 2.453 / 2.650 |
-| code0_below: f(0), worst of both ends of supply and temperature (2.36 GHz or less) | 2.188 | 2.049 | covered by the ss_hot runs | 2.322 |
-| code127_above: f(127), worst of both ends (2.52 GHz or more) | 2.611 | 2.578 | covered by the ss_hot runs | 2.650 |
-| power, TEST low, code 64 (15 mW or less) | 6.94 mW | | | |
-| startup_time, t90 from EN out of sleep (150 ns or less) | | 7.44 ns | | |
-| startup_swing (0.8 V pp or more) | | 1.778 | | |
-| restorer_startup, full-swing restored clock (150 ns or less) | 8.8 ns | 9.8 ns | 11.9 ns | 7.9 ns |
-| restorer_stability, phase margin (60 deg or more) | 79.7 | 73.3 | 68.2 | 87.3 |
+| main_tt, main_corners: smallest steady tank swing, codes 0, 64, 127 (0.8 V pp or more) | 1.960 | 1.738 | 1.820 | 2.070 |
+| f at code 0 / 64 / 127, TEST low, GHz (dco) | 2.181 / 2.376 / 2.629 | 2.058 / 2.290 / 2.608 | 2.039 / 2.274 / 2.598 | 2.305 / 2.464 / 2.661 |
+| typical_code0 / typical_code127 (project rows): f(0) 2.28 GHz or less, f(127) 2.62 GHz or more at tt | 2.181 / 2.629 | | | |
+| code0_below: f(0), worst of both ends of supply and temperature (2.36 GHz or less) | 2.198 | 2.058 | covered by the ss_hot runs | 2.333 |
+| code127_above: f(127), worst of both ends (2.52 GHz or more) | 2.622 | 2.589 | covered by the ss_hot runs | 2.661 |
+| power, TEST low, code 64 (15 mW or less) | 9.69 mW | | | |
+| startup_time, t90 from EN out of sleep (150 ns or less) | | 59.5 ns | | |
+| startup_swing (0.8 V pp or more) | | 1.727 | | |
+| restorer_startup, full-swing restored clock (150 ns or less) | 22.4 ns | 30.3 ns | 34.9 ns | 18.3 ns |
+| restorer_stability, phase margin (60 deg or more; schematic block) | 79.7 | 73.3 | 68.2 | 87.3 |
 | prescale_exact, TEST high, codes 0 and 127 (0 edges) | 0 | 0 | 0 | 0 |
-| pushing, code 64, 1.62-1.98 V (20 MHz/V or less) | 15.4 | 14.1 | 16.0 | 18.1 |
+| pushing, code 64, 1.62-1.98 V (20 MHz/V or less) | 15.7 | 13.9 | 16.5 | 18.7 |
 | pushing_stretch (5 MHz/V, gates nothing) | missed | missed | missed | missed |
-| model_agreement: model against transistors, worst of codes 0, 64, 127 (1% or less; model) | 0.040% | 0.105% | 0.155% | 0.079% |
-| phase_noise at 1 MHz from 2.44 GHz (-105 dBc/Hz or better; estimate, Leeson from .noise) | | -113.3 | | |
+| model_agreement: model against transistors, worst of codes 0, 32, 63, 64, 96, 127 (1% or less; model) | 0.064% | 0.135% | 0.154% | 0.101% |
+| model_variant_agreement (project row): the monotonic bench's variant, the same codes (1% or less; model) | 0.607% | 0.664% | 0.700% | 0.557% |
+| phase_noise at 1 MHz from 2.44 GHz (-105 dBc/Hz or better; estimate: Leeson and the tail's term) | | -112.9 | | |
 | phase_noise_stretch (-112 dBc/Hz, gates nothing) | | met | | |
-| monotonic: codes that fail to rise, 40 mismatch seeds of the extracted bank (0; model) | 0 | | | |
-| step_ratio: largest over smallest step, 40 seeds (2.5 or less; model) | 1.743 | | | |
+| monotonic: codes that fail to rise, 40 mismatch seeds of the extracted bank (0; model) | 0 | | 0 (project row) | |
+| step_ratio: largest over smallest step, 40 seeds (2.5 or less; model) | 1.739 | | 2.015 (project row) | |
 | selftest_bench: failed checks around the model's tt curve (0; Icarus) | 0 | | | |
 | selftest_reset: outputs unknown after reset (0; Icarus) | 0 | | | |
 | flow_clean: routed violations, sky130hd stock flow (0) | 0 | | | |
 | flow_slack: worst setup or hold slack, slow and fast, 5% derate (0 ns or more) | 0.102 ns | | | |
-| sleep_current (project row): EN low, beyond the 50 uA reference (10 uA or less) | 1.05 uA | 1.05 uA | 0.83 uA | 1.22 uA |
-| cml_swing (project row): OUTP-OUTN into the divider's latch pair (0.6 V pp or more) | 1.588 | 1.360 | 1.506 | 1.555 |
-| cml_swing_mismatch (project row): from a 0.8 V pp tank, 8 samples (0.6 V pp or more) | | 0.823 | | |
-| testpath_mismatch (project row): restorer and divider at 3.3 GHz, 8 samples (0 edges) | | | 0 | |
-| bank_node_a/b_recovery (project rows): probed switched-out node back at VOFF, 8 samples (1 us or less) | 286 ns | 273 ns | 534 ns | 319 ns |
-| bank_nodes_a/b_recovery_all (project rows): slowest of the 128 bit-6 nodes, 8 samples (1 us or less) | 383 ns | 346 ns | 801 ns | 466 ns |
-| bank_carry_steps (project row): smallest carry C(15)-C(16), C(31)-C(32), C(63)-C(64), 8 samples (above 0) | 2.16 fF | 2.88 fF | 2.94 fF | 1.53 fF |
-| bank_unit_con_sigma / coff_sigma (project rows; 0.04 fF or less) | 0.016 / 0.004 | 0.023 / 0.004 | 0.020 / 0.006 | 0.013 / 0.005 |
-| f_test_shift_mhz, code 64, TEST high less low (printed, R6) | 0.182 | 0.143 | 0.189 | 0.124 |
+| sleep_current (project row): EN low, beyond the 50 uA reference, worst of both ends of supply and temperature (10 uA or less) | 2.09 uA | 1.38 uA | 1.38 uA | 6.35 uA |
+| cml_swing (project row): OUTP-OUTN into the divider's latch pair (0.6 V pp or more) | 2.106 | 1.868 | 2.026 | 2.064 |
+| cml_swing_mismatch (project row; schematic block): from a 0.8 V pp tank, 8 samples (0.6 V pp or more) | 1.510 | 1.489 | 1.611 | 1.367 |
+| cml_divide_mismatch (project row; schematic block): the divider's latch pair from a 0.8 V pp tank, 8 samples (0 edges) | 0 | 0 | 0 | 0 |
+| testpath_mismatch (project row; schematic block): restorer and divider at 3.3 GHz, 8 samples (0 edges) | | | 0 | |
+| bank_node_a/b_recovery (project rows; schematic block): probed switched-out node back at VOFF, 8 samples (1 us or less) | 252 ns | 243 ns | 463 ns | 281 ns |
+| bank_nodes_a/b_recovery_all (project rows; schematic block): slowest of the 128 bit-6 nodes, 8 samples (1 us or less) | 359 ns | 324 ns | 745 ns | 438 ns |
+| bank_carry_steps (project row; schematic block): smallest carry C(15)-C(16), C(31)-C(32), C(63)-C(64), 8 samples (above 0) | 2.26 fF | 3.06 fF | 3.09 fF | 1.60 fF |
+| bank_unit_con_sigma / coff_sigma (project rows; schematic block; 0.04 fF or less) | 0.011 / 0.004 | 0.009 / 0.003 | 0.012 / 0.005 | 0.010 / 0.004 |
+| f_test_shift_mhz, code 64, TEST high less low (printed, R6) | 0.180 | 0.144 | 0.191 | 0.121 |
 | trough_min_v, smallest single-ended tank voltage (printed, D5: not 0.1 V; trade recorded) | -0.012 | -0.009 | -0.004 | -0.013 |
 
 The bank alone (signoff/bank.toml, CI): zero DRC errors in the kit's
@@ -98,27 +101,33 @@ KLayout deck and Magic's full rules, LVS match, extraction, bank_carry_step
 1.60 fF or more at tt, ss_hot and ff_cold, and its planted fault (ON5 and
 ON6 merged) caught by LVS: SIGNOFF PASS.
 
-Outside CI, recorded: `make crossings` (doc/runs/crossings/): at ff 1.62 V
-125 C and with the passives crossed against the transistors, f(0) at most
-2.323 GHz and f(127) at least 2.589 GHz over both ends of supply and
-temperature, and every block's shortest bench met its rows; `make settle`
-(doc/runs/settle.txt): the frequency window reads 0.13 MHz (tt) and
-0.17 MHz (ss_hot) above a 150 ns run's final value; small-signal loop gain
-at ss_hot, code 0: 3.27 (R9, 3 or more; scratch `sim corecap ss_hot` of the
-present core, not recorded); with the start-up seed cut tenfold, t90 at
-ss_hot moves by 0.93 ns (R5, under 2 ns; doc/runs/seedcut_ss_hot.txt);
-`make codestep` (R7, doc/runs/codestep/): the frequency within one LSB
-68.3 ns after a 0 to 127 step at ss_hot (62.2 ns at ff_cold) and 50.7 ns
-or less after the 63/64 carry, against the self-test's 2.0 us wait; `make
-model` and `make monotonic` (doc/runs/model/, doc/runs/monotonic/), the
-model's rows as CI runs them. Not run again on the present design: `make
-review` (its blocks' own benches at every corner).
+Outside CI, recorded: `make crossings` (doc/runs/crossings/; run before
+this revision for the bank, bracket, restorer, testpath and corecap): at ff
+1.62 V 125 C and with the passives crossed against the transistors, f(0) at
+most 2.323 GHz and f(127) at least 2.589 GHz (L_half 5.38 nH) over both ends
+of supply and temperature; the CML (schematic block) rerun on the present
+cell: the divider divides by 2 in all 24 samples, 1.25 V pp or more; sleep
+6.35 uA or less at both ends of supply and temperature. `make settle`
+(doc/runs/durations/settle.txt): against a 110 ns run the frequency windows
+read within 0.2 MHz at codes 0 and 64 but 1.1 (tt) to 1.9 MHz (ss_hot) high
+at code 127. The first microsecond after EN at ss_hot (`sim wake ss_hot`,
+doc/runs/wake/): swing within 1% from 80 ns, frequency within 0.25 MHz from
+325 ns. Small-signal loop gain at ss_hot, code 0: 3.26 (R9, 3 or more;
+doc/runs/review/corecap_ss_hot.txt). `make model` (doc/runs/model/): the
+model's figures at every corner as CI runs them. Recorded before this
+revision and not run again: with the start-up seed cut tenfold, t90 at
+ss_hot moved by 0.93 ns (R5; doc/runs/seedcut_ss_hot.txt); `make codestep`
+(R7, doc/runs/codestep/): 68.3 ns after a 0 to 127 step at ss_hot, against
+the self-test's 2.0 us wait; `make monotonic` (doc/runs/monotonic/); `make
+review`.
 
 
 ### Schematic against extracted bank
 
-The same whole circuit (fill, tail and L_half 5.38 nH as set for the drawn
-bank) with the bank's schematic (no wire loads) and with its extraction.
+Recorded when the bank was first drawn (L_half 5.38 nH, before this
+revision's sleep gating, two-stage CML and tail-gate filters; not run
+again): the same whole circuit with the bank's schematic (no wire loads)
+and with its extraction.
 Step ratio is (f(127)/f(0))^3, the largest over the smallest step that the
 1/sqrt(C) law gives for a bank linear in the code (no mismatch; the
 specification's step_ratio row is the model's: 1.743 at worst over 40
@@ -148,45 +157,53 @@ met4, one control track a bit.
 
 ![The drawn bank](doc/img/banlo_bank.png)
 
-Planted faults (CI, each a patch applied to a copy): restorer_wide_inv2
-caught by restorer_stability (40.9 deg at ss_cold); logic_rise_ge (a >= in
-the self-test's rise test) caught by selftest_bench (4 failed checks);
-dco_bank_bits_crossed (the top level's bank bits 5 and 6 crossed) caught by
-model_agreement (3.5 to 5.8% at every corner); in signoff/bank.toml the
-drawn bank's ON5/ON6 bus merge caught by LVS.
+Planted faults (CI on 7145bdb, each a patch applied to a copy; all four
+caught, and the bank's): restorer_wide_inv2 caught by restorer_stability;
+logic_rise_ge (a >= in the self-test's rise test) caught by selftest_bench;
+model_bit_step_column (bit 5's step read from bit 6's column of the bank
+run: it moves the model's own curve) caught by model_agreement, 3.3 to 4.2%
+at every corner; cml_stage2_on_tail1 (the CML's second pair typed on the
+first stage's tail) caught by cml_divide_mismatch; in signoff/bank.toml the
+drawn bank's ON5/ON6 bus merge caught by LVS. The crossed-bank-bits fault
+of earlier runs is gone: it moved the transistors, not the model, and cost
+a second rerun of the model bench at every corner.
 
-### Run times (D7)
+### Run times (D7, D14)
 
-Each bench's wall time a run in the `.ci/run` on dfaed0a (from its run
-folders; 8 cores, one ngspice thread a run; the extracted bank in every
-whole-circuit run). That run took 45 minutes: over the 30-minute aim (D7,
-not met). The summed simulation time of signoff/banlo.toml's rows is about
-15,500 s, and its faults phase took 765 s of wall time after them (the
-crossed-bank fault reruns the model bench at every corner): about 17,000 s
-summed in all, so a machine with 2 cores would need well over 2 hours.
-The run on fbdfc11 took 42 minutes (rows 1980 s, faults 559 s of wall
-time).
+The CI run on 7145bdb (doc/runs/ci/record_7145bdb.txt; 8 cores, one
+ngspice thread a run, the extracted bank in every whole-circuit run; the
+machine was shared with a second, single-thread simulation for part of it)
+took 63 minutes of wall time and 21,907 s of processor time summed over its
+processes, against the 30-minute aim and the 12,000 s budget (about 100
+minutes on 2 cores): **not met** (D14; a 2-core machine would need about
+3 hours, past CI's 120 minutes). The run folders' spans by bench
+(tools/run_times.py; wall seconds a run):
 
 | bench | runs | seconds a run | summed seconds |
 |---|---|---|---|
-| startup (from sleep, codes 0 and 127, 100 ns) | 4 | 723 to 836 | 3094 |
-| prescale (TEST high, codes 0 and 127) | 4 | 719 to 782 | 3002 |
-| bracket (codes 0 and 127) | 12 | 148 to 173 | 1890 |
-| model (block runs, model, whole circuit at codes 0, 64, 127, phase noise) | 4 | 333 to 356 | 1364 |
-| dco (codes 0, 64, 127 and 64 with TEST high) | 4 | 307 to 321 | 1255 |
-| monotonic (40 mismatch samples at tt) | 40 | 27 to 35 | 1202 |
-| pushing (three supplies) | 4 | 251 to 260 | 1021 |
-| bankstep (8 samples a corner) | 32 | 15 to 33 | 713 |
-| bankmm (8 samples a corner) | 32 | 15 to 32 | 629 |
-| sleep (four states) | 4 | 128 to 156 | 562 |
-| cml_block (8 samples, ss_hot) | 8 | 46 to 49 | 376 |
-| testpath (8 samples, ss_cold) | 8 | 26 to 27 | 212 |
-| flow (OpenROAD, two cores) | 1 | 160 | 160 |
-| selftest (Icarus) | 1 | 60 | 60 |
-| restorer_loop | 4 | 1 | 3 |
-| faults of signoff/banlo.toml (wall time of the phase) | 3 | | 765 |
-| signoff/bank.toml: DRC, LVS, extraction, bankalone, fault (wall time of the whole configuration) | | | about 60 |
+| startup (ss_hot 2 x 100 ns; the other corners 2 x 60 ns) | 4 | 633 to 1084 | 3035 |
+| bracket (codes 0 and 127; 3 corners x 4 ends) | 12 | 198 to 284 | 2962 |
+| model (block runs, six agreement codes, the tail's two runs, phase noise) | 4 | 659 to 752 | 2777 |
+| prescale (8 DIV16 periods at codes 0 and 127) | 4 | 535 to 669 | 2417 |
+| dco (codes 0, 64, 127 and 64 with TEST high) | 4 | 516 to 575 | 2191 |
+| monotonic (40 samples at tt and 40 at ss_cold) | 80 | 24 to 32 | 2144 |
+| faults (the model fault's four corners, the CML fault's 32 samples, restorer, logic; wall time of each) | 4 | 2 to 1289 | 1665 |
+| pushing (three supplies) | 4 | 282 to 331 | 1208 |
+| bankstep (8 samples a corner) | 32 | 23 to 36 | 957 |
+| bankmm (8 samples a corner) | 32 | 17 to 35 | 749 |
+| cml_block (8 samples a corner) | 32 | 17 to 24 | 614 |
+| sleep (4 corners x 4 ends) | 16 | 15 to 40 | 458 |
+| testpath (8 samples, ss_cold) | 8 | 25 to 29 | 214 |
+| flow (OpenROAD, two cores) | 1 | 157 | 157 |
+| selftest (Icarus) | 1 | 55 | 55 |
+| restorer_loop | 4 | 1 | 4 |
+| signoff/bank.toml: bankalone and its fault | 4 | 2 to 13 | 40 |
 
+Each bench's longest run against its time-out: startup 1084 s against 50
+minutes (a third is 1000 s: over, on this loaded run; 918 s or less with
+one other run beside it, doc/runs/durations/), every other bench under a
+third of 30 minutes. What was cut and what was not: design notes, run
+lengths; the review table, D14.
 
 ## Using it
 
@@ -206,7 +223,7 @@ matplotlib for the datasheet's plots.
 
 On a fresh machine, two commands do all the set-up and work:
 
-    make main    # the whole DCO at typical: frequency and swing at codes 0, 64, 127
+    make main    # the bank drawn, then the whole DCO at typical: frequency and swing at codes 0, 64, 127
     make test    # the measurement tests, the bank drawn, then signoff run on each configuration
 
 `make test` is the test command that CI (`.ci/run`) runs; it draws the
@@ -214,8 +231,12 @@ bank (`make layout`: build/gds/banlo_bank.gds, never committed), runs
 `signoff run` on signoff/banlo.toml (the whole circuit with the extracted
 bank, the model, the self-test logic's benches and flow, and the planted
 faults) and signoff/bank.toml (the bank alone: DRC, LVS, extraction, its
-planted fault), and ends on signoff's verdict; `.ci/run` prints the minutes
-it took. Longer runs, recorded in doc/runs/: `make model` (the model bench
+planted fault), and ends on signoff's verdict. `.ci/run` then prints the
+processor time of every process it started, the run folders' summed run
+times by bench (tools/run_times.py) and the wall time, and writes them with
+each configuration's row table and verdict lines to build/ci/record.txt
+(the record that doc/runs/ci/ keeps). `make main` draws the bank first
+(the whole-circuit benches simulate its extraction). Longer runs, recorded in doc/runs/: `make model` (the model bench
 at every corner: its figures, f(code) and phase-noise curves), `make
 monotonic` (40 mismatch seeds on the model), `make curve` (the self-test
 bench's curve, tests/cases/selftest_curve_tt.txt, from `make model`'s tt
@@ -223,7 +244,8 @@ run), `make plots` (the datasheet's PNGs), `make selftest` and `make flow`
 (the logic's benches and flow outside signoff), `make review` (the design
 review's runs and the blocks' own benches at every corner), `make codestep`
 (code-step settling, R7; about 45 minutes), `make settle` (the frequency
-window against a 150 ns run, D8), `make crossings` (each block's shortest
+windows against a 110 ns run at codes 0, 64 and 127, D8 and D14; about 22
+minutes a corner), `make crossings` (each block's shortest
 bench and the bracket at the crossing corners). `make bank` regenerates
 the bank netlist from `tools/gen_bank.py`; `make png` redraws the layout
 picture.
@@ -239,12 +261,14 @@ picture.
   (inductor model, the PLL divider's latch load, the whole-circuit harness,
   shared control lines); `benches/post/banlo_wave.py` the waveform
   measurements of the start-up, prescaler and code-step benches;
-  `benches/crossings.toml` the crossing corners (outside CI).
+  `benches/crossings.toml` the crossing corners (outside CI);
+  `benches/wake.sp` the first microsecond after EN (no row).
 - `signoff/`: `banlo.limits.toml` (the locked limits), `banlo.toml` (cells,
   benches, the project's rows, faults), `bank.toml` (the drawn bank alone),
   `pending` (what is open).
 - `model/`: the Python model: `banlo_model.py` (f(code), its equations),
-  `phase_noise.py` (the Leeson estimate from .noise), `blocks.py` and
+  `phase_noise.py` (the estimate from .noise: Leeson and the tail's
+  noise turned into frequency noise), `blocks.py` and
   `decks/` (the block runs that give its parameters), `bench.py` and
   `monotonic.py` (the command benches `model` and `monotonic`).
 - `rtl/banlo_selftest.sv`: the self-test logic (synthesisable
@@ -253,11 +277,15 @@ picture.
 - `flow/`: the logic's stock OpenROAD flow (sky130hd): design config, SDC,
   `run_flow.sh`, the per-corner slack script and the report reader, run by
   `benches/flow.sh`.
+- `tools/`: the bank netlist's generator, the datasheet's plots, the
+  start-up envelope and `run_times.py` (the run times that `.ci/run`
+  prints).
 - `tests/`: tests of the measurement code, the model, the flow's report
-  reader and the bank generator (`tests/cases/`: inputs the project
+  reader, the run-time reader, the bank generator, and the check that the
+  self-test's curve is the model run it names (`tests/cases/`: inputs the project
   writes, among them the self-test bench's curve, generated by `make
   curve`); `tests/faults/`: planted faults (patches applied to a copy).
 - `doc/`: `datasheet.md`, `design-notes.md` (design failures, causes,
   fixes), `design_review.rst` (the review table: each finding with its run
-  and result), `runs/` (recorded runs), `img/` (the layout picture and the
-  datasheet's plots).
+  and result), `runs/` (recorded runs; `runs/ci/` the whole CI runs the
+  docs cite), `img/` (the layout picture and the datasheet's plots).

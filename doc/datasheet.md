@@ -61,6 +61,36 @@ banlo_selftest (rtl/banlo_selftest.sv, standard cells):
 | loads | OUTP/OUTN into the PLL divider's latch pair; DIV16 50 fF |
 | corners judged | tt 1.8 V 27 C; ss_hot ss 1.62 V 125 C (res, cap high); ss_cold ss 1.62 V -40 C (high); ff_cold ff 1.98 V -40 C (low); the bracket rows at both ends of supply and temperature at tt, ss and ff |
 
+## Sleep and wake
+
+**Sleep (EN low).** The reference leg's sink is open and VBP and VBC are
+pulled to VDD: the core's tail and its series switch are off, and every
+PMOS copy of the reference is off behind its own switch (VR, VOFF and VCMB
+rest at 0.5 to 7 mV, VKP near 0 V). The CML is off (VBN at VSS). The
+restorers' first inverters are unpowered and their outputs held low; the
+divider is reset and DIV16 is low. The bit drivers hold every ON pin high
+whatever the code: **every bank unit is switched in** (its switch on, both
+switch nodes held at VSS by the unit's pull-downs), and the keepers (source
+and gate near 0 V) carry nothing. The tank nodes rest at 0.08 to 0.23 V;
+only the IBIAS diode carries the 50 uA reference. The current beyond the
+reference is given by the row sleep_current at every corner and both ends
+of supply and temperature (CI); at its worst corner (ff, 125 C, 1.98 V) the
+sleep bench splits it by block: restorers 3.2, divider 1.2, the bench's own
+1 Mohm beside IBIAS 1.25, core 0.3 to 0.5, bias 0.2 uA.
+
+**The first microsecond after EN** (ss, 1.62 V, 125 C, code 127, TEST high;
+`sim wake ss_hot`, doc/runs/wake/wake_ss_hot.txt, extracted). The core's
+tail gates are filtered (D11) and reach their bias through a bypass that
+opens about 0.35 us after EN, so the tank starts about 22 ns after EN.
+The swing is within 1% of its final 2.23 V pp from 80 ns; the frequency
+is within 1 MHz of its final value from 225 ns and within 0.25 MHz (0.06
+average LSB) from 325 ns, and holds to 1 us (the bypass's opening moves
+nothing visible). What sets the slow part: the bias block's own wake
+transient (VBP and VBC relax with about 45 ns after kicks on the IBIAS
+node at EN) and the switched-out units' nodes settling under swing
+(about 0.3 us). An ADPLL should start frequency acquisition 0.35 us or more
+after EN, or track a drift of a few LSB over the first 0.3 us.
+
 ## Rows
 
 Limit, worst figure over the corners (or samples) the row is judged at,
@@ -68,23 +98,23 @@ margin to the limit, source and run.
 
 | row | limit | worst | unit | where | margin | source | run |
 |---|---|---|---|---|---|---|---|
-| main_tt: smallest steady tank swing, codes 0, 64, 127 | >= 0.8 | 1.962 | V pp | tt | +1.162 V | extracted | CI, dco |
-| main_corners: the same at every corner | >= 0.8 | 1.743 | V pp | ss_hot | +0.943 V | extracted | CI, dco |
-| power: TEST low, code 64, 1.8 V, 27 C | <= 15 | 6.94 | mW | tt | 8.06 mW | extracted | CI, dco |
-| code0_below: f(0), every corner, both ends of supply and temperature | <= 2.36 | 2.3223 | GHz | ff, 125 C, 1.62 V | 37.7 MHz (1.6%) | extracted | CI, bracket |
-| code127_above: f(127), the same | >= 2.52 | 2.5779 | GHz | ss, -40 C, 1.98 V | 57.9 MHz (2.3%) | extracted | CI, bracket |
-| startup_time: EN to 90% of the final swing, ss_hot 1.62 V | <= 150 | 7.44 | ns | ss_hot | 142.6 ns | extracted | CI, startup |
-| startup_swing: final swing after EN | >= 0.8 | 1.778 | V pp | ss_hot | +0.978 V | extracted | CI, startup |
-| restorer_startup: EN to a full-swing restored clock | <= 150 | 11.95 | ns | ss_cold | 138 ns | extracted | CI, startup |
-| restorer_stability: phase margin of the restorer's self-bias loop | >= 60 | 68.2 | deg | ss_cold | +8.2 deg | schematic (restorer) | CI, restorer_loop |
+| main_tt: smallest steady tank swing, codes 0, 64, 127 | >= 0.8 | 1.960 | V pp | tt | +1.160 V | extracted | CI, dco |
+| main_corners: the same at every corner | >= 0.8 | 1.738 | V pp | ss_hot | +0.938 V | extracted | CI, dco |
+| power: TEST low, code 64, 1.8 V, 27 C | <= 15 | 9.69 | mW | tt | 5.31 mW | extracted | CI, dco |
+| code0_below: f(0), every corner, both ends of supply and temperature | <= 2.36 | 2.3329 | GHz | ff, 125 C, 1.62 V | 27.1 MHz (1.1%) | extracted | CI, bracket |
+| code127_above: f(127), the same | >= 2.52 | 2.5892 | GHz | ss, -40 C, 1.98 V | 69.2 MHz (2.7%) | extracted | CI, bracket |
+| startup_time: EN to 90% of the final swing, ss_hot 1.62 V | <= 150 | 59.5 | ns | ss_hot, code 0 | 90.5 ns | extracted | CI, startup |
+| startup_swing: final swing after EN | >= 0.8 | 1.727 | V pp | ss_hot | +0.927 V | extracted | CI, startup |
+| restorer_startup: EN to a full-swing restored clock | <= 150 | 34.9 | ns | ss_cold | 115 ns | extracted | CI, startup |
+| restorer_stability: phase margin of the restorer's self-bias loop | >= 60 | 68.2 | deg | ss_cold | +8.2 deg | schematic block (restorer) | CI, restorer_loop |
 | prescale_exact: DIV16 edges against 16 tank edges, TEST high, codes 0 and 127 | 0 | 0 | edges | every corner | met | extracted | CI, prescale |
-| pushing: code 64, 1.62 to 1.98 V | <= 20 | 18.07 | MHz/V | ff_cold | 1.93 MHz/V | extracted | CI, pushing |
-| pushing_stretch (gates nothing) | <= 5 | 18.07 | MHz/V | ff_cold | missed by 13.1 | extracted | CI, pushing |
-| model_agreement: model against transistors, codes 0, 64, 127 | <= 1 | 0.155 | % | ss_cold | 0.845 points | model and extracted | CI, model |
-| phase_noise: 1 MHz from 2.44 GHz | <= -105 | -113.3 | dBc/Hz | ss_hot | 8.3 dB | estimate (model) | CI, model |
-| phase_noise_stretch (gates nothing) | <= -112 | -113.3 | dBc/Hz | ss_hot | 1.3 dB | estimate (model) | CI, model |
+| pushing: code 64, 1.62 to 1.98 V | <= 20 | 18.68 | MHz/V | ff_cold | 1.32 MHz/V | extracted | CI, pushing |
+| pushing_stretch (gates nothing) | <= 5 | 18.68 | MHz/V | ff_cold | missed by 13.7 | extracted | CI, pushing |
+| model_agreement: model against transistors, codes 0, 32, 63, 64, 96, 127 | <= 1 | 0.154 | % | ss_cold, code 0 | 0.846 points | model and extracted | CI, model |
+| phase_noise: 1 MHz from 2.44 GHz (Leeson and the tail's term) | <= -105 | -112.9 | dBc/Hz | ss_hot | 7.9 dB | estimate (model) | CI, model |
+| phase_noise_stretch (gates nothing) | <= -112 | -112.9 | dBc/Hz | ss_hot | 0.9 dB | estimate (model) | CI, model |
 | monotonic: codes that fail to rise, 40 mismatch seeds of the bank | 0 | 0 | codes | tt, 40 seeds | met | model (bank extracted, each seed) | CI, monotonic |
-| step_ratio: largest over smallest step, 40 seeds | <= 2.5 | 1.743 |  | tt, seed 31 | 0.757 | model (bank extracted, each seed) | CI, monotonic |
+| step_ratio: largest over smallest step, 40 seeds | <= 2.5 | 1.739 |  | tt, seed 14 | 0.761 | model (bank extracted, each seed) | CI, monotonic |
 | selftest_bench: failed checks of the bench around the model | 0 | 0 | checks | tt curve | met | RTL, Icarus | CI, selftest |
 | selftest_reset: outputs unknown after reset | 0 | 0 | outputs |  | met | RTL, Icarus | CI, selftest |
 | flow_clean: routed DRC, antenna and routing violations | 0 | 0 | violations |  | met | OpenROAD flow, sky130hd | CI, flow |
@@ -94,20 +124,25 @@ The project's own rows (signoff/banlo.toml and signoff/bank.toml):
 
 | row | limit | worst | unit | where | margin | source | run |
 |---|---|---|---|---|---|---|---|
-| sleep_current: EN low, beyond the 50 uA reference | <= 10 | 1.23 | uA | ff_cold | 8.77 uA | extracted | CI, sleep |
-| cml_swing: OUTP-OUTN into the divider's latch pair, codes 0, 64, 127 | >= 0.6 | 1.360 | V pp | ss_hot | +0.760 V | extracted | CI, dco |
-| cml_swing_mismatch: from a 0.8 V pp tank, 8 samples | >= 0.6 | 0.823 | V pp | ss_hot | +0.223 V | schematic (CML) | CI, cml_block |
-| testpath_mismatch: restorer and divider at 3.3 GHz, 0.2 V, 8 samples | 0 | 0 | edges | ss_cold | met | schematic (restorer, divider) | CI, testpath |
-| bank_node_a/b_recovery: probed switched-out node back at VOFF, 8 samples | <= 1000 | 534 | ns | ss_cold | 466 ns | extracted bank on the bias block | CI, bankstep |
-| bank_nodes_a/b_recovery_all: slowest of the 128 bit-6 nodes, 8 samples | <= 1000 | 801 | ns | ss_cold | 199 ns | extracted bank on the bias block | CI, bankstep |
-| bank_carry_steps: smallest carry of either side, 8 samples | > 0 | 1.525 | fF | ff_cold | 1.525 fF | extracted bank on the bias block | CI, bankmm |
-| bank_unit_con_sigma / coff_sigma: one unit's spread, 8 samples | <= 0.04 | 0.0225 / 0.0057 | fF | ss_hot / ss_cold | 0.0175 fF | extracted bank on the bias block | CI, bankmm |
+| typical_code0: f(0), tt, 1.8 V, 27 C | <= 2.28 | 2.1806 | GHz | tt | 99 MHz | extracted | CI, dco |
+| typical_code127: f(127), tt, 1.8 V, 27 C | >= 2.62 | 2.6294 | GHz | tt | 9.4 MHz (the window reads code 127 about 1.1 MHz high: design notes, run lengths) | extracted | CI, dco |
+| model_variant_agreement: the monotonic bench's model variant against transistors, the same codes | <= 1 | 0.700 | % | ss_cold, code 127 | 0.300 points | model and extracted | CI, model |
+| monotonic_ss_cold: codes that fail to rise, 40 seeds, ss_cold | 0 | 0 | codes | ss_cold, 40 seeds | met | model (bank extracted, each seed) | CI, monotonic |
+| step_ratio_ss_cold: largest over smallest step, 40 seeds, ss_cold | <= 2.5 | 2.015 |  | ss_cold, seed 14 | 0.485 | model (bank extracted, each seed) | CI, monotonic |
+| sleep_current: EN low, beyond the 50 uA reference, every corner at both ends of supply and temperature | <= 10 | 6.35 | uA | ff, 125 C, 1.98 V | 3.65 uA | extracted | CI, sleep |
+| cml_swing: OUTP-OUTN into the divider's latch pair, codes 0, 64, 127 | >= 0.6 | 1.868 | V pp | ss_hot | +1.268 V | extracted | CI, dco |
+| cml_swing_mismatch: from a 0.8 V pp tank, 8 samples, every corner | >= 0.6 | 1.367 | V pp | ff_cold | +0.767 V | schematic block (CML) | CI, cml_block |
+| cml_divide_mismatch: the divider's latch pair from a 0.8 V pp tank, input edges off a divide-by-2, 8 samples, every corner | 0 | 0 | edges | every corner | met | schematic block (CML and latch pair) | CI, cml_block |
+| testpath_mismatch: restorer and divider at 3.3 GHz, 0.2 V, 8 samples | 0 | 0 | edges | ss_cold | met | schematic block (restorer, divider) | CI, testpath |
+| bank_node_a/b_recovery: probed switched-out node back at VOFF, 8 samples | <= 1000 | 463 | ns | ss_cold | 537 ns | schematic block (extracted bank on the bias block) | CI, bankstep |
+| bank_nodes_a/b_recovery_all: slowest of the 128 bit-6 nodes, 8 samples | <= 1000 | 745 | ns | ss_cold | 255 ns | schematic block (extracted bank on the bias block) | CI, bankstep |
+| bank_carry_steps: smallest carry of either side, 8 samples | > 0 | 1.599 | fF | ff_cold | 1.599 fF | schematic block (extracted bank on the bias block) | CI, bankmm |
+| bank_unit_con_sigma / coff_sigma: one unit's spread, 8 samples | <= 0.04 | 0.0123 / 0.0047 | fF | ss_cold | 0.0277 fF | schematic block (extracted bank on the bias block) | CI, bankmm |
 | bank_carry_step (signoff/bank.toml): the bank alone | > 0 | 1.595 | fF | ff_cold | 1.595 fF | extracted bank alone | CI, bankalone |
 
 The drawn bank (signoff/bank.toml, CI): zero DRC errors (the kit's KLayout
 deck and Magic's full rules), LVS match, extraction; SIGNOFF PASS. The
-whole project (CI on dfaed0a and again on fbdfc11, the same worst figures):
-SIGNOFF PASS on both configurations.
+whole project: SIGNOFF PASS on signoff/banlo.toml and signoff/bank.toml, nothing pending (doc/runs/ci/, the clean-clone CI run on 7145bdb).
 "extracted" in these tables means the whole circuit as transistors with the
 drawn bank's extraction (each run's cells.spice holds "banlo_bank,
 extracted by Magic"); signoff's own table labels these rows "met on the
@@ -123,20 +158,23 @@ shaded (`make model`, doc/runs/model/).
 
 ![Step against code](img/dsh_step_code.png)
 
-The model's step f(c+1) - f(c) at each corner without mismatch (tt 2.68 to
-4.62 MHz, ss_hot 3.06 to 6.12, ss_cold 3.07 to 6.21, ff_cold 2.25 to 3.43;
+The model's step f(c+1) - f(c) at each corner without mismatch (tt 2.68 to 4.64, ss_hot 3.07 to 6.13, ss_cold 3.09 to 6.24, ff_cold 2.26 to 3.44 MHz;
 `make model`). Each corner's largest step over 2.5 is dotted; the
 step_ratio row itself is judged over 40 mismatch seeds (`make monotonic`).
 
 ![Phase noise](img/dsh_phase_noise.png)
 
-Phase noise, an estimate (Leeson from .noise at the operating point), at
-each corner at the code nearest 2.44 GHz, ss_hot bold (-113.3 dBc/Hz at
-1 MHz), with the -105 limit and the -112 stretch at 1 MHz (`make model`).
+Phase noise, an estimate (Leeson from .noise at the operating point, with
+the tail current's noise turned into frequency noise), at each corner at
+the code nearest 2.44 GHz, ss_hot bold (-112.9 dBc/Hz at 1 MHz), with the
+-105 limit and the -112 stretch at 1 MHz (`make model`). Below about
+300 kHz the tail's flicker noise, through its filter, rises over Leeson.
 
 ![Start-up from EN](img/dsh_startup.png)
 
-Start-up from EN out of sleep at ss_hot (1.62 V, 125 C): the tank swing per
+**Drawn from the previous core** (before the tail-gate filters, the sleep
+gating and the two-stage CML; its record doc/runs/startup/ was not run
+again): start-up from EN out of sleep at ss_hot (1.62 V, 125 C): the tank swing per
 period at codes 0 and 127, each code's 90% level and t90 (7.44 and
 4.93 ns), the 0.8 V pp row and the 150 ns limit; transistors with the
 extracted bank (`signoff sim signoff/banlo.toml startup --corner ss_hot`,
@@ -166,21 +204,32 @@ Its parameters at each corner come from block runs in the model bench
 
 | parameter | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| L_half, nH | 5.38 | 5.38 | 5.38 | 5.38 |
+| L_half, nH | 5.33 | 5.33 | 5.33 | 5.33 |
 | C_wire a side, fF | 40 | 40 | 40 | 40 |
-| C_loads TP / TN, fF | 25.5 / 25.5 | 25.3 / 25.3 | 24.7 / 24.7 | 26.0 / 26.0 |
-| C_bank(127) TP / TN, fF | 252.3 / 274.0 | 278.5 / 300.2 | 271.2 / 293.8 | 227.2 / 248.5 |
+| C_loads TP / TN, fF | 26.0 / 26.0 | 25.7 / 25.7 | 25.2 / 25.2 | 26.5 / 26.5 |
+| C_bank(127) TP / TN, fF | 252.9 / 274.1 | 279.2 / 300.5 | 271.8 / 293.9 | 227.6 / 248.5 |
 | C_bank(0) TP / TN, .ac, fF | 569.3 / 583.6 | 703.7 / 718.2 | 704.3 / 718.7 | 456.6 / 470.9 |
-| dC_swing at code 0, TP / TN, fF | -2.0 / -4.3 | -2.5 / -4.3 | -2.4 / -4.9 | -1.7 / -3.7 |
-| dC_swing at code 127, TP / TN, fF | -8.3 / -8.4 | -9.8 / -9.9 | -9.7 / -9.8 | -6.9 / -6.9 |
-| C_core at codes 0 / 127, fF | 343.8 / 361.2 | 327.3 / 347.0 | 346.4 / 360.8 | 354.5 / 369.2 |
-| core run swing at codes 0 / 127, V pp | 2.003 / 2.255 | 1.845 / 2.231 | 1.911 / 2.270 | 2.085 / 2.256 |
-| f(0) / f(64) / f(127), model, GHz | 2.1718 / 2.3656 / 2.6170 | 2.0511 / 2.2792 / 2.5974 | 2.0334 / 2.2630 / 2.5851 | 2.2946 / 2.4537 / 2.6474 |
-| f(0) / f(64) / f(127), transistors (extracted), GHz | 2.1710 / 2.3658 / 2.6181 | 2.0489 / 2.2807 / 2.5973 | 2.0303 / 2.2637 / 2.5862 | 2.2949 / 2.4532 / 2.6495 |
-| model error at codes 0 / 64 / 127, % | +0.037 / -0.007 / -0.040 | +0.105 / -0.065 / +0.002 | +0.155 / -0.031 / -0.042 | -0.014 / +0.023 / -0.079 |
-| step ratio, no mismatch (with / without dC_swing) | 1.729 / 1.708 | 1.998 / 1.968 | 2.021 / 1.992 | 1.522 / 1.508 |
-| phase-noise estimate at 1 MHz: code, F, loaded Q | 85, 8.95, 8.73 | 99, 8.40, 8.66 | 102, 10.14, 8.80 | 59, 9.82, 8.81 |
-| phase noise at 1 MHz, dBc/Hz (estimate) | -114.4 | -113.3 | -115.1 | -115.1 |
+| dC_swing at code 0, TP / TN, fF | -1.8 / -4.6 | -2.4 / -4.6 | -2.2 / -5.2 | -1.6 / -3.9 |
+| dC_swing at code 127, TP / TN, fF | -8.3 / -8.4 | -9.7 / -9.8 | -9.7 / -9.8 | -6.9 / -6.9 |
+| C_core at codes 0 / 127, fF | 343.9 / 361.0 | 327.4 / 346.8 | 346.3 / 360.4 | 354.5 / 368.9 |
+| core run swing at codes 0 / 127, V pp | 2.002 / 2.253 | 1.844 / 2.230 | 1.912 / 2.270 | 2.084 / 2.255 |
+| f(0) / f(64) / f(127), model, GHz | 2.1814 / 2.3760 / 2.6283 | 2.0603 / 2.2891 / 2.6081 | 2.0426 / 2.2731 / 2.5965 | 2.3048 / 2.4646 / 2.6590 |
+| f(0) / f(64) / f(127), transistors (extracted), GHz | 2.1806 / 2.3762 / 2.6300 | 2.0582 / 2.2906 / 2.6088 | 2.0395 / 2.2738 / 2.5982 | 2.3050 / 2.4641 / 2.6617 |
+| model error at codes 0 / 32 / 63 / 64 / 96 / 127, % | +0.038 / -0.005 / -0.003 / -0.009 / -0.062 / -0.064 | +0.102 / -0.007 / -0.055 / -0.064 / -0.135 / -0.025 | +0.154 / +0.034 / -0.022 / -0.028 / -0.112 / -0.065 | -0.011 / -0.005 / +0.022 / +0.018 / -0.037 / -0.101 |
+| worst at codes no fit uses (32, 63, 64, 96), % | 0.062 | 0.135 | 0.112 | 0.037 |
+| the monotonic bench's variant (no dC_swing): worst error, % | 0.607 | 0.664 | 0.700 | 0.557 |
+| step ratio, no mismatch (with / without dC_swing) | 1.728 / 1.708 | 1.996 / 1.967 | 2.020 / 1.992 | 1.522 / 1.508 |
+| phase-noise estimate at 1 MHz: code, F, loaded Q | 82, 8.88, 8.71 | 97, 8.33, 8.63 | 100, 10.07, 8.77 | 55, 9.76, 8.80 |
+| Leeson term / tail's term / total at 1 MHz, dBc/Hz (estimate) | -114.4 / -120.6 / -113.5 | -113.2 / -124.9 / -112.9 | -115.1 / -125.1 / -114.7 | -115.1 / -117.5 / -113.1 |
+| tail current's noise at 1 MHz, pA/sqrt(Hz) | 16.4 | 14.7 | 16.0 | 17.6 |
+| df/dI_tail, MHz/mA (code 64) | -80.5 | -54.7 | -49.1 | -107.2 |
+| df/dIBIAS at DC, MHz/uA (code 64) | -1.74 | -1.19 | -0.94 | -2.39 |
+| gain from IBIAS to the tail current at 1 MHz (22 at DC) | 0.78 | 0.63 | 0.62 | 0.91 |
+| IBIAS noise at 1 MHz that alone gives -115 dBc/Hz, pA/sqrt(Hz) | 40 | 73 | 83 | 26 |
+
+All from `make model` (doc/runs/model/model_CORNER.txt; the same bench CI
+runs). Codes 0 and 127 are the fit's own (the core runs); 32, 63, 64 and 96
+no fit uses.
 
 C_bank(127) and dC_i are the extracted bank's .ac at 2.44 GHz on the bias
 block; dC_swing is the bank's large-signal change at the core's swing
@@ -190,18 +239,40 @@ the core's large-signal capacitance from core runs with the bank's values
 and the loads in place, a straight line in the load between codes 0 and
 127. Agreement with the whole circuit: freq_err_pct in the rows above.
 
-Phase-noise estimate (model/phase_noise.py): .noise of the whole DCO at its
-EN-high operating point, input the tank's ac current source; F = the total
-noise across the tank over the tank loss's share; loaded Q from the slope
-of the tank admittance with the core's own taken out; P_sig = V_rms^2
-G_tank with the swing from the whole circuit's run; L(df) = 10 log10[(2 F k T
-/ P_sig)(1 + (f0 / (2 Q df))^2)]. The triode loading of D5 is counted by a
-large-signal R_eff = pi V_amp / (2 I_tail), which derates Q where it is
-under the linear R_p; at ss_hot it is not (R_eff 1473 ohm, R_p 1425 ohm).
-At ss_hot, code 99 (2.441 GHz): F 8.4 (the pair's channel noise is 88% of
-it), Q 8.66, P_sig 0.39 mW: -113.3 dBc/Hz at 1 MHz. It is an estimate: an
-operating-point .noise overstates the pair's cycle-averaged noise and
-cannot see the tail's noise upconverted.
+Phase-noise estimate (model/phase_noise.py), two terms added as powers.
+Leeson: .noise of the whole DCO at its EN-high operating point, input the
+tank's ac current source; F = the total noise across the tank over the tank
+loss's share; loaded Q from the slope of the tank admittance with the core's
+own taken out; P_sig = V_rms^2 G_tank with the swing from the whole
+circuit's run; L(df) = 10 log10[(2 F k T / P_sig)(1 + (f0 / (2 Q df))^2)].
+The triode loading of D5 is counted by a large-signal R_eff = pi V_amp /
+(2 I_tail), which derates Q where it is under the linear R_p; at ss_hot it
+is not (R_eff 1455 ohm, R_p 1407 ohm). The tail's term (D11): the
+voltage-limited tank's frequency follows its tail current (df/dI_tail from
+two whole-circuit runs at code 64 with IBIAS 2% low and high), so the tail
+current's noise density S_i (.noise of the core on its own bias block,
+its tail current sensed) gives L_tail = 10 log10[(df/dI_tail)^2 S_i / (2
+df^2)]. At ss_hot, code 97 (2.44 GHz): F 8.3, Q 8.63, P_sig 0.39 mW,
+Leeson -113.2, tail -124.9, **-112.9 dBc/Hz** at 1 MHz (`make model`; the
+row's figure). Before the tail's gates were filtered the tail's term alone
+was -106.8 and the total -105.9 (design notes, phase noise). It is an
+estimate: an operating-point .noise overstates the pair's cycle-averaged
+noise and sees no other upconversion.
+
+### Noise on IBIAS
+
+The bench's 50 uA reference is noiseless; the integrator's is not. At DC
+the frequency moves by df/dIBIAS (-0.94 to -2.39 MHz/uA at code 64 over the
+corners, table above): a change of about 1 uA (2%) of IBIAS moves the
+frequency by about one average LSB (2.7 MHz). At offsets above a few tens of kHz the
+core's tail-gate filters (33 kHz on the tail's gate, 80 kHz on its
+cascode's) take the reference's noise down: at 1 MHz a reference current
+reaches the tail at 0.62 to 0.91 of itself instead of 22 times. A reference
+noise density of 26 pA/sqrt(Hz) at 1 MHz (ff_cold; 40 at tt, 73 at ss_hot)
+alone gives -115 dBc/Hz, 10 dB under the row; a reference that noisy at
+ss_hot (73 pA/sqrt(Hz)) would take the estimate there from -112.9 to
+-110.8 dBc/Hz (the two terms added). A 50 uA shot-noise-limited reference
+has about 4 pA/sqrt(Hz).
 
 ## The self-test
 
@@ -222,35 +293,38 @@ whole sweep takes about 8.5 ms.
 |---|---|---|
 | reference, window, settle wait | 32 MHz; 2048 cycles (64 us); 64 cycles (2.0 us) | rtl/banlo_selftest.sv |
 | sweep time, codes 0 to 127 | about 8.5 ms | tests/rtl/tb_selftest.sv (53.5 ms simulated for its cases) |
-| bench cases | PASS on the model's tt curve; reversals at 1, at the 63/64 carry and at 127 give fail codes 1, 64, 127; a flat step fails; 0.50 MHz steps pass; TEST dropped mid-sweep restarts; a dead or stopping DIV16 fails: 0 failed checks | CI, selftest |
+| bench cases | PASS on the model's tt curve; reversals at 1, at the 63/64 carry and at 127 give fail codes 1, 64, 127; a flat step fails; 0.50 MHz steps at 1, 64, 127 pass, and every step 0.504 MHz from 2.4001234 GHz (off the counting grid: rises counted as 1, 2 and 3) passes; TEST dropped mid-sweep restarts; a dead or stopping DIV16 fails: 0 failed checks | CI, selftest |
 | reset test | 0 unknown output bits at 12 check points | CI, selftest |
 | cells (sky130hd), area | 500 logic cells, 89 flops; design area 5305 um2 (44% of its core; a 115 x 115 um die) | CI, flow |
 | slack, slow (ss 1.60 V -40 C) / fast (ff 1.95 V -40 C), 5% derate | setup 0.430 / 3.641 ns, hold 0.367 / 0.102 ns | CI, flow |
 
 ## Not met, not run
 
-- pushing_stretch (5 MHz/V) is missed at every corner: 14.1 to 18.1
-  MHz/V (CI). The largest term is the swing's growth with VDD in a
-  voltage-limited tank (design notes, pushing).
-- The tank's trough is not brought to 0.1 V (D5): -0.013 to -0.004 V (CI,
-  dco); a smaller tail would leave code 0 under R9's loop gain of 3. The
+- pushing_stretch (5 MHz/V) is missed at every corner (13.9 to 18.7 MHz/V; CI). The
+  largest term is the swing's growth with VDD in a voltage-limited tank
+  (design notes, pushing).
+- The tank's trough is not brought to 0.1 V (D5): -0.013 to -0.004 V (CI, dco); a
+  smaller tail would leave code 0 under R9's loop gain of 3. The
   phase-noise estimate counts the triode loading; at ss_hot it finds none
   to derate.
 - C_off/C_u is 0.38/0.39 on the drawn bank against the plan's 0.33 budget
   (bankalone, tt); the coverage rows it served are met.
 - The fill's capacitance is not flat within 5% over the swing (R1; first
   circuit): its large-signal value is in the model's C_core.
-- The monotonic bench leaves out the bank's large-signal term; with it the
-  model's nominal step ratio is 0.9 to 1.5% higher (model bench, every
-  corner).
-- After start-up from sleep the swing overshoots and is still falling
-  slowly 100 ns after EN (start-up plot); its final value is not settled
-  within the record.
-- The phase noise is an estimate from .noise at the operating point
-  (ngspice has no periodic noise analysis): F 8.4 is twice the plan's, set
-  by the pair's channel noise at its start-up gm.
+- The frequency windows of dco, bracket and pushing read code 127 1.1 MHz
+  (tt) to 1.9 MHz (ss_hot) above a 110 ns run (doc/runs/durations/): the
+  switched-out units' nodes settle under swing over about 0.3 us. The
+  typical_code127 figure is that much optimistic.
+- The wake tail (VBP and VBC relaxing with about 45 ns after EN) is
+  explained, not shortened (design notes, sleep and wake 11).
+- CI's budget (D14): 21,907 s of processor time summed over every process of the clean-clone CI run on 7145bdb and 63 minutes of wall time on 8 cores (doc/runs/ci/record_7145bdb.txt; run folders sum 21,647 s), against 12,000 s of simulation and 30
+  minutes on 8 cores: not met.
+- The phase noise is an estimate from .noise at the operating point and a
+  quasi-static tail term (ngspice has no periodic noise analysis).
 - Not run: the self-test logic against the transistor DCO in one
   simulation (the logic's bench runs around the model's curve); `make
-  review` on the present design; the whole CI on a 2-core machine (about
-  17,000 s of simulation summed: well over 2 hours).
-- CI takes 45 minutes on 8 cores against the 30-minute aim (D7).
+  review` and `make codestep` on the present design (code-step settling
+  was last recorded before the sleep gating, 68.3 ns worst); the start-up
+  plot's record (doc/img/dsh_startup.png is the previous core's; the
+  present core's first microsecond is the wake record, above); the whole CI
+  on a 2-core machine.

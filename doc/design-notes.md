@@ -254,7 +254,10 @@ The tail's reference leg, the wide IBIAS diode and VBC: see core, item 8.
    IBIAS, VBP settled within 1.3 mV by 55 ns). A 43/4 charge-cancelling
    dummy on ENB cut the first peak to +25 mV but left the 50 ns tail; not
    kept. Not shortened yet: a stack gate of its own that keeps the exact
-   1/10 copy of IBIAS is the candidate.
+   1/10 copy of IBIAS is the candidate. With the core's tail-gate filters
+   (D11) the same run gives: the tank starts about 22 ns after EN, swing
+   within 1% from 80 ns, frequency within 1 MHz from 225 ns and 0.25 MHz
+   from 325 ns, steady to 1 us (doc/runs/wake/wake_ss_hot.txt).
 
 ## Bank on the real bias (D3)
 
