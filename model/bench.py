@@ -102,13 +102,11 @@ def main():
     pr("reversals_model", reversals(curve), "%d")
 
     corner = os.environ.get("SIGNOFF_CORNER", "")
-    tail_term = True
     iref_lo = blocks.IREF_UA * (1 - IREF_STEP)
     iref_hi = blocks.IREF_UA * (1 + IREF_STEP)
     whole = blocks.whole(workdir, header, netlist, AGREEMENT_CODES,
-                         iref_runs=((TAIL_CODE, iref_lo), (TAIL_CODE, iref_hi))
-                         if tail_term else ())
-    worst = worst_unfit = worst_variant = 0.0
+                         iref_runs=((TAIL_CODE, iref_lo), (TAIL_CODE, iref_hi)))
+    worst = worst_row = worst_unfit = worst_variant = 0.0
     for c in AGREEMENT_CODES:
         err = (curve[c] - whole[c]["f"]) / whole[c]["f"] * 100
         err_v = (variant[c] - whole[c]["f"]) / whole[c]["f"] * 100
@@ -118,24 +116,23 @@ def main():
         pr("err_variant_code%d_pct" % c, err_v)
         worst = max(worst, abs(err))
         worst_variant = max(worst_variant, abs(err_v))
+        if c in ROW_CODES:
+            worst_row = max(worst_row, abs(err))
         if c not in FIT_CODES:
             worst_unfit = max(worst_unfit, abs(err))
-    pr("freq_err_row_codes_pct", max(abs(curve[c] - whole[c]["f"]) / whole[c]["f"] * 100
-                                     for c in ROW_CODES))
+    pr("freq_err_row_codes_pct", worst_row)
     pr("freq_err_unfit_pct", worst_unfit)
     pr("freq_err_variant_pct", worst_variant)
     pr("freq_err_pct", worst)
 
     # the tail's and the reference's sensitivity, code 64, reference +-2%
     pr("itail_code64_ma", whole[TAIL_CODE]["itail"] * 1e3)
-    k_tail = k_ref = None
-    if tail_term:
-        lo = whole["%di%g" % (TAIL_CODE, iref_lo)]
-        hi = whole["%di%g" % (TAIL_CODE, iref_hi)]
-        k_tail = phase_noise.sensitivity(lo["f"], hi["f"], lo["itail"], hi["itail"])
-        k_ref = phase_noise.sensitivity(lo["f"], hi["f"], lo["iref"], hi["iref"])
-        pr("df_dibias_mhz_per_ua", k_ref / 1e6 * 1e-6)
-        pr("df_ditail_mhz_per_ma", k_tail / 1e6 * 1e-3)
+    lo = whole[blocks.run_tag(TAIL_CODE, iref_lo)]
+    hi = whole[blocks.run_tag(TAIL_CODE, iref_hi)]
+    k_tail = phase_noise.sensitivity(lo["f"], hi["f"], lo["itail"], hi["itail"])
+    k_ref = phase_noise.sensitivity(lo["f"], hi["f"], lo["iref"], hi["iref"])
+    pr("df_dibias_mhz_per_ua", k_ref / 1e6 * 1e-6)
+    pr("df_ditail_mhz_per_ma", k_tail / 1e6 * 1e-3)
 
     code_pn = int(np.argmin(np.abs(curve - F_PN)))
     codes = np.array(AGREEMENT_CODES, dtype=float)
@@ -149,10 +146,9 @@ def main():
         print(line, flush=True)
     with open(os.path.join(workdir, "pn_curve.txt"), "w") as f:
         f.write("# phase-noise estimate (model/phase_noise.py) at corner %s, "
-                "code %d: offset_hz L_dbc_hz (Leeson, derated Q%s) "
-                "L_underated_dbc_hz (Leeson alone, the linear tank's Q)\n"
-                % (corner or "?", code_pn,
-                   ", with the tail's AM-FM term" if tail_term else ""))
+                "code %d: offset_hz L_dbc_hz (Leeson, derated Q, with the tail's "
+                "AM-FM term) L_underated_dbc_hz (Leeson alone, the linear tank's Q)\n"
+                % (corner or "?", code_pn))
         for df, l, lr in zip(pn["offsets_hz"], pn["l_dbc_hz"], pn["l_raw_dbc_hz"]):
             f.write("%.6g %.4f %.4f\n" % (df, l, lr))
 

@@ -107,9 +107,10 @@ def _window_fields():
             "NPER1": WINDOW["NPER"] + 1}
 
 
-def _run_tag(code, iref_ua):
-    """Figure tag of one whole-circuit run: '64' at the 50 uA reference,
-    '64i51' at 51 uA."""
+def run_tag(code, iref_ua):
+    """Figure tag of one whole-circuit run, and its key in whole()'s result
+    for a reference other than 50 uA: '64' at the 50 uA reference, '64i51'
+    at 51 uA."""
     if abs(iref_ua - IREF_UA) < 1e-9:
         return "%d" % code
     return "%di%g" % (code, iref_ua)
@@ -118,8 +119,8 @@ def _run_tag(code, iref_ua):
 def whole(workdir, header, netlist, codes=(0, 64, 127), iref_runs=()):
     """The whole circuit on transistors: frequency (Hz), swing (V pp) and
     the core's tail current (A) at each code with the 50 uA reference, and
-    at each (code, iref_ua) of iref_runs. Returns {tag: figures}, tags as
-    _run_tag gives them (an int code for the 50 uA runs)."""
+    at each (code, iref_ua) of iref_runs. Returns {key: figures}: the int
+    code for a 50 uA run, else run_tag(code, iref_ua)."""
     with open(os.path.join(ROOT, "benches", "lib", "seed_from_noise.ctl")) as f:
         seedctl = f.read()
     with open(os.path.join(ROOT, "benches", "lib", "banlo_top.spice")) as f:
@@ -130,10 +131,12 @@ def whole(workdir, header, netlist, codes=(0, 64, 127), iref_runs=()):
     runs = [(int(c), IREF_UA) for c in codes] + [(int(c), float(i)) for c, i in iref_runs]
     blocks_text = []
     need = []
+    keys = {}
     for code, iref in runs:
         if not 0 <= code <= 127 or not iref > 0:
             raise ValueError("whole-circuit run out of range: code %r, IBIAS %r uA" % (code, iref))
-        tag = _run_tag(code, iref)
+        tag = run_tag(code, iref)
+        keys[tag] = code if tag == "%d" % code else tag
         blocks_text.append(ngspice.fill(one_run, {
             "CODE": code, "IREF": "%g" % iref, "TAG": tag, **_window_fields()}))
         need += ["whole_f%s_ghz" % tag, "whole_vpp%s_v" % tag, "whole_itail%s_ma" % tag]
@@ -144,9 +147,8 @@ def whole(workdir, header, netlist, codes=(0, 64, 127), iref_runs=()):
     r = ngspice.run("whole_tran", "whole_tran.sp", fields, workdir, need)
     out = {}
     for code, iref in runs:
-        tag = _run_tag(code, iref)
-        key = code if abs(iref - IREF_UA) < 1e-9 else tag
-        out[key] = {"f": r["whole_f%s_ghz" % tag] * 1e9, "vpp": r["whole_vpp%s_v" % tag],
+        tag = run_tag(code, iref)
+        out[keys[tag]] = {"f": r["whole_f%s_ghz" % tag] * 1e9, "vpp": r["whole_vpp%s_v" % tag],
                     "itail": r["whole_itail%s_ma" % tag] * 1e-3, "iref": iref * 1e-6}
     return out
 

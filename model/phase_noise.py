@@ -552,6 +552,7 @@ def estimate(workdir, header, netlist, root, code, f0_hz, vpp_diff, i_tail_a,
 
     leeson = leeson_dbc_hz(OFFSET_HZ, f0_hz, F, temp_k, p_sig, q_eff)
     l_leeson_curve = curve(q_eff)
+    ref_gain = ref_gain_at(tail, OFFSET_HZ)
     with_tail = k_tail_hz_per_a is not None
     if with_tail != (k_ref_hz_per_a is not None):
         raise ValueError("give both sensitivities (tail and reference) or neither")
@@ -579,9 +580,9 @@ def estimate(workdir, header, netlist, root, code, f0_hz, vpp_diff, i_tail_a,
         "tail_noise_a_rthz": math.sqrt(tail_density_at(tail, OFFSET_HZ)),
         "k_tail_hz_per_a": k_tail_hz_per_a,
         "k_ref_hz_per_a": k_ref_hz_per_a,
-        "ref_gain_1mhz": ref_gain_at(tail, OFFSET_HZ),
+        "ref_gain_1mhz": ref_gain,
         "ref_noise_max_a_rthz": (current_noise_for_dbc_hz(
-            OFFSET_HZ, k_tail_hz_per_a * ref_gain_at(tail, OFFSET_HZ), REF_TERM_DBC_HZ)
+            OFFSET_HZ, k_tail_hz_per_a * ref_gain, REF_TERM_DBC_HZ)
             if with_tail else None),
         "pn_raw_dbc_hz": leeson_dbc_hz(OFFSET_HZ, f0_hz, F, temp_k, p_sig, tank["q_loaded"]),
         "F": F,

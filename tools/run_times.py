@@ -1,5 +1,5 @@
-"""Run times of a signoff run, from its run folders (make test and .ci/run
-print them; the README's per-bench table is made from them).
+"""Run times of a signoff run, from its run folders (.ci/run prints them;
+the README's per-bench table is made from them).
 
 signoff leaves one folder a run under build/signoff/CONFIG/: a deck bench's
 run.sp (written first) and run.log (written last), a command bench's
