@@ -54,7 +54,7 @@ png: layout
 
 # The design review's runs and the blocks' own benches, which no row uses,
 # at every corner; outputs land in doc/runs/review/.
-REVIEW_BENCHES := corecap bankcap bankstep cml_block cmlcap restcap testpath restorer_loop
+REVIEW_BENCHES := corecap bankcap bankstep cml_block cmlcap restcap testpath restorer_loop testshift
 review: deps
 	@mkdir -p doc/runs/review
 	@for b in $(REVIEW_BENCHES); do \
@@ -91,9 +91,11 @@ crossings: deps layout
 
 # The model at every corner, recorded: each corner's printed figures, its
 # f(code) and its phase-noise estimate against offset (doc/runs/model/).
+# BANLO_MODEL_PN_ALL=1: the phase-noise estimate and its +-2% reference runs at
+# every corner (in CI they run at ss_hot alone, where the row reads them).
 model: deps layout
 	@mkdir -p doc/runs/model
-	signoff sim signoff/banlo.toml model --corner $(subst $(eval) ,$(comma),$(CORNERS)) -j 4 \
+	BANLO_MODEL_PN_ALL=1 signoff sim signoff/banlo.toml model --corner $(subst $(eval) ,$(comma),$(CORNERS)) -j 4 \
 	  --out build/signoff/model | tee doc/runs/model/model.txt
 	@for c in $(CORNERS); do \
 	  cp build/signoff/model/spec/model/$$c/command.log doc/runs/model/model_$$c.txt; \

@@ -5,13 +5,13 @@ prescale: whole DCO, TEST high, codes 0 and 127: DIV16 against the tank
 * deviation from 16 of the two codes, the edges and the periods it counted.
 * Length (D14): 8 DIV16 periods (128 tank edges) after 8 ns. The 150/125 ns
 * runs before (16 or more periods; doc/runs/durations/prescale.txt) counted
-* exactly 16 in every period at every locked corner; the restored clock is
-* full swing 8 to 12 ns after EN even from sleep and is steady after it, so
-* a divider that misses an edge at that clock misses it in every few
-* periods, not once late in a run. DIV16 drives 50 fF. Each run
-* starts from the operating point with EN high (the start-up from sleep is
-* the startup bench's); the seed is the tank's own noise level, sized from
-* .noise.
+* exactly 16 in every period at every locked corner. Each run starts from
+* the operating point with EN high (the start-up from sleep is the startup
+* bench's, where the restored clock is full swing 18 to 35 ns after EN;
+* from this operating point the tank is grown by about 5 ns), and the
+* restored clock is steady after it, so a divider that misses an edge at
+* that clock misses it in every few periods, not once late in a run. DIV16
+* drives 50 fF. The seed is the tank's own noise level, sized from .noise.
 .include $ROOT/benches/lib/banlo_tank.spice
 .include $ROOT/benches/lib/cml_latch_load.spice
 .param code=0 test=1 ten=1n sig=1u
@@ -26,17 +26,19 @@ foreach c 0 127
   reset
   * reset drops the save list: name the vectors again
   save v(TP) v(TN) v(DIV16) v(VDD)
-  * maxstep 5 ps (T/77 at 2.6 GHz): the figure is a count of edges, not a
-  * frequency (the frequency benches keep 3 ps for their accuracy).
+  * maxstep 8 ps (T/47 at 2.66 GHz): the figure is a count of edges, not a
+  * frequency (the frequency benches keep 5 ps). At ss_cold, the test path's
+  * slow corner (R4), it counted as 5 ps did: 0 edges off in 9 and 10
+  * periods (doc/design-notes.md, "Run lengths for two cores").
   * long enough for 10 DIV16 edges after 8 ns (the first may come a whole
   * DIV16 period after 8 ns, the last window closes half a tank period after
   * an edge): code 0 runs at 2.03 GHz or more at every locked corner (7.9 ns
   * a DIV16 period: 8 + 10 x 7.9 = 87 ns, run 88 ns), code 127 at 2.5 GHz or
   * more (6.4 ns: 72 ns)
   if $c = 0
-    tran 5p 88n 0 5p
+    tran 8p 88n 0 8p
   else
-    tran 5p 72n 0 5p
+    tran 8p 72n 0 8p
   end
   let vd = v(TP)-v(TN)
   let div16 = v(DIV16)

@@ -1,7 +1,11 @@
 pushing: whole DCO at code 64, TEST low, supply 1.62, 1.80 and 1.98 V
 * mhz_per_v is the steeper of the two slopes (1.62 to 1.80 V and 1.80 to
 * 1.98 V), in magnitude; the corner's process and temperature stand, the
-* bench sets the supply itself. Frequency as in the dco bench.
+* bench sets the supply itself. Frequency over 16 periods from 10 ns, at
+* maxstep 5 ps as the other frequency benches (benches/lib/freq_window.ctl:
+* the step's reading error, about 0.8 MHz low at code 64, is the same at
+* the three supplies to about 0.003 MHz, so the slopes do not carry it);
+* the window is longer than theirs, since the slope's margin is small (D20).
 .include $ROOT/benches/lib/banlo_tank.spice
 .include $ROOT/benches/lib/cml_latch_load.spice
 .param code=64 test=0 ten=1n sig=1u
@@ -24,7 +28,7 @@ foreach v 1.62 1.80 1.98
   reset
   * reset drops the save list: name the vectors again
   save v(TP) v(TN)
-  tran 3p 20n 0 3p
+  tran 5p 20n 0 5p
   let vd = v(TP)-v(TN)
   meas tran ta when vd=0 rise=1 td=10n
   meas tran tb when vd=0 rise=17 td=10n

@@ -8,9 +8,10 @@
 * Ports: TP TN (tank sides), ON (high = unit in), VSS, VOFF (off-node
 * level, about 1.1 V, also the keepers' n-well), VKP (keeper gate bias).
 * Off (ON low): A and B sit at VOFF through their keepers, so the switch
-* and pull-down junctions are reverse biased by 1.1 V (least capacitance)
+* and pull-down junctions are reverse biased by VOFF (least capacitance)
 * and neither node floats. On (ON high): A and B are pulled to VSS and
-* joined by the switch; the pull-downs override the keepers (about 55 nA).
+* joined by the switch; the pull-downs override the keepers (51 to 56 nA
+* each over the corners: design notes, Keeper current).
 * Drawn (layout/banlo_bank.py): VSS | pull-down | A | switch | B |
 * pull-down | VSS in one diffusion, the pull-downs on a 0.42 um arm of
 * the switch's 1.4 um diffusion, so A and B are each one shared
@@ -21,22 +22,22 @@
 .subckt banlo_bank_unit TP TN ON VSS VOFF VKP
 * MIM c0 is the top plate (capm), c1 the bottom plate (met3): bottom plate
 * on the tank side, so its plate parasitic lands in the fixed capacitance.
-XCP A TP sky130_fd_pr__cap_mim_m3_1 w=1.25 l=1.25   $ C_u 3.92 fF typ: 127 C_u = 0.50 pF a side
+XCP A TP sky130_fd_pr__cap_mim_m3_1 w=1.25 l=1.25   $ C_u 3.92 fF at tt (bankcap): 127 C_u = 0.50 pF a side
 XCN B TN sky130_fd_pr__cap_mim_m3_1 w=1.25 l=1.25   $ as XCP, TN side
-XMS A ON B VSS sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 ad=0.20125 as=0.20125 pd=1.74 ps=1.74   $ switch: 1.4 um for unit Q 32 at ss_hot (1.62 V); wider raises C_off/C_u
+XMS A ON B VSS sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 ad=0.20125 as=0.20125 pd=1.74 ps=1.74   $ switch: 1.4 um, sized for unit Q 30 or more at ss_hot (1.62 V of gate drive); wider raises C_off/C_u
 XMPA A ON VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.20125 as=0.1218 pd=1.74 ps=1.42   $ pull-down A: minimum, holds A at VSS against the keeper
 XMPB B ON VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.20125 as=0.1218 pd=1.74 ps=1.42   $ pull-down B: as XMPA
-XKA A VKP VOFF VOFF sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0588 pd=1.42 ps=0.7   $ keeper A: minimum, about 55 nA from VKP; well on VOFF (R10); L=0.15 as
-*   a longer L adds channel capacitance at VSD = 0 (0.5 um: +0.05 C_u)
+XKA A VKP VOFF VOFF sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0588 pd=1.42 ps=0.7   $ keeper A: minimum, 51 to 56 nA from VKP; well on VOFF (R10); L=0.15 as
+*   a longer L adds channel capacitance at VSD about 0 (design notes, Bank item 2)
 XKB B VKP VOFF VOFF sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0588 pd=1.42 ps=0.7   $ keeper B: as XKA
 .ends banlo_bank_unit
 
 * banlo_bank: 127 units, bit i = 2^i units, each its own instance.
 * Ports: TP TN ON0..ON6 VSS VOFF VKP. ON_i high switches bit i's units
-* in (the drivers make ON_i = not D_i: code 0 is every unit in).
+* in (the drivers make ON_i = not (D_i and EN): code 0 is every unit in).
 * Assumes VOFF about 1.1 V from a low-impedance follower with its own
 * decap, and VKP = VOFF - VSG of a diode-connected pfet_01v8 0.42/0.15
-* (n-well on VOFF) carrying about 55 nA, with a decap on VKP.
+* (n-well on VOFF) carrying one keeper's current, with a decap on VKP.
 .subckt banlo_bank TP TN ON0 ON1 ON2 ON3 ON4 ON5 ON6 VSS VOFF VKP
 * bit 0: 1 unit
 XB0U0 TP TN ON0 VSS VOFF VKP banlo_bank_unit

@@ -5,7 +5,9 @@
 * source, drain and body on VSS, so only their gates see CLK.
 * Ports: VDD VSS CLK
 * Assumes: banlo_div16's first stage as drawn there (XMP2_1, XMP3_1, XMN3_1,
-* XMN4_1) and its CLK wiring estimate; change both together.
+* XMN4_1) and its CLK wiring estimate; change both together. The testpath
+* bench compares a restorer's supply current into each load (dummy_dev_pct:
+* 0.02 to 3.8% at tt, -0.15 to 4.2% at the crossings).
 .subckt banlo_clkdummy VDD VSS CLK
 * copy of XMP2_1 (input latch clocked pull-up), same W/L
 XMP2 VDD CLK VDD VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58

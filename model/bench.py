@@ -22,7 +22,9 @@ It prints the figures as "name = number": freq_err_pct (the worst of the
 agreement codes' |model - transistors| / transistors), freq_err_unfit_pct
 (the worst of the codes no fit uses), freq_err_variant_pct (the same for
 the variant without the bank's swing term that the monotonic bench runs),
-pn_dbc_hz (an estimate: the two terms added), and the terms behind them. It writes curve.txt (f(code) of the model) in
+pn_dbc_hz (an estimate: the two terms added; printed only where step 4
+runs, with pn_estimate_run = 1, else pn_estimate_run = 0), and the terms
+behind them. It writes curve.txt (f(code) of the model) in
 its run folder and shares nothing with another bench. It exits non-zero
 when any simulation fails.
 """
@@ -42,9 +44,36 @@ FIT_CODES = (0, 127)                # the core runs' codes
 AGREEMENT_CODES = (0, 32, 63, 64, 96, 127)
 TAIL_CODE = 64
 IREF_STEP = 0.02                    # the reference +-2% for df/dI_tail
-# The two extra whole-circuit runs of the tail's sensitivity run at every
-# corner, so that the estimate (Leeson and the tail's term) and the macro's
-# sensitivity to IBIAS are printed at each; the row judges ss_hot.
+# The two extra whole-circuit runs of the tail's sensitivity feed only the
+# estimate, which the phase_noise row judges at ss_hot: in CI they and the
+# estimate run there alone; make model runs them at every corner for the
+# datasheet (BANLO_MODEL_PN_ALL=1).
+
+
+def estimate_here(environ=None):
+    """Whether the phase-noise estimate (and the tail's +-2% runs) runs at
+    this corner: at the phase_noise row's conditions (process ss, 100 C or
+    more, 1.70 V or less), or everywhere with BANLO_MODEL_PN_ALL=1. The
+    corner's process, temperature and supply come from signoff's
+    SIGNOFF_PROCESS, SIGNOFF_TEMP and SIGNOFF_VDD; a missing or garbled one
+    raises SimulationError."""
+    e = os.environ if environ is None else environ
+    flag = e.get("BANLO_MODEL_PN_ALL", "")
+    if flag not in ("", "0", "1"):
+        raise SimulationError("BANLO_MODEL_PN_ALL is %r, not 0 or 1" % flag)
+    if flag == "1":
+        return True
+    try:
+        process = e["SIGNOFF_PROCESS"].strip()
+        temp = float(e["SIGNOFF_TEMP"])
+        vdd = float(e["SIGNOFF_VDD"])
+    except KeyError as k:
+        raise SimulationError("%s is not set: run through signoff" % k.args[0])
+    except ValueError:
+        raise SimulationError("SIGNOFF_TEMP or SIGNOFF_VDD is not a number")
+    if process not in ("tt", "ss", "ff", "sf", "fs"):
+        raise SimulationError("SIGNOFF_PROCESS is %r, not a process corner" % process)
+    return process == "ss" and temp >= 100 and vdd <= 1.70
 
 
 def pr(name, value, fmt="%.6g"):
@@ -89,6 +118,7 @@ def main():
     workdir = env("SIGNOFF_DIR")
     header = env("SIGNOFF_HEADER")
     netlist = env("SIGNOFF_NETLIST")
+    with_pn = estimate_here()
     model, bank_r, runs = build(workdir, header, netlist)
     curve = model.curve()
     with open(os.path.join(workdir, "curve.txt"), "w") as f:
@@ -104,8 +134,8 @@ def main():
     corner = os.environ.get("SIGNOFF_CORNER", "")
     iref_lo = blocks.IREF_UA * (1 - IREF_STEP)
     iref_hi = blocks.IREF_UA * (1 + IREF_STEP)
-    whole = blocks.whole(workdir, header, netlist, AGREEMENT_CODES,
-                         iref_runs=((TAIL_CODE, iref_lo), (TAIL_CODE, iref_hi)))
+    iref_runs = ((TAIL_CODE, iref_lo), (TAIL_CODE, iref_hi)) if with_pn else ()
+    whole = blocks.whole(workdir, header, netlist, AGREEMENT_CODES, iref_runs=iref_runs)
     worst = worst_row = worst_unfit = worst_variant = 0.0
     for c in AGREEMENT_CODES:
         err = (curve[c] - whole[c]["f"]) / whole[c]["f"] * 100
@@ -125,8 +155,11 @@ def main():
     pr("freq_err_variant_pct", worst_variant)
     pr("freq_err_pct", worst)
 
-    # the tail's and the reference's sensitivity, code 64, reference +-2%
     pr("itail_code64_ma", whole[TAIL_CODE]["itail"] * 1e3)
+    pr("pn_estimate_run", int(with_pn), "%d")
+    if not with_pn:
+        return
+    # the tail's and the reference's sensitivity, code 64, reference +-2%
     lo = whole[blocks.run_tag(TAIL_CODE, iref_lo)]
     hi = whole[blocks.run_tag(TAIL_CODE, iref_hi)]
     k_tail = phase_noise.sensitivity(lo["f"], hi["f"], lo["itail"], hi["itail"])

@@ -89,22 +89,29 @@ def core(workdir, header, netlist, l_half, known_c, known_g, test, tag):
 
 # The whole-circuit and core runs' window: frequency from the differential
 # rising zero crossings over NPER periods after TD, swing and tail current
-# over TD to TEND, the transient TSTOP long (seconds). Shorter than the dco
-# and bracket benches' 16 periods from 10 ns (a CI run's budget, D14): both
-# sides of the agreement are read in it alike. Against a 110 ns run (settle
-# bench, doc/runs/durations/settle.txt) 8 periods from 8 ns read within
-# 0.24 MHz at codes 0 and 64 (0.01%); at code 127 every window of this
-# length reads 1 to 2 MHz high (about 0.07%; the switched-out units' nodes
-# still settle under swing), far under the 1% row.
-WINDOW = {"TD": 8e-9, "NPER": 8, "TEND": 12e-9, "TSTOP": 12.5e-9}
+# over TD to TEND, the transient TSTOP long (seconds) at maxstep MAXSTEP.
+# The same window as the dco and bracket benches (benches/lib/freq_window.ctl),
+# so that both sides of the agreement are read alike. Against longer runs
+# (doc/design-notes.md, "Run lengths for two cores"): from 6 ns the swing
+# is steady (within 0.3% of a 110 ns run's); 8 periods from 6 ns read 0.1
+# MHz lower (code 0) to 0.8 MHz higher (code 127) than 8 periods from 8 ns;
+# maxstep 5 ps reads 0.55 MHz (2.06 GHz) to 1.0 MHz (2.61 GHz) below 2 ps,
+# the trapezoidal rule's (w h)^2/12, which the core runs carry alike (so the
+# core's fitted capacitance takes it up at the fit's codes).
+WINDOW = {"TD": 6e-9, "NPER": 8, "TEND": 10e-9, "TSTOP": 11e-9, "MAXSTEP": 5e-12}
 IREF_UA = 50.0
 
 
 def _window_fields():
-    """WINDOW as deck fields (ns), with NPER1 the closing crossing's index."""
+    """WINDOW as deck fields (ns; MAXSTEP in ps), with NPER1 the closing
+    crossing's index."""
     return {"TD": "%gn" % (WINDOW["TD"] * 1e9), "TEND": "%gn" % (WINDOW["TEND"] * 1e9),
             "TSTOP": "%gn" % (WINDOW["TSTOP"] * 1e9), "NPER": WINDOW["NPER"],
-            "NPER1": WINDOW["NPER"] + 1}
+            "NPER1": WINDOW["NPER"] + 1, "MAXSTEP": "%gp" % (WINDOW["MAXSTEP"] * 1e12),
+            # the steadiness check: the swing over the window's first 1.5 ns
+            # and over its last 1 ns and 0.5 ns past it agree within 2%
+            "VA1": "%gn" % (WINDOW["TD"] * 1e9), "VA2": "%gn" % (WINDOW["TD"] * 1e9 + 1.5),
+            "VB1": "%gn" % (WINDOW["TEND"] * 1e9 - 1), "VB2": "%gn" % (WINDOW["TEND"] * 1e9 + 0.5)}
 
 
 def run_tag(code, iref_ua):

@@ -130,7 +130,7 @@ class Startup(unittest.TestCase):
         with self.assertRaises(bw.MeasureError):
             bw.restored_clock(t[sel], vd[sel], clk[sel], 1.8, 10e-9)
 
-    def _run_startup(self, d, long_run, later=None, extra=()):
+    def _run_startup(self, d, long_run, later=None, extra=(), codes="0 127"):
         t_en = 10e-9
         for code in ("code0", "code127"):
             delay = 45e-9 if code == later else 30e-9
@@ -139,6 +139,8 @@ class Startup(unittest.TestCase):
                          {"time": t, "vd": vd, "clk": clk})
         with open(os.path.join(d, "startup.params"), "w") as fh:
             fh.write(f"t_en = {t_en}\nvdd = 1.8\nlong = {long_run}\nswing_from = 150e-9\n")
+            if codes is not None:
+                fh.write(f"codes = {codes}\n")
         return subprocess.run([sys.executable, SCRIPT, "startup", *extra], capture_output=True,
                               text=True, env=dict(os.environ, SIGNOFF_DIR=d))
 
@@ -153,6 +155,29 @@ class Startup(unittest.TestCase):
                 self.assertEqual(len(line), 1)
                 # the later code's clock (45 ns) is the figure, in either order
                 self.assertAlmostEqual(float(line[0].split("=")[1]), 45.0, delta=0.5)
+
+    def test_cli_short_run_reads_only_the_codes_run(self):
+        # code 0 alone: code 127's record (45 ns, later) is not read
+        with tempfile.TemporaryDirectory() as d:
+            out = self._run_startup(d, 0, "code127", codes="0")
+            self.assertEqual(out.returncode, 0, out.stderr)
+            self.assertNotIn("t_clk_code127", out.stdout)
+            t_clk = float(out.stdout.split("t_clk_ns = ")[1].split()[0])
+            self.assertAlmostEqual(t_clk, 30.0, delta=0.5)
+        # code 127 alone: the later record is the figure
+        with tempfile.TemporaryDirectory() as d:
+            out = self._run_startup(d, 0, "code127", codes="127")
+            self.assertEqual(out.returncode, 0, out.stderr)
+            t_clk = float(out.stdout.split("t_clk_ns = ")[1].split()[0])
+            self.assertAlmostEqual(t_clk, 45.0, delta=0.5)
+
+    def test_cli_codes_missing_garbled_or_short_in_a_long_run_fails(self):
+        for long_run, codes in ((0, None), (0, ""), (0, "0 x"), (0, "0 0"), (0, "128"),
+                                (1, "0"), (1, "127 0")):
+            with tempfile.TemporaryDirectory() as d:
+                out = self._run_startup(d, long_run, codes=codes)
+                self.assertNotEqual(out.returncode, 0, (long_run, codes))
+                self.assertNotIn("t_clk_ns =", out.stdout)
 
     def test_cli_long_run_prints_every_figure(self):
         for later in ("code0", "code127"):
@@ -322,6 +347,27 @@ class Inputs(unittest.TestCase):
             write_wrdata(p, {"time": np.arange(5) * 1e-12, "vd": np.zeros(5)})
             with self.assertRaises(bw.MeasureError):
                 bw.read_wrdata(p, ["time", "div16"])
+
+    def test_repeated_stop_time_is_dropped(self):
+        with tempfile.TemporaryDirectory() as d:
+            p = os.path.join(d, "a.dat")
+            with open(p, "w") as fh:
+                fh.write("time vd\n0 1\n1e-12 2\n2e-12 3\n3e-12 4\n3e-12 4.0000001\n")
+            w = bw.read_wrdata(p, ["time", "vd"])
+            self.assertEqual(list(w["time"]), [0, 1e-12, 2e-12, 3e-12])
+            self.assertEqual(w["vd"][-1], 4.0)
+
+    def test_repeated_time_before_the_end_fails(self):
+        with tempfile.TemporaryDirectory() as d:
+            p = os.path.join(d, "a.dat")
+            with open(p, "w") as fh:
+                fh.write("time vd\n0 1\n1e-12 2\n1e-12 3\n3e-12 4\n4e-12 5\n")
+            with self.assertRaises(bw.MeasureError):
+                bw.read_wrdata(p, ["time", "vd"])
+            with open(p, "w") as fh:
+                fh.write("time vd\n0 1\n2e-12 2\n1e-12 3\n3e-12 4\n")
+            with self.assertRaises(bw.MeasureError):
+                bw.read_wrdata(p, ["time", "vd"])
 
     def test_cli_fails_without_files(self):
         with tempfile.TemporaryDirectory() as d:

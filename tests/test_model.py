@@ -12,6 +12,7 @@ CASES = os.path.join(ROOT, "tests", "cases")
 
 from model import banlo_model as bm          # noqa: E402
 from model import ngspice, blocks           # noqa: E402
+from model import bench                     # noqa: E402
 
 
 class TankEquations(unittest.TestCase):
@@ -152,6 +153,53 @@ class Reading(unittest.TestCase):
 
     def test_harness_inductor(self):
         self.assertAlmostEqual(blocks.harness_lh() / 1e-9, 5.33, places=6)
+
+
+class EstimateCorner(unittest.TestCase):
+    """Where the model bench runs the phase-noise estimate and the tail's
+    +-2% runs: the phase_noise row's conditions, or everywhere on request."""
+    SS_HOT = {"SIGNOFF_PROCESS": "ss", "SIGNOFF_TEMP": "125", "SIGNOFF_VDD": "1.62"}
+
+    def test_slow_hot_low_supply_runs_it(self):
+        self.assertTrue(bench.estimate_here(dict(self.SS_HOT)))
+
+    def test_each_condition_apart_does_not(self):
+        for key, value in (("SIGNOFF_PROCESS", "ff"), ("SIGNOFF_PROCESS", "tt"),
+                           ("SIGNOFF_TEMP", "-40"), ("SIGNOFF_TEMP", "27"),
+                           ("SIGNOFF_VDD", "1.98"), ("SIGNOFF_VDD", "1.8")):
+            e = dict(self.SS_HOT, **{key: value})
+            self.assertFalse(bench.estimate_here(e), (key, value))
+
+    def test_every_locked_corner(self):
+        corners = {"tt": ("tt", "27", "1.8"), "ss_hot": ("ss", "125", "1.62"),
+                   "ss_cold": ("ss", "-40", "1.62"), "ff_cold": ("ff", "-40", "1.98")}
+        got = {n: bench.estimate_here({"SIGNOFF_PROCESS": p, "SIGNOFF_TEMP": t,
+                                       "SIGNOFF_VDD": v}) for n, (p, t, v) in corners.items()}
+        self.assertEqual(got, {"tt": False, "ss_hot": True, "ss_cold": False, "ff_cold": False})
+
+    def test_request_runs_it_everywhere(self):
+        e = {"SIGNOFF_PROCESS": "tt", "SIGNOFF_TEMP": "27", "SIGNOFF_VDD": "1.8",
+             "BANLO_MODEL_PN_ALL": "1"}
+        self.assertTrue(bench.estimate_here(e))
+        e["BANLO_MODEL_PN_ALL"] = "0"
+        self.assertFalse(bench.estimate_here(e))
+
+    def test_missing_or_garbled_fails(self):
+        for e in ({"SIGNOFF_TEMP": "125", "SIGNOFF_VDD": "1.62"},
+                  dict(self.SS_HOT, SIGNOFF_TEMP="hot"),
+                  dict(self.SS_HOT, SIGNOFF_VDD=""),
+                  dict(self.SS_HOT, SIGNOFF_PROCESS="nokit"),
+                  dict(self.SS_HOT, BANLO_MODEL_PN_ALL="yes")):
+            with self.assertRaises(ngspice.SimulationError):
+                bench.estimate_here(e)
+
+
+class Window(unittest.TestCase):
+    def test_window_fields_known_answer(self):
+        f = blocks._window_fields()
+        self.assertEqual((f["TD"], f["TEND"], f["TSTOP"], f["MAXSTEP"]), ("6n", "10n", "11n", "5p"))
+        self.assertEqual((f["NPER"], f["NPER1"]), (8, 9))
+        self.assertEqual((f["VA1"], f["VA2"], f["VB1"], f["VB2"]), ("6n", "7.5n", "9n", "10.5n"))
 
 
 if __name__ == "__main__":

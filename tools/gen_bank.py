@@ -16,8 +16,9 @@ import sys
 BITS = 7
 
 # Unit sizes (um). The reasons are carried into the cell's comments.
-CU_WL = 1.25        # MIM side: 3.92 fF typical (kit formula 2 fF/um2, dw 0.15)
-W_SW = 1.4          # switch width: unit Q >= 30 at ss_hot, C_off/C_u <= 0.33 at tt
+CU_WL = 1.25        # MIM side: 3.92 fF at tt (bankcap c_u_ff; the kit's card:
+                    # 2 fF/um2 and 0.19 fF/um on sides 0.025 um short)
+W_SW = 1.4          # switch width: targets unit Q >= 30 at ss_hot, C_off/C_u <= 0.33 at tt
 W_PD = 0.42         # pull-down width: minimum; DC path only, the switch sets Q
 W_K = 0.42          # keeper width: minimum
 L_MIN = 0.15        # all devices at minimum L (a longer keeper adds channel C)
@@ -53,9 +54,10 @@ def unit_subckt():
         "* Ports: TP TN (tank sides), ON (high = unit in), VSS, VOFF (off-node",
         "* level, about 1.1 V, also the keepers' n-well), VKP (keeper gate bias).",
         "* Off (ON low): A and B sit at VOFF through their keepers, so the switch",
-        "* and pull-down junctions are reverse biased by 1.1 V (least capacitance)",
+        "* and pull-down junctions are reverse biased by VOFF (least capacitance)",
         "* and neither node floats. On (ON high): A and B are pulled to VSS and",
-        "* joined by the switch; the pull-downs override the keepers (about 55 nA).",
+        "* joined by the switch; the pull-downs override the keepers (51 to 56 nA",
+        "* each over the corners: design notes, Keeper current).",
         "* Drawn (layout/banlo_bank.py): VSS | pull-down | A | switch | B |",
         "* pull-down | VSS in one diffusion, the pull-downs on a 0.42 um arm of",
         "* the switch's 1.4 um diffusion, so A and B are each one shared",
@@ -67,12 +69,12 @@ def unit_subckt():
         "* MIM c0 is the top plate (capm), c1 the bottom plate (met3): bottom plate",
         "* on the tank side, so its plate parasitic lands in the fixed capacitance.",
         f"XCP A TP sky130_fd_pr__cap_mim_m3_1 w={cu} l={cu}"
-        "   $ C_u 3.92 fF typ: 127 C_u = 0.50 pF a side",
+        "   $ C_u 3.92 fF at tt (bankcap): 127 C_u = 0.50 pF a side",
         f"XCN B TN sky130_fd_pr__cap_mim_m3_1 w={cu} l={cu}"
         "   $ as XCP, TN side",
         f"XMS A ON B VSS sky130_fd_pr__nfet_01v8 w={wsw} l={l}"
         f" ad={fmt(a_sh)} as={fmt(a_sh)} pd={fmt(p_sh)} ps={fmt(p_sh)}"
-        "   $ switch: 1.4 um for unit Q 32 at ss_hot (1.62 V); wider raises C_off/C_u",
+        "   $ switch: 1.4 um, sized for unit Q 30 or more at ss_hot (1.62 V of gate drive); wider raises C_off/C_u",
         f"XMPA A ON VSS VSS sky130_fd_pr__nfet_01v8 w={wpd} l={l}"
         f" ad={fmt(a_sh)} as={fmt(a_pd)} pd={fmt(p_sh)} ps={fmt(p_pd)}"
         "   $ pull-down A: minimum, holds A at VSS against the keeper",
@@ -81,8 +83,8 @@ def unit_subckt():
         "   $ pull-down B: as XMPA",
         f"XKA A VKP VOFF VOFF sky130_fd_pr__pfet_01v8 w={wk} l={l}"
         f" ad={fmt(a_k)} as={fmt(a_kv)} pd={fmt(p_k)} ps={fmt(p_kv)}"
-        "   $ keeper A: minimum, about 55 nA from VKP; well on VOFF (R10); L=0.15 as",
-        "*   a longer L adds channel capacitance at VSD = 0 (0.5 um: +0.05 C_u)",
+        "   $ keeper A: minimum, 51 to 56 nA from VKP; well on VOFF (R10); L=0.15 as",
+        "*   a longer L adds channel capacitance at VSD about 0 (design notes, Bank item 2)",
         f"XKB B VKP VOFF VOFF sky130_fd_pr__pfet_01v8 w={wk} l={l}"
         f" ad={fmt(a_k)} as={fmt(a_kv)} pd={fmt(p_k)} ps={fmt(p_kv)}"
         "   $ keeper B: as XKA",
@@ -96,10 +98,10 @@ def bank_subckt():
     lines = [
         "* banlo_bank: 127 units, bit i = 2^i units, each its own instance.",
         "* Ports: TP TN ON0..ON6 VSS VOFF VKP. ON_i high switches bit i's units",
-        "* in (the drivers make ON_i = not D_i: code 0 is every unit in).",
+        "* in (the drivers make ON_i = not (D_i and EN): code 0 is every unit in).",
         "* Assumes VOFF about 1.1 V from a low-impedance follower with its own",
         "* decap, and VKP = VOFF - VSG of a diode-connected pfet_01v8 0.42/0.15",
-        "* (n-well on VOFF) carrying about 55 nA, with a decap on VKP.",
+        "* (n-well on VOFF) carrying one keeper's current, with a decap on VKP.",
         ".subckt banlo_bank " + ports,
     ]
     for i in range(BITS):

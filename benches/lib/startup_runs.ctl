@@ -1,32 +1,35 @@
 * Control lines shared by the start-up benches (signoff inlines them): the
-* whole DCO from enable at codes 0 and 127, TEST high, at the seed level in
-* the variable seedtag's run, waveforms to startup_code<C>_<seedtag>.dat.
+* whole DCO from enable, TEST high, at the seed level in the variable
+* seedtag's run, waveforms to startup_code<C>_<seedtag>.dat; the codes run
+* are written into startup.params (codes = ...).
 * The including deck sets su_long:
 *   1  the long run (t90 and the final swing; the startup bench at ss_hot,
-*      the seedcut bench): it ends 8 ns after the final-swing window opens
-*   0  the restored clock alone (restorer_startup at the other corners): 60
-*      ns, EN at 5 ns. On the circuit before the core's tail-gate filter the
-*      restored clock was full swing 7.8 to 11.9 ns after EN at every locked
-*      corner and held it to 100 ns, and the same t_clk came from those
-*      runs' records cut at 30 ns; with the filter and its wake bypass
-*      (working tree of 2026-12-23 15:07) the tank starts later: t_clk 22
-*      ns at tt, 30 ns at ss_hot, 35 ns at ss_cold, and a 35 ns run no
-*      longer holds the 16 clock periods the figure needs
-*      (doc/runs/durations/startup.txt). 60 ns reads a t_clk up to about 50
-*      ns; a later one cannot be read from this run and fails it (never
-*      passes).
+*      the seedcut bench): codes 0 and 127, to 8 ns after the final-swing
+*      window opens
+*   0  the restored clock alone (restorer_startup at the other corners):
+*      code 0 alone, 60 ns, EN at 5 ns. Code 0 binds at every such corner
+*      (t_clk 22.4 against 19.6 ns at tt, 34.9 against 29.8 at ss_cold,
+*      18.3 against 17.3 at ff_cold; doc/runs/durations/startup.txt), the
+*      slower tank there growing later from the same seed. 60 ns reads a
+*      t_clk up to about 50 ns (16 clock periods must follow it); a later
+*      one cannot be read from this run and fails it (never passes).
+* maxstep 8 ps (T/47 at 2.66 GHz, the highest f(127)): what is read is an
+* envelope (t90, the final swing over 8 or more periods) and the restored
+* clock's rail-to-rail swing on every period, not a frequency; the step's
+* phase error (benches/lib/freq_window.ctl: 0.14% of the frequency) moves
+* neither (doc/design-notes.md, "Run lengths for two cores").
 * swing_from_ns is the one parameter that moves the final-swing window: it
 * opens swing_from_ns after the EN edge and the long run ends 8 ns later
-* (16 or more periods of the slowest code). 87 ns reads the same window as
-* the 100 ns runs before it (92-100 ns). On the core with its tail-gate
-* filters the swing at ss_hot, code 127, is within 1% of its value at 1 us
-* from 80 ns after EN (wake bench, doc/runs/wake/wake_ss_hot.txt), so the
-* window reads a settled swing there.
+* (16 or more periods of the slowest code). At ss_hot code 0 still rises
+* there (doc/runs/startup/: the long start-up record gives the settled
+* swing and the error of this window's t90 and vpp_final against it).
 set swing_from_ns = 87
 if $su_long = 1
   let su_stop = (5 + $swing_from_ns + 8)*1e-9
+  set su_codes = ( 0 127 )
 else
   let su_stop = 60e-9
+  set su_codes = ( 0 )
 end
 let su_from = (5 + $swing_from_ns)*1e-9
 let su_stop_ns = su_stop*1e9
@@ -35,12 +38,12 @@ echo "startup_stop_ns = $&su_stop_ns"
 * runs below make plots of their own
 set su_stop_s = "$&su_stop"
 set su_from_s = "$&su_from"
-foreach c 0 127
+foreach c $su_codes
   alterparam code = $c
   reset
   * reset drops the save list: name the vectors again
   save v(TP) v(TN) v(xdut.clkp) v(VDD)
-  tran 3p $su_stop_s 0 3p
+  tran 8p $su_stop_s 0 8p
   let vd = v(TP)-v(TN)
   let clk = v(xdut.clkp)
   wrdata startup_code{$c}_{$seedtag}.dat vd clk
@@ -49,4 +52,5 @@ end
 echo "t_en = 5e-9" > startup.params
 echo "vdd = $&vsup" >> startup.params
 echo "long = $su_long" >> startup.params
+echo "codes = $su_codes" >> startup.params
 echo "swing_from = $su_from_s" >> startup.params

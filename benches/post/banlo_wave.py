@@ -9,9 +9,11 @@ signoff judges. Any missing file, missing column, unparsed line, too short a
 record or an undefined figure is an error (exit status 1): a figure is never
 printed from a measurement that could not be made.
 
-    banlo_wave.py startup [seed [LEVEL]]  t_clk_ns; in the long run (the deck
-                                  writes long = 1) also t90_ns and vpp_final;
-                                  with a second seed level, the shift of t90
+    banlo_wave.py startup [seed [LEVEL]]  t_clk_ns (the worst of the codes the
+                                  deck ran and wrote as codes = ...); in the
+                                  long run (long = 1, codes 0 and 127) also
+                                  t90_ns and vpp_final; with a second seed
+                                  level, the shift of t90
     banlo_wave.py prescale        count_err (the worst of codes 0 and 127) over
                                   the periods the run holds, at least the
                                   deck's periods (prescale.params)
@@ -55,6 +57,9 @@ def read_wrdata(path, needed):
     Returns a dict of numpy arrays keyed by the lower-case vector names,
     including 'time'. Fails on a missing file, a missing column, a line that
     does not parse, non-finite values, or a time axis that does not rise.
+    A last point at the time of the one before it is dropped: ngspice can
+    close a run by writing its stop time twice (seen at maxstep 8 ps, the
+    two rows alike to 1e-9 V); a repeated time anywhere else fails.
     """
     if not os.path.isfile(path):
         raise MeasureError(f"missing waveform file {path}")
@@ -79,6 +84,8 @@ def read_wrdata(path, needed):
     data = np.array(rows)
     if not np.all(np.isfinite(data)):
         raise MeasureError(f"{path}: non-finite values")
+    if data[-1, 0] == data[-2, 0]:
+        data = data[:-1]
     out = {name: data[:, i] for i, name in enumerate(names)}
     if np.any(np.diff(out["time"]) <= 0):
         raise MeasureError(f"{path}: time does not rise")
@@ -263,6 +270,26 @@ def _param(path, name):
     raise MeasureError(f"{path}: no value for {name}")
 
 
+def _codes(path):
+    """The codes a start-up deck ran, written as `codes = C [C ...]` into
+    params file `path`: distinct whole numbers from 0 to 127, in order."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"missing parameter file {path}")
+    with open(path) as fh:
+        for line in fh:
+            parts = line.replace("=", " ").split()
+            if parts and parts[0] == "codes":
+                try:
+                    codes = [int(p) for p in parts[1:]]
+                except ValueError:
+                    raise MeasureError(f"{path}: codes are not whole numbers") from None
+                if not codes or len(set(codes)) != len(codes) or \
+                        any(not 0 <= c <= 127 for c in codes):
+                    raise MeasureError(f"{path}: codes {parts[1:]} are not distinct codes 0-127")
+                return tuple(f"code{c}" for c in codes)
+    raise MeasureError(f"{path}: no value for codes")
+
+
 def main(argv):
     if len(argv) < 2:
         raise MeasureError("usage: banlo_wave.py startup|prescale|codestep [FILE ...]")
@@ -281,7 +308,9 @@ def main(argv):
         if len(seeds) == 2 and not long_run:
             raise MeasureError("the shift of t90 needs the long run (long = 1)")
         t_final = _param(params, "swing_from") if long_run else None
-        codes = ("code0", "code127")
+        codes = _codes(params)
+        if long_run and codes != ("code0", "code127"):
+            raise MeasureError("the long run's t90 and final swing are the worst of codes 0 and 127")
         res = {}
         for code in codes:
             for seed in seeds:

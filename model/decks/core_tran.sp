@@ -15,7 +15,7 @@ banlo model: the core's large-signal capacitance, from a core run with a known c
 * high; a 100 uA, 200 ps bench current pulse across TP-TN breaks the
 * symmetry (not an initial condition: the tank still grows from it).
 * Frequency from differential rising zero crossings over a number of
-* periods after a start time, maxstep 3 ps, swing peak-to-peak over the
+* periods after a start time, maxstep @MAXSTEP@, swing peak-to-peak over the
 * window: the window of the model's whole-circuit runs (model/blocks.py,
 * WINDOW), so that both sides of the agreement are read alike.
 .include @HEADER@
@@ -42,12 +42,22 @@ IKICK tp tn pulse(0 100u 0.1n 20p 20p 200p 1)
 set num_threads=1
 option klu
 save v(tp) v(tn)
-tran 3p @TSTOP@ 0 3p
+tran @MAXSTEP@ @TSTOP@ 0 @MAXSTEP@
 let vd = v(tp)-v(tn)
 meas tran ta when vd=0 rise=1 td=@TD@
 meas tran tb when vd=0 rise=@NPER1@ td=@TD@
 meas tran dmax max vd from=@TD@ to=@TEND@
 meas tran dmin min vd from=@TD@ to=@TEND@
+meas tran sa_max max vd from=@VA1@ to=@VA2@
+meas tran sa_min min vd from=@VA1@ to=@VA2@
+meas tran sb_max max vd from=@VB1@ to=@VB2@
+meas tran sb_min min vd from=@VB1@ to=@VB2@
+let sva = sa_max-sa_min
+let svb = sb_max-sb_min
+if abs(svb-sva) > 0.02*svb
+  echo "model_error: the swing is not steady in the window (core run)"
+  quit 1
+end
 let per = tb-ta
 if per le 0
   echo "model_error: the core run does not oscillate"

@@ -5,7 +5,7 @@ banlo model: the whole circuit on transistors at the agreement codes, TEST low
 * dco benches run it: seed sized from the tank's own .noise, then from the
 * operating point with EN high; frequency from differential rising zero
 * crossings over a number of periods after a start time (model/blocks.py,
-* WINDOW), maxstep 3 ps; swing peak-to-peak over the window; the core's tail current, the two inductor halves'
+* WINDOW, with its maxstep); swing peak-to-peak over the window; the core's tail current, the two inductor halves'
 * currents into CT averaged over the window. The runs field holds one block a run:
 * a code and the IBIAS reference (50 uA, or +-2% for the tail's
 * sensitivity, df/dI_tail).
