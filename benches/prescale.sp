@@ -26,19 +26,19 @@ foreach c 0 127
   reset
   * reset drops the save list: name the vectors again
   save v(TP) v(TN) v(DIV16) v(VDD)
-  * maxstep 8 ps (T/47 at 2.66 GHz): the figure is a count of edges, not a
-  * frequency (the frequency benches keep 5 ps). At ss_cold, the test path's
-  * slow corner (R4), it counted as 5 ps did: 0 edges off in 9 and 10
-  * periods (doc/design-notes.md, "Run lengths for two cores").
+  * maxstep 5 ps (T/77 at 2.66 GHz): the figure is a count of edges, not a
+  * frequency. At 8 ps the start-up benches read the tank's growth from the
+  * seed 5 ns late (benches/lib/startup_runs.ctl), so the divider is not
+  * judged at that step either, although at ss_cold it counted as at 5 ps.
   * long enough for 10 DIV16 edges after 8 ns (the first may come a whole
   * DIV16 period after 8 ns, the last window closes half a tank period after
   * an edge): code 0 runs at 2.03 GHz or more at every locked corner (7.9 ns
   * a DIV16 period: 8 + 10 x 7.9 = 87 ns, run 88 ns), code 127 at 2.5 GHz or
   * more (6.4 ns: 72 ns)
   if $c = 0
-    tran 8p 88n 0 8p
+    tran 5p 88n 0 5p
   else
-    tran 8p 72n 0 8p
+    tran 5p 72n 0 5p
   end
   let vd = v(TP)-v(TN)
   let div16 = v(DIV16)

@@ -13,11 +13,9 @@
 *      slower tank there growing later from the same seed. 60 ns reads a
 *      t_clk up to about 50 ns (16 clock periods must follow it); a later
 *      one cannot be read from this run and fails it (never passes).
-* maxstep 8 ps (T/47 at 2.66 GHz, the highest f(127)): what is read is an
-* envelope (t90, the final swing over 8 or more periods) and the restored
-* clock's rail-to-rail swing on every period, not a frequency; the step's
-* phase error (benches/lib/freq_window.ctl: 0.14% of the frequency) moves
-* neither (doc/design-notes.md, "Run lengths for two cores").
+* maxstep 5 ps: against 3 ps t_clk moved by 0.002 ns (tt, code 0, 22.358
+* against 22.356 ns); at 8 ps it read 27.3 ns, the tank growing from the
+* seed later (doc/runs/durations/profile_step.txt).
 * swing_from_ns is the one parameter that moves the final-swing window: it
 * opens swing_from_ns after the EN edge and the long run ends 8 ns later
 * (16 or more periods of the slowest code). At ss_hot code 0 still rises
@@ -43,7 +41,7 @@ foreach c $su_codes
   reset
   * reset drops the save list: name the vectors again
   save v(TP) v(TN) v(xdut.clkp) v(VDD)
-  tran 8p $su_stop_s 0 8p
+  tran 5p $su_stop_s 0 5p
   let vd = v(TP)-v(TN)
   let clk = v(xdut.clkp)
   wrdata startup_code{$c}_{$seedtag}.dat vd clk
@@ -52,5 +50,5 @@ end
 echo "t_en = 5e-9" > startup.params
 echo "vdd = $&vsup" >> startup.params
 echo "long = $su_long" >> startup.params
-echo "codes = $su_codes" >> startup.params
+echo codes = $su_codes >> startup.params
 echo "swing_from = $su_from_s" >> startup.params
