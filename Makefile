@@ -11,7 +11,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNERS := tt ss_hot ss_cold ff_cold
 
-.PHONY: main test deps unit signoff bank review codestep settle crossings model curve monotonic selftest flow plots startup_envelope clean
+.PHONY: main test deps unit signoff bank review codestep settle crossings model curve monotonic selftest flow plots startup_envelope wake clean
 comma := ,
 
 deps:
@@ -124,21 +124,31 @@ flow:
 
 # The datasheet's plots, doc/img/dsh_*.png (tools/plots.py): the model's curves
 # from the runs that `make model` recorded (doc/runs/model/) and the start-up
-# envelope at ss_hot (doc/runs/startup/), made from one start-up run (about 15
-# minutes) when its file is missing, or again with `make plots STARTUP=1`.
+# envelope at ss_hot (doc/runs/startup/), made from one long start-up run
+# (about 30 minutes) when its file is missing, or again with `make plots STARTUP=1`.
 STARTUP_ENV := doc/runs/startup/envelope_ss_hot.txt
 plots: deps
 	@$(PYTHON) -c 'import matplotlib' 2>/dev/null || $(PYTHON) -m pip install --no-cache-dir --quiet matplotlib
 	@if [ -n "$(STARTUP)" ] || [ ! -r $(STARTUP_ENV) ]; then $(MAKE) --no-print-directory startup_envelope; fi
 	$(PYTHON) tools/plots.py
 
-# One start-up run at ss_hot, its printed figures recorded, reduced to the
-# tank swing per period (the waveforms stay in build/, never committed).
+# One long start-up run at ss_hot (to 400 ns after EN, where the swing has
+# settled), reduced to the tank swing per period (the waveforms stay in
+# build/, never committed); then the startup bench's window read against it.
 startup_envelope: deps layout
 	@mkdir -p doc/runs/startup
-	signoff sim signoff/banlo.toml startup --corner ss_hot --out build/signoff/startup_env \
-	  | tee doc/runs/startup/startup_ss_hot.txt
-	$(PYTHON) tools/startup_envelope.py --out build/signoff/startup_env --corner ss_hot
+	signoff sim signoff/banlo.toml startup_long --corner ss_hot --out build/signoff/startup_long \
+	  | tee build/signoff/startup_long.txt
+	$(PYTHON) tools/startup_envelope.py --out build/signoff/startup_long --bench startup_long --corner ss_hot
+	$(PYTHON) tools/startup_envelope.py --read doc/runs/startup/envelope_ss_hot.txt --window 87 95
+
+# The first microsecond after EN at code 127, TEST high, at ss_hot, ss_cold
+# and ff_cold (about 40 minutes of CPU each); doc/runs/wake/ keeps each
+# corner's printed figures and table.
+wake: deps layout
+	@mkdir -p doc/runs/wake
+	signoff sim signoff/banlo.toml wake --corner ss_hot,ss_cold,ff_cold -j 3 --out build/signoff/wake \
+	  | tee build/signoff/wake.txt
 
 # The self-test logic's benches in Icarus, outside signoff.
 selftest:

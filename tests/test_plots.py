@@ -113,6 +113,44 @@ class Envelope(unittest.TestCase):
             v[dips[1]] = 1.7
             self.assertAlmostEqual(se.settle_marks(t, v)[1], t[13])
 
+    def test_window_means_known(self):
+        # Periods at 0.5, 1.5, ... 9.5 with swings 1..10: 2-unit windows hold
+        # two periods each; their means are 1.5, 3.5, ...
+        t = np.arange(10) + 0.5
+        v = np.arange(1.0, 11.0)
+        m = se.window_means(t, v, 2.0)
+        self.assertEqual([w[0] for w in m], [0, 2, 4, 6, 8])
+        self.assertTrue(np.allclose([w[1] for w in m], [1.5, 3.5, 5.5, 7.5, 9.5]))
+        self.assertEqual([w[2] for w in m], [2] * 5)
+        with self.assertRaises(se.EnvelopeError):
+            se.window_means(t, v, 0)
+
+    def test_settled_from_known(self):
+        # Out, in, out again, then in to the end: the last entry decides.
+        means = [(0, 0.5, 1), (10, 1.0, 1), (20, 0.97, 1), (30, 0.995, 1), (40, 1.001, 1)]
+        self.assertEqual(se.settled_from(means, 1.0, 0.01), 30)
+        self.assertEqual(se.settled_from(means, 1.0, 0.05), 10)
+        self.assertIsNone(se.settled_from(means + [(50, 0.9, 1)], 1.0, 0.01))
+
+    def test_window_marks_on_a_rising_record(self):
+        # A swing still rising through a short run's window reads low against
+        # the settled one, and t90 against it reads early.
+        t_ns = self.t_rel * 1e9
+        final, t90 = se.settle_marks(t_ns, self.vpp)
+        wf, wt90, n = se.window_marks(t_ns, self.vpp, 15.0, 20.0)
+        sel = (t_ns >= 15.0) & (np.append(t_ns[1:], np.inf) <= 20.0)
+        self.assertEqual(n, int(np.count_nonzero(sel)))
+        self.assertAlmostEqual(wf, float(np.mean(self.vpp[sel])))
+        self.assertLess(wf, final)
+        self.assertLessEqual(wt90, t90)
+        # the window at the record's end is the final swing (the last 16
+        # periods span about 6.6 ns)
+        wf_end, wt90_end, _ = se.window_marks(t_ns, self.vpp, t_ns[-17], t_ns[-1] + 1)
+        self.assertAlmostEqual(wf_end, final, delta=1e-3)
+        self.assertAlmostEqual(wt90_end, t90)
+        with self.assertRaises(se.EnvelopeError):  # too few periods in it
+            se.window_marks(t_ns, self.vpp, 15.0, 16.0)
+
     def test_no_oscillation_fails(self):
         t = np.arange(0, 50e-9, DT)
         with self.assertRaises(se.EnvelopeError):
@@ -129,8 +167,8 @@ class Envelope(unittest.TestCase):
 class RunFolder(unittest.TestCase):
     """tools/startup_envelope.py on a run folder as the start-up bench leaves it."""
 
-    def make_run(self, d, skip=(), garble=None):
-        run = os.path.join(d, "out", "spec", "startup", "ss_hot")
+    def make_run(self, d, skip=(), garble=None, bench="startup"):
+        run = os.path.join(d, "out", "spec", bench, "ss_hot")
         os.makedirs(run)
         if "params" not in skip:
             with open(os.path.join(run, "startup.params"), "w") as fh:
@@ -146,10 +184,46 @@ class RunFolder(unittest.TestCase):
                     fh.write("6.0e-08 0.1 garbled\n")
         return os.path.join(d, "out")
 
-    def run_script(self, out, dest):
+    def run_script(self, out, dest, extra=()):
         return subprocess.run([sys.executable, os.path.join(ROOT, "tools", "startup_envelope.py"),
-                               "--out", out, "--corner", "ss_hot", "--dest", dest],
+                               "--out", out, "--corner", "ss_hot", "--dest", dest, *extra],
                               capture_output=True, text=True)
+
+    def test_other_bench_named(self):
+        # The long run's folder is spec/startup_long/C; the Source line names
+        # its bench, configuration and folder, and plots reads them back.
+        with tempfile.TemporaryDirectory() as d:
+            dest = os.path.join(d, "env.txt")
+            out = self.make_run(d, bench="startup_long")
+            r = self.run_script(out, dest, ("--bench", "startup_long"))
+            self.assertEqual(r.returncode, 0, r.stderr)
+            env, header = plots.read_envelope(dest)
+            self.assertEqual(plots.envelope_run(header),
+                             ("signoff sim signoff/banlo.toml startup_long --corner ss_hot", out))
+            self.assertTrue(any("benches/startup_long.sp" in h for h in header))
+            # the startup bench's folder is not read for it
+            r = self.run_script(out, dest + "2")
+            self.assertEqual(r.returncode, 1)
+            self.assertFalse(os.path.exists(dest + "2"))
+
+    def test_read_prints_reading(self):
+        with tempfile.TemporaryDirectory() as d:
+            dest = os.path.join(d, "env.txt")
+            self.assertEqual(self.run_script(self.make_run(d), dest).returncode, 0)
+            r = subprocess.run([sys.executable, os.path.join(ROOT, "tools", "startup_envelope.py"),
+                                "--read", dest, "--step", "10", "--window", "40", "50"],
+                               capture_output=True, text=True)
+            self.assertEqual(r.returncode, 0, r.stderr)
+            env, _ = se.read_file(dest)
+            final, t90 = se.settle_marks(*env[0])
+            self.assertIn(f"code 0: final swing {final:.4f} V pp", r.stdout)
+            self.assertIn(f"t90 {t90:.3f} ns", r.stdout)
+            self.assertIn("code 127: 10 ns means within 1% of the final swing from", r.stdout)
+            self.assertIn("code 0: window 40 to 50 ns: swing", r.stdout)
+            # garbled or missing files fail
+            for name in ("plots_env_garbled.txt", "plots_no_such_file.txt", "plots_env_no127.txt"):
+                with self.subTest(name), self.assertRaises(se.EnvelopeError):
+                    se.read_file(case(name))
 
     def test_round_trip(self):
         with tempfile.TemporaryDirectory() as d:
@@ -240,6 +314,8 @@ class Readers(unittest.TestCase):
         self.assertAlmostEqual(env[127][1][-1], 1.8 * (1 - np.exp(-0.41 * 23.5)), delta=1e-4)
         with self.assertRaises(plots.PlotDataError):  # its Source line names no corner
             plots.envelope_corner(header)
+        with self.assertRaises(plots.PlotDataError):  # nor a run
+            plots.envelope_run(header)
 
     def test_envelope_bad_fail(self):
         for name in ("plots_env_no127.txt", "plots_env_garbled.txt", "plots_env_noheader.txt",

@@ -24,11 +24,15 @@ Files read, and each plot's source (its caption):
     bold, with the phase_noise row (-105 dBc/Hz) and its stretch (-112) at
     1 MHz. Source: make model; an estimate, and labelled so.
 - doc/runs/startup/envelope_ss_hot.txt, written by tools/startup_envelope.py
-  from one start-up run (`signoff sim signoff/banlo.toml startup --corner
-  ss_hot`; the whole circuit on transistors with the extracted bank).
+  from one start-up run at ss_hot (the whole circuit on transistors with the
+  extracted bank): the startup bench's or its run to a settled swing,
+  benches/startup_long.sp (`signoff sim signoff/banlo.toml startup_long
+  --corner ss_hot`); its 'Source:' line names the run.
   dsh_startup.png: the differential tank swing per period against time from
-    the EN edge at codes 0 and 127, each code's 90% level of its final swing
-    and t90, the 0.8 V pp final-swing row and the 150 ns startup_time row.
+    the EN edge (linear, to the record's end) at codes 0 and 127, each code's
+    90% level of its final swing and t90, the 0.8 V pp final-swing row and
+    the 150 ns startup_time row; the title names the run (command and
+    output folder).
 
     plots.py [--model DIR] [--startup FILE] [--img DIR]
 
@@ -205,6 +209,16 @@ def envelope_corner(header):
     raise PlotDataError("the envelope file's 'Source:' line names no --corner")
 
 
+def envelope_run(header):
+    """The command and output folder of the run that an envelope file's
+    'Source:' line names: ('signoff sim CONFIG BENCH --corner C', OUT)."""
+    for h in header:
+        m = re.match(r"Source:.*`(signoff sim \S+ \w+ --corner \w+) --out (\S+)`", h)
+        if m:
+            return m.group(1), m.group(2)
+    raise PlotDataError("the envelope file's 'Source:' line names no signoff sim run")
+
+
 def read_limits(path=LIMITS_FILE):
     """The locked rows by name: {name: row}."""
     return {row["name"]: row for row in _load_toml(path).get("spec", []) if "name" in row}
@@ -359,18 +373,21 @@ def plot_startup(env, header, rows, labels, path):
             label=f"90% of each code's final swing (mean of its last {se.FINAL_PERIODS} periods)")
     ax.axhline(v_min, color="k", lw=0.7, ls=":", label=f"{v_min:g} V pp final-swing row")
     ax.axvline(t_lim, color="k", lw=1.0, label=f"{t_lim:g} ns startup_time row")
-    ax.set_xscale("log")
-    ax.set_xlim(0.2, 1.3 * t_lim)
+    # linear time: the tank starts tens of ns after EN and the record runs
+    # on until the swing has settled, past the startup_time limit
+    t_end = max(float(t[-1]) for t, _ in env.values())
+    ax.set_xlim(0, max(1.05 * t_lim, t_end))
     ax.set_ylim(bottom=0)
     ax.set_xlabel("time from the EN edge (ns)")
     ax.set_ylabel("tank swing per period, v(TP)-v(TN) (V pp)")
     corner = envelope_corner(header)
     if corner not in labels:
         raise PlotDataError(f"the envelope's corner {corner} is not a locked corner")
+    command, out = envelope_run(header)
     ax.set_title(f"Start-up from EN at {labels[corner]}: transistors with the extracted bank,\n"
-                 f"signoff sim signoff/banlo.toml startup --corner {corner} (doc/runs/startup/)")
+                 f"{command}\n--out {out} (its record in doc/runs/startup/)")
     ax.grid(True, which="both", lw=0.3)
-    ax.legend(loc="center right")
+    ax.legend(loc="lower right")
     _save(plt, fig, path)
 
 
@@ -384,6 +401,7 @@ def main(argv=None):
     labels = read_corners()
     runs = read_model_runs(a.model)
     env, header = read_envelope(a.startup)
+    envelope_run(header)  # a record that names no run is not drawn
     os.makedirs(a.img, exist_ok=True)
     plot_freq_code(runs, rows, labels, os.path.join(a.img, "dsh_freq_code.png"))
     plot_step_code(runs, rows, labels, os.path.join(a.img, "dsh_step_code.png"))

@@ -104,6 +104,28 @@ The tail's reference leg, the wide IBIAS diode and VBC: see core, item 8.
    after each reset); a 1 Mohm resistor beside the 20 nA VKP source that
    would draw 30 times the keeper current (1 Gohm).
 
+5. **Figures once beside the drivers' and the unit's devices.** The sleep
+   footer's comment gave the drivers' NMOS as 7.14 um together; they are
+   7.56 um (four of 0.42, and 0.84, 1.68, 3.36), so the 20 um footer is 2.6
+   times their sum, about 0.4 of their resistance in series on a step of
+   every bit. Bit 6's units are in (node A under 0.1 V) after its D edge
+   crosses 0.9 V (bankstep t_in_ns, 8 fixed-seed samples): 0.52-0.58 ns at
+   tt with the NAND drivers (`signoff sim signoff/banlo.toml bankstep
+   --corner tt --samples 8 -j 1`, build/signoff/hc_bankstep: 0.518-0.583
+   ns). The cell also gave, for the NAND drivers, 0.36-0.41 ns at ff_cold,
+   0.74-0.84 ns at ss_hot and 0.92-1.05 ns at ss_cold (0.96-1.12 ns with the
+   inverters before the sleep gating), from runs whose folders were not
+   kept; the crossings record, made with those inverters
+   (doc/runs/crossings/bankstep.txt), gives 0.39-0.45 ns at ff_cold_caphigh,
+   0.51-0.59 ns at ff_hot_low and 0.74-0.87 ns at ss_hot_caplow. The D
+   inputs' capacitance, from the first circuit's inverters with the same
+   gate devices (bankcap cin_d*_ff, doc/runs/first_circuit/review/bankcap.txt):
+   1.49-1.53 fF for D0 to D3, 2.97-3.06 fF for D4 and 5.94-6.11 fF for D5
+   over the four corners (D6, given as 12.1 fF, is not in that record). A
+   unit's MIM is 3.92 fF at tt (bankcap c_u_ff, a lone unit MIM, same
+   record); the kit's card gives 3.93 fF (2 fF/um2 and 0.19 fF/um on sides
+   0.025 um short of the drawn 1.25 um).
+
 ## CML buffer (banlo_cml)
 
 1. **No tail headroom with a standard pair.** VGS 0.89 to 0.94 V at 0.75 mA
@@ -144,6 +166,45 @@ The tail's reference leg, the wide IBIAS diode and VBC: see core, item 8.
    Replaced by an exact count a latch interval (div_miscount: the sum of
    |n - 2| over the intervals between the latch output's crossings).
 
+8. **The two-stage buffer's measured figures (once in the cell's header).**
+   cml_block: a half-tank source levelled to 0.8 V pp at INP-INN, the
+   divider's first latch pair as load, 2.2 and 2.8 GHz at nominal and
+   reduced bias (reference 40 uA, VCMB 1.0 V), 2.44 GHz at nominal; 8
+   fixed-seed mismatch samples a corner. Swings are the smallest one-period
+   pp of any case and sample; "every": no input edge off a divide-by-2 in
+   any case or sample (div_miscount 0).
+
+   | corner | OUTP-OUTN, V pp, nominal / reduced | divides by 2 | tank load a side (2.44 GHz, 0.2 V) | CML current (2.44 GHz) |
+   |---|---|---|---|---|
+   | tt | 1.510 / 1.243 | every | 14.1-14.3 fF, 32.4-33.1 kohm | 2.47-2.65 mA |
+   | ss_hot | 1.489 / 1.285 | every | 14.2-14.3 fF, 32.3-33.0 kohm | 2.34-2.45 mA |
+   | ss_cold | 1.611 / 1.327 | every | 14.8-15.0 fF, 30.5-31.3 kohm | 2.37-2.56 mA |
+   | ff_cold | 1.366 / 1.110 | every | 13.8-14.0 fF, 32.7-33.5 kohm | 2.52-2.74 mA |
+   | ff_hot_low | 1.267 / 1.065 | every | 13.5 fF, 34.7-35.2 kohm | 2.49-2.63 mA |
+   | ss_hot_caplow | 1.253 / 1.044 | every | 13.1 fF, 33.6-34.1 kohm | 2.37-2.49 mA |
+   | ff_cold_caphigh | 1.695 / 1.399 | every | 15.2-15.4 fF, 30.9-31.9 kohm | 2.50-2.72 mA |
+
+   Runs: tt from `signoff sim signoff/banlo.toml cml_block --corner tt
+   --samples 8 -j 1` (build/signoff/hc_cml_block); ss_hot, ss_cold and
+   ff_cold from `signoff sim signoff/banlo.toml cml_block --corner
+   tt,ss_hot,ss_cold,ff_cold --samples 8 -j 2`, whose folder was not kept
+   (CI's cml_swing_mismatch row gives the same worst, 1.3665 V at ff_cold
+   sample 2, doc/runs/ci/record_7145bdb.txt); the crossings from `signoff
+   sim benches/crossings.toml cml_block --corner
+   ff_hot_low,ss_hot_caplow,ff_cold_caphigh --samples 8`
+   (doc/runs/crossings/cml_block.txt). Small-signal input (cmlcap, nominal
+   seed, the four locked corners; no record kept): 14.2-15.0 fF and
+   28.1-31.2 kohm a side, 14.0-14.7 fF at the reduced bias.
+   The passives by the kit's card at tt (res_high_po: a 317.4 ohm/sq body
+   of l + 0.247 by w - 0.001 - 0.0672 max(0.69 - w, 0), and one 345.8 ohm/sq
+   head 1 um long on that width + 0.156; range over res corner and -40 to
+   125 C): stage-1 loads 510 ohm (445-609; the cell had 520, 435-618),
+   stage-2 loads 699 ohm (606-835; 713, 596-852), the common drop 205 ohm
+   (180-245; 209), the gate-bias resistors 37.9 kohm (32.3-45.2; about
+   40), the 7x7 couplers 103 fF (88-117 fF over the cap corners). Each
+   coupler is about 6 times its gate node's own capacitance (the tank sees
+   14 fF a side through it, so the node is about 16 fF), not twice.
+
 ## Restorer and prescaler (banlo_restorer, banlo_div16)
 
 1. **No gain at ss_cold with standard devices.** VTn + |VTp| is close to
@@ -157,6 +218,43 @@ The tail's reference leg, the wide IBIAS diode and VBC: see core, item 8.
 3. Bench faults in testpath: the per-cycle high level started from VDD and
    missed the overshoot (a sentinel now), and a fixed stop time left too few
    DIV16 periods at 2.1 GHz (it follows the input period now).
+
+4. **Figures once beside the restorer's devices, checked again.** XRF and
+   XRED (0.35/55) are 54.4 kohm at tt by the kit's card (46.3-65.0 kohm
+   over res corner and temperature), not 50; with XCED's 6/4 gate (about
+   0.2 pF) the E2 delay's RC is about 11 ns. The self-bias loop's phase
+   margin is 68.2 deg at ss_cold (restorer_stability, CI,
+   doc/runs/ci/record_7145bdb.txt) and 68.3 deg at ss_hot_caplow
+   (doc/runs/crossings/restorer_loop.txt); the cell's "69 deg or more" was
+   the first circuit's, before the EN header
+   (doc/runs/first_circuit/review/restorer_loop.txt). With TEST low and the
+   tank running, inverter 1 draws 0.177-0.187 mA at tt (testpath
+   i_rest_test0_ma, `signoff sim signoff/banlo.toml testpath --corner tt -j
+   1`, build/signoff/hc_testpath, 8 samples), 0.106-0.113 mA at
+   ss_hot_caplow and 0.314-0.329 mA at ff_cold_caphigh
+   (doc/runs/crossings/testpath.txt); the cell's 0.07 mA (ss_cold) and
+   0.36 mA (ff_cold) were the first circuit's, without the header
+   (doc/runs/first_circuit/review/testpath.txt). The restorer's input at tt
+   is 11.4 fF with TEST low and 11.6 fF with TEST high (restcap, `signoff
+   sim signoff/banlo.toml restcap --corner tt -j 1`, build/signoff/hc_restcap).
+   Dropped from the cell for want of a present run: the 18 fF CLK load, the
+   1 V swing at B, the header's 30 mV drop, the output "within 10% of the
+   rails", and the 6 ns inverter 1 takes to its bias point after EN; where
+   the sizing needs one, the cell states it as a design target.
+5. **testpath's output levels no longer see the restored clock (open).**
+   out_min_high_v reads 1.3 mV at tt (build/signoff/hc_testpath) and 0.8
+   to 2.2 mV at the crossings (doc/runs/crossings/testpath.txt), against
+   1.67 to 2.06 V on the first circuit. Cause: its window opens 2 ns after
+   TEST, but since the E2 delay (item 3 of "Sleep, wake and the
+   mission-mode test path") the output path opens some 10 ns after TEST, so
+   the window's first cycles are held low. The count (count_err 0) is not
+   affected. Fix: open the level window after E2's delay.
+6. The prescaler's comments: stage 1 is sized for 3.3 GHz, 1.23 times the
+   highest f(127) of CI's bracket rows (2.6893 GHz,
+   doc/runs/ci/record_7145bdb.txt); the counts to 4.2 GHz (item 2) and the
+   19 uA asleep with TEST high (D1, item 2 of "Sleep, wake and the
+   mission-mode test path") stay in these notes only; DIV16's 100 ps edges
+   into 50 fF are a design target, not measured.
 
 ## Benches and tooling
 
@@ -669,3 +767,242 @@ schematic (`--schematic`).
    to 88/72 ns: 3011 to 1753 s over the four corners, count_err 0 in both)
    and the shorter start-up runs at three corners do not bring a CI run to
    12,000 s of simulation; the CI record gives the sum.
+
+## Run lengths for two cores (D21)
+
+CI on ddcdb47 took 23,132 s of processor time (64 minutes on 8 cores;
+21,907 s in the record of 7145bdb), against 12,000 s. Every row keeps its
+corners, `at` points, samples and codes; what changed is which transients
+run, for how long and at what step. Each cut is argued against a finer or
+longer run (doc/runs/durations/profile_step.txt unless named):
+
+1. **Where the time goes.** One whole-circuit step costs 2.7 Newton
+   iterations on 5,010 equations; device evaluation is 56% of the
+   transient, the KLU factorisation 30%. The extracted bank's 635 MOSFETs
+   each add five inner nodes (the kit's rbodymod = 1 and default nrd, nrs),
+   3,175 of the equations, so the bank carries both. Nothing in the deck
+   changes that; the number of time points and of runs does.
+2. **Frequency step 3 to 5 ps** (dco, bracket, pushing, the model's whole
+   and core runs). A frequency reads low by the trapezoidal rule's
+   f (w h)^2/12: against 2 ps, 0.55 MHz at 2.06 GHz and 1.03 MHz at 2.61
+   GHz (ss_hot); halving the step from 5 ps moves code 127 by 0.035%
+   (stepcheck, ss_hot; the plan asks under 0.1%). The smallest margin that
+   a frequency reading carries is typical_code127's, about 9 MHz. Cost:
+   about 0.70 of the 3 ps run. 8 ps (0.46 of it) reads 3.3 MHz low at 2.61
+   GHz and fails the plan's halving rule at code 127 (0.11%), so it was
+   not taken.
+3. **Window 8 periods from 6 ns, 11 ns a run** (dco, bracket, the model):
+   the model's validated 8 periods, started where the tank has grown. The
+   settle record (3 ps, 110 ns; doc/runs/durations/settle.txt) has the
+   swing at 5-14 ns within 0.3% of 100-109 ns, and 16 periods from 6 ns
+   within 0.3 MHz of the long run at codes 0 and 64, 1.8 MHz (tt) and 2.8
+   MHz (ss_hot) high at code 127; 8 periods from 6 ns read 0.08 MHz below
+   and 0.76 MHz above 8 periods from 8 ns (8 ps scratch runs). The
+   bracket's margins are 27 MHz (f(0)) and 69 MHz (f(127)). The power row
+   reads 0.2% (tt) to 1.6% (ss_hot, code 0) under its 100 ns value there,
+   against a 5 mW margin. A tank that has not reached its swing by 6 ns
+   fails the run: the swing over 6-7.5 ns and over 9-10.5 ns must agree
+   within 2% (benches/lib/freq_window.ctl; the model's decks the same).
+   Pushing keeps 16 periods from 10 ns over 20 ns (D20).
+4. **dco's TEST-high run** fed only the printed R6 shift: it is the
+   testshift bench, in `make review`. The dco bench runs codes 0, 64, 127.
+5. **restorer_startup away from ss_hot: code 0 alone.** Code 0 bound at
+   tt, ss_cold and ff_cold (22.4, 34.9, 18.3 ns against 19.6, 29.8, 17.3
+   for code 127; doc/runs/durations/startup.txt). ss_hot keeps both codes
+   for t90 and the final swing.
+6. **Start-up and prescale at 5 ps** (start-up was at 3 ps): t_clk at tt
+   22.358 ns against 22.356 at 3 ps. At 8 ps t_clk read 27.3 ns (the tank
+   grew from the seed about 5 ns later), so neither the start-up benches
+   nor prescale (whose count was exact at ss_cold at 8 ps too) take 8 ps.
+7. **The model's tail runs and the phase-noise estimate only where the row
+   reads them** (process ss, 100 C or more, 1.70 V or less: ss_hot); `make
+   model` runs them at every corner (BANLO_MODEL_PN_ALL=1). At ss_hot the
+   model bench on the new window prints -112.93 dBc/Hz (-112.94 on
+   7145bdb) and 0.150% worst agreement (0.135%).
+8. **Faults on short benches.** The model fault reran the model bench at
+   every corner; it now aims at the new nominal monotonic row (four runs
+   of about 20 s), as does the new circuit fault (D18). Both were seen to
+   fail it before they were listed: the model fault with 1 reversal at
+   ff_cold (code 64, -79 MHz), the bank fault with 4 at tt and ss_hot.
+9. **Duplicates that stay.** With the lock's figure names as they are, some
+   runs simulate a state another bench simulates too: the bracket's ends
+   at ss 1.62 V 125 C, ss 1.62 V -40 C and ff 1.98 V -40 C are ss_hot's,
+   ss_cold's and ff_cold's own conditions, where dco runs codes 0 and 127
+   (6 runs); pushing's nominal supply is dco's code 64 at each corner (4
+   runs, in a longer window); the model bench's whole-circuit runs at codes
+   0, 64 and 127 are dco's (12 runs). Merging them needs the rows
+   code0_below, code127_above (figures bracket.f_code0_ghz,
+   bracket.f_code127_ghz), pushing (pushing.mhz_per_v) or model_agreement
+   (model.freq_err_pct) to read a figure that another bench prints, which
+   the lock's figure names decide.
+10. Per-run costs on this revision (user seconds, one bench at one corner,
+    the machine shared with 4 to 7 other simulations): dco at tt 64 s at 8
+    ps (three codes; 516 to 575 s a corner on 7145bdb); bracket at ss_hot,
+    1.62 V, 125 C 37 s at 8 ps (198 to 284); the model at tt 262 s and at
+    ss_hot 303 s (659 to 752); prescale at ss_cold 296 s at 8 ps (535 to
+    669); restorer_startup at tt 85 s at 8 ps (633 to 700 for both codes at
+    3 ps). CI's record (doc/runs/ci/) gives the whole run's figures.
+
+## Pushing by path (D20)
+
+Runs at ff_cold unless named; code 64, TEST low, from the operating point
+with EN high. Records: doc/runs/pushing/.
+
+1. **Pushing at ff_cold was 18.7 MHz/V, and the window was not the
+   cause.** pushing_settle (110 ns a supply, `signoff sim build/hp/hp.toml
+   pushing_settle --corner ff_cold --out
+   build/signoff/hp_pushing_settle_ff_cold`, build/hp/hp.toml a scratch
+   configuration that includes signoff/banlo.toml and adds the bench):
+   the pushing bench's window reads 0.138, 0.139 and 0.143 MHz above the
+   settled frequency at 1.62, 1.80 and 1.98 V, so the settled slopes are
+   the window's: 18.68 and 14.14 MHz/V (window 18.68 and 14.12;
+   doc/runs/pushing/settled_ff_cold.txt).
+2. **The largest path is the core's own supply.** With each block on its
+   own supply (scratch harness; doc/runs/pushing/paths_ff_cold.txt) the
+   core's VDD alone gives -23.0 MHz/V from 1.62 to 1.80 V (-14.9 above),
+   banlo_bias's +12.1 (+6.1), the restorers and the divider -4.1, the
+   bench's 1 Mohm -2.4, the inputs' level -1.7, the CML +1.5, the drivers
+   -1.4, the CML's load 0; they add up to the whole circuit's 3.36 MHz
+   within 0.05 MHz. Cause: the tail current falls 3.3% as the core's VDD
+   falls 0.18 V (the reference's VSG held), and the voltage-limited tank's
+   swing and frequency with it (about 0.11 MHz/uA). Two terms: the enable
+   switch XMS has VDD as its gate drive, so its drop grows at low VDD (34.2
+   against 30.7 mV) and comes off the tail's VSG; and the cascode, whose
+   gate is referred to VDD and whose drain (CT) is not, takes the whole
+   supply change and passes about 4% of it to the tail's drain, where the
+   8/0.5 finger, at 0.29 V of VSD near its saturation edge, has a gds/I of
+   about 1.4 /V. The bias path is the replica switch XMPS doing the same in
+   the reference, with the opposite sign; in the whole circuit the two
+   switch terms cancel within 0.8 mV of VSG, and what is left is the
+   cascode's finite gain into the tail's gds, the reference sink's drain
+   (at VBC, which follows VDD) and the bench's 1 Mohm: -20.9 uA of tail
+   current from 1.80 to 1.62 V at the operating point (scratch op of the
+   bias block and core alone, build/hp/dcprobe.sp).
+3. **More VSD for the tail failed.** XRBC 1.25 and 1.5 times longer
+   (scratch copies): 17.6 and 17.2 MHz/V at ff_cold. Cause: the VSD that
+   the tail gains the cascode loses, so it passes more of the supply to
+   the tail's drain (12 against 9 mV from 1.80 to 1.62 V); with twice the
+   drop (and an L 2 cascode) the cascode left saturation at ss_hot, 1.62 V
+   (DC tail current -100 uA from 1.80 V). Not kept: XRBC stays 11.4 um.
+4. **A longer cascode failed.** L 1 and 2 um (twice and four times the
+   width): the DC tail current change at ff_cold fell only from -20.9 to
+   -16.3 and -14.6 uA, since the longer cascode's larger VSG takes VSD from
+   the tail (0.24 and 0.22 V, deeper in triode); the L 2 cascode's gate
+   (some 12 pF) is also too slow to wake. Not kept.
+5. **Half the current density alone was short.** 44 fingers of 8/0.5 for
+   the tail and the cascode (reference and copies alike): 17.1 MHz/V at
+   ff_cold, 15.4 at ss_cold (scratch pushing runs).
+6. **A narrower replica switch was a trim, not a cut.** XMPS 15 um (three
+   fingers): 14.2 MHz/V at ff_cold, but it raises the tail's VSG at every
+   supply (code 64 at ff_cold 7.6 MHz lower) and leans on the match of two
+   different devices across the corners. Not kept.
+7. **Fix: a 16/1 tail finger.** The tail is 44 fingers of 16/1 um (the
+   old finger's W/L at half its current: VSG 0.73 against 0.78 V at
+   ff_cold), the cascode 44 of 8/0.5; the reference leg 8 and 8 of the
+   same fingers, and each 50 uA copy (XMP2 to XMP5) two 16/1 fingers; the
+   filter's decap XCF stays 60/20 um (item 9). DC tail current from 1.80 to 1.62 V:
+   -13.6 (tt), -14.0 (ss_hot), -17.2 (ss_cold), -14.4 uA (ff_cold), from
+   -20.5, -23.9, -23.2 and -20.9. Pushing (`signoff sim signoff/banlo.toml
+   pushing --corner C --out build/signoff/hp_pushing_C`, maxstep 5 ps as
+   the bench now reads): 12.78 (tt), 11.68 (ss_hot), 14.27 (ss_cold),
+   14.29 MHz/V (ff_cold), from 15.7, 13.9, 16.5 and 18.7 in CI. dco (`signoff
+   sim signoff/banlo.toml dco --corner C --out build/signoff/hp_dco_C`): tt
+   f(0) 2.1810, f(64) 2.3771, f(127) 2.6312 GHz, vpp_min 1.949 V, cml_vpp_min
+   2.121 V, 9.58 mW; ss_hot f(0) 2.0573, f(127) 2.6099 GHz, vpp_min 1.738 V,
+   cml_vpp_min 1.775 V, 7.11 mW; ss_cold vpp_min 1.840 V, cml_vpp_min
+   2.183 V; ff_cold vpp_min 2.056 V, cml_vpp_min 1.992 V. bracket's binding
+   cases (`--at vdd=1.62 --at temp=125` at ff_cold, `--at vdd=1.98 --at
+   temp=-40` at ss_hot; build/signoff/hp_bracket_ff_hot_low,
+   hp_bracket_ss_cold_high): f(0) 2.3352 GHz (row 2.36), f(127) 2.5905 GHz
+   (row 2.52). Records: doc/runs/pushing/pushing_16x1_tail.txt. These runs
+   had XCF at 20/20 um (item 9),
+   which moves nothing at the operating point that they start from.
+   Costs: the reference and copies carry about 1.5 pF more gate on VBP,
+   the cascode 0.5 pF more on VBCF and the tail some 3.5 pF more on VBPF,
+   so the bias leg's wake load is about 16 pF (10.7 before). What
+   remains of the pushing at ff_cold is mostly outside the tail: the
+   restorers (4.1 MHz/V), the bench's 1 Mohm (2.4) and the inputs' level
+   (1.7) on the low side.
+8. **Above the filters' corner the supply sensitivity is larger than at
+   DC (open).** A 50 mV supply step with the filters closed (supply_step,
+   `signoff sim build/hp/hp.toml supply_step --corner C --out
+   build/signoff/hp_supply_step2_C`; doc/runs/pushing/supply_step.txt):
+   -20.1 MHz/V at tt (1.80 to 1.75 V) and -14.0 MHz/V at ff_cold (1.98 to
+   1.93 V), steady from 1 to 20 ns after the step, the tail's VSG held
+   within 0.15 mV. At tt that is above the DC pushing (12.8 and 9.8 MHz/V),
+   presumably because the filters keep the tail's gates on VDD, so the
+   reference's replica switch, which cancels the core switch's drop at DC
+   (item 2), no longer reaches the tail. Not fixed here; the terms were not
+   run apart.
+9. **A smaller VBP filter decap cost phase noise.** Failed: with the 16/1
+   tail's gate (704 um2) counted into the filter, XCF was cut to 20/20 um;
+   the model at ss_hot then read -112.19 dBc/Hz (stretch -112; -112.94
+   before), its tail term -119.1 against -124.9 dBc/Hz, the tail's noise
+   27.9 against 14.7 pA/sqrt(Hz) at 1 MHz (`signoff sim signoff/banlo.toml
+   model --corner ss_hot -j 1 --out build/signoff/hp_model_ss_hot`). Cause:
+   the filter's own resistor noise reaches the tail as gm/C, and the
+   lower-overdrive 16/1 tail has the higher gm while the gate gave less
+   capacitance than the decap it replaced. Fix: XCF back at 60/20 um.
+   Final cells: the model at ss_hot -112.77 dBc/Hz (tail term -123.3,
+   17.3 pA/sqrt(Hz); build/signoff/hp_model2_ss_hot); pushing 12.80 (tt),
+   11.70 (ss_hot), 14.29 (ss_cold) and 14.33 MHz/V (ff_cold)
+   (build/signoff/hp_pushing2_C; within 0.04 MHz/V of the runs with the
+   smaller decap, which moves no operating point, so the dco and bracket
+   runs stand); start-up at ss_hot t90 66.1 ns, final swing 1.679
+   V, restored clock 37.4 ns (build/signoff/hp_startup2_ss_hot; 46.8 ns,
+   1.787 V and 26.3 ns with the smaller decap; the datasheet's CI figures
+   before the change 59.5 ns, 1.727 V and 34.9 ns at its worst corner).
+   Sleep at ff, 125 C, 1.98 V: 6.31 uA (`signoff sim signoff/banlo.toml
+   sleep --corner ff_cold --at vdd=1.98 --at temp=125 -j 1 --out
+   build/signoff/hp_sleep_ff_hot_high`; 6.35 in CI). Not rerun on the final
+   cells: bracket at its other conditions, the start-up at other corners,
+   wake, prescale, monotonic, bankstep, the crossings.
+
+## Bias and core: figures and history once beside the devices (D22)
+
+Measured on the cells before the 16/1 tail (8/0.5 fingers, 22 in the
+tail) unless named; each comment in cells/banlo_bias.spice and
+cells/banlo_core.spice now gives only the reason for its size.
+
+1. **XRBC was said to be 1.75 kohm (0.35 V).** By the kit's card
+   (res_high_po, 325 ohm a square and a head of about 115 ohm) its 4.1
+   squares are about 1.44 kohm at tt: 0.29 V at the leg's 200 uA (0.294 V at the
+   EN-high operating point, scratch op at tt); at ss_hot (res high,
+   125 C) the wake record's VBP less VBC is 0.346 V (0.8316 and 0.4857 V
+   at 990 ns; doc/runs/wake/wake_ss_hot.txt), about 1.7 kohm.
+2. **The leg's load was given as 2.2 pF within about 10 ns.** That
+   predates the core's gate filters: the 200 uA leg pulls the two 0.35 pF
+   decaps, the reference's and the tail's gates and, through the wake
+   bypass, the filters' 6 and 2.5 pF, about 10.7 pF, and the tank starts
+   about 22 ns after EN (wake record, ss_hot, code 127). With the 16/1 tail
+   it is about 16 pF (estimate from the gate areas; the wake bench was
+   not rerun).
+3. Sleep: without their source switches the low-threshold copies (gate
+   at VDD) leaked 0.4 to 0.6 uA each into VR, VOFF and VCMB at ff, 125 C,
+   1.98 V; in sleep VOFF and VCMB fall under 7 mV and the block draws
+   0.17 uA at ff, 125 C, 1.98 V (sleep bench).
+4. Wake: the IBIAS node's kick at EN runs the leg up to 27% high; it
+   relaxes with about 45 ns (wake bench, ss_hot, code 127).
+5. VKP: 51 to 56 nA a keeper over the corners, 70 to 100 nA against an on
+   pull-down; under mismatch the slowest of 128 bit-6 nodes takes about
+   3.5 times the nominal 0.21 us; the off unit's parallel resistance is
+   1.6 Mohm or more; C_off/C_u at ff_cold 0.3295 (0.327 at 54 nA). The ten
+   16/4 fingers in series carry 2.04 to 2.23 uA over the corners (0.82 to
+   0.89 of the ideal 2.5 uA in the kit's model). A replica of one nf=50
+   device set VSG 21 mV high at ff_cold and 22 mV low at ss_cold, a factor
+   2.2 in keeper current, hence 40 single fingers.
+6. Core: the pair's loop gain at ss_hot, code 0, was 3.27 with the
+   extracted bank (corecap). The fill: 11 fingers left 0.8% at each end of
+   the bracket, 8 fingers 1.7%, 7 1.9%, with L re-centred each time; the
+   drawn bank's C(127) is 272 fF on TN against 252 on TP. The tail
+   filter's case (D11, item 1): the tail current's noise at 1 MHz was 111
+   pA/sqrt(Hz) at ss_hot, 75% of it the IBIAS diode's, 19% its 200 uA
+   sink's, 3% the reference fingers', about 58 MHz/mA, -106.8 dBc/Hz on its
+   own; the resistor's noise at the gate about 4 nV/sqrt(Hz) at 125 C; the
+   60/20 um decap gave 4.5 to 7 pF. The wake bypass: VBPF lagged VBP by 83
+   mV at 30 ns, 6 mV at 100 ns and under 1 mV from 200 ns at ss_hot; the
+   bypass's opening moved VBPF by -0.05 mV (ss_hot) and +0.5 mV (ff_cold),
+   VBCF by about 1 mV; VBP sits at 0.87 V at ss, -40 C, 1.62 V. The timer
+   opens the bypass about 0.35 us after EN at ss_hot and 0.26 us at
+   ff_cold; the bias block's own wake starts with VBP 55 mV and VBC 148 mV
+   off (wake bench, ss_hot).
