@@ -13,7 +13,7 @@ startup: whole DCO from enable, TEST high, codes 0 and 127, seeded start
 * the temperature (.temp, the variable temp) and the supply (.param vdd).
 * At 100 C or more and 1.70 V or less (among the locked corners, ss_hot
 * alone) it runs the long run (to 8 ns after the final-swing window: 100
-* ns); elsewhere 60 ns, which the restored clock needs (see
+* ns); elsewhere 80 ns at code 0, which the restored clock needs (see
 * benches/lib/startup_runs.ctl and doc/runs/durations/startup.txt). The
 * process does not enter the choice: a fast hot low-supply corner also
 * gets the long run.

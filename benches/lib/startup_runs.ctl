@@ -7,11 +7,13 @@
 *      the seedcut bench): codes 0 and 127, to 8 ns after the final-swing
 *      window opens
 *   0  the restored clock alone (restorer_startup at the other corners):
-*      code 0 alone, 60 ns, EN at 5 ns. Code 0 binds at every such corner
-*      (t_clk 22.4 against 19.6 ns at tt, 34.9 against 29.8 at ss_cold,
-*      18.3 against 17.3 at ff_cold; doc/runs/durations/startup.txt), the
-*      slower tank there growing later from the same seed. 60 ns reads a
-*      t_clk up to about 50 ns (16 clock periods must follow it); a later
+*      code 0 alone, 80 ns, EN at 5 ns. Code 0 bound at every such corner
+*      on the 8/0.5 tail (t_clk 22.4 against 19.6 ns at tt, 34.9 against
+*      29.8 at ss_cold, 18.3 against 17.3 at ff_cold; doc/runs/durations/
+*      startup.txt), the slower tank growing later from the same seed. On
+*      the 16/1 tail the tail's gates are slower to wake and ss_cold's tank
+*      starts about 43 ns after EN, past what a 60 ns run reads: 80 ns reads
+*      a t_clk up to about 70 ns (16 clock periods must follow it); a later
 *      one cannot be read from this run and fails it (never passes).
 * maxstep 5 ps: against 3 ps t_clk moved by 0.002 ns (tt, code 0, 22.358
 * against 22.356 ns); at 8 ps it read 27.3 ns, the tank growing from the
@@ -26,7 +28,7 @@ if $su_long = 1
   let su_stop = (5 + $swing_from_ns + 8)*1e-9
   set su_codes = ( 0 127 )
 else
-  let su_stop = 60e-9
+  let su_stop = 85e-9
   set su_codes = ( 0 )
 end
 let su_from = (5 + $swing_from_ns)*1e-9

@@ -810,21 +810,27 @@ longer run (doc/runs/durations/profile_step.txt unless named):
    tt, ss_cold and ff_cold (22.4, 34.9, 18.3 ns against 19.6, 29.8, 17.3
    for code 127; doc/runs/durations/startup.txt). ss_hot keeps both codes
    for t90 and the final swing.
-6. **Start-up and prescale at 5 ps** (start-up was at 3 ps): t_clk at tt
+6. **The restored clock's short run missed at ss_cold on the 16/1 tail.**
+   Failed: "the restored clock did not toggle after enable" in the 60 ns
+   run (startup, ss_cold). Cause: the longer tail's gates (about 16 pF
+   with the filters, against 10.7) wake later, and the tank starts about
+   43 ns after EN there. Fix: the short run is 80 ns (it reads a t_clk up
+   to about 70 ns); tt and ff_cold read 27.7 and 24.2 ns in it.
+7. **Start-up and prescale at 5 ps** (start-up was at 3 ps): t_clk at tt
    22.358 ns against 22.356 at 3 ps. At 8 ps t_clk read 27.3 ns (the tank
    grew from the seed about 5 ns later), so neither the start-up benches
    nor prescale (whose count was exact at ss_cold at 8 ps too) take 8 ps.
-7. **The model's tail runs and the phase-noise estimate only where the row
+8. **The model's tail runs and the phase-noise estimate only where the row
    reads them** (process ss, 100 C or more, 1.70 V or less: ss_hot); `make
    model` runs them at every corner (BANLO_MODEL_PN_ALL=1). At ss_hot the
    model bench on the new window prints -112.93 dBc/Hz (-112.94 on
    7145bdb) and 0.150% worst agreement (0.135%).
-8. **Faults on short benches.** The model fault reran the model bench at
+9. **Faults on short benches.** The model fault reran the model bench at
    every corner; it now aims at the new nominal monotonic row (four runs
    of about 20 s), as does the new circuit fault (D18). Both were seen to
    fail it before they were listed: the model fault with 1 reversal at
    ff_cold (code 64, -79 MHz), the bank fault with 4 at tt and ss_hot.
-9. **Duplicates that stay.** With the lock's figure names as they are, some
+10. **Duplicates that stay.** With the lock's figure names as they are, some
    runs simulate a state another bench simulates too: the bracket's ends
    at ss 1.62 V 125 C, ss 1.62 V -40 C and ff 1.98 V -40 C are ss_hot's,
    ss_cold's and ff_cold's own conditions, where dco runs codes 0 and 127
@@ -835,7 +841,7 @@ longer run (doc/runs/durations/profile_step.txt unless named):
    bracket.f_code127_ghz), pushing (pushing.mhz_per_v) or model_agreement
    (model.freq_err_pct) to read a figure that another bench prints, which
    the lock's figure names decide.
-10. Per-run costs on this revision (user seconds, one bench at one corner,
+11. Per-run costs on this revision (user seconds, one bench at one corner,
     the machine shared with 4 to 7 other simulations): dco at tt 64 s at 8
     ps (three codes; 516 to 575 s a corner on 7145bdb); bracket at ss_hot,
     1.62 V, 125 C 37 s at 8 ps (198 to 284); the model at tt 262 s and at
