@@ -5,7 +5,8 @@ The project's one review table: each finding of the design review of the
 plan (R1 to R10), of the design review of the first circuit (D1 to D8), and
 each case of the second review of the plan (C1 to C3, its cases 1 to 3),
 with the run that shows it and its result; and each finding of the
-review of the built specification (D9 to D17).
+review of the built specification (D9 to D17), of the review of the
+repairs (D18 to D22) and of the review of the fine-tuning plan (F1 to F5).
 
 How runs are named: ``sim BENCH C`` is ``signoff sim signoff/banlo.toml
 BENCH --corner C``; "CI" is ``signoff run`` on signoff/banlo.toml and
@@ -319,3 +320,78 @@ undrawn design that has not been run again.
        empty HOME it drew the bank and ran the dco bench at tt: main_tt
        1.960 V pp, power 9.69 mW, typical_code0 2.181 and typical_code127
        2.629 GHz, every row met. ``make test`` is CI's command.
+   * - D18 no circuit fault moved a figure of the model
+     - CI's faults (doc/runs/ci/record_c45a001.txt); ``signoff sim
+       signoff/banlo.toml monotonic --corner tt,ss_hot --samples 0`` on a
+       patched copy; ``signoff extract signoff/bank.toml banlo_bank`` on the
+       patched GDS
+     - New fault bank_unit_on_bit3_track: one bit-4 unit of the drawn bank
+       has its gate via on bit 3's track (a patch to layout/banlo_bank.py,
+       the fault's build redraws the bank). The model's bank run reads the
+       extracted bank, and the model's nominal curve falls at 4 codes
+       (-4.1 MHz at tt, -5.3 MHz at ss_hot, code 112): caught by the new row
+       monotonic_corners (nominal bank, every locked corner; a short bench,
+       four runs of about 20 s). LVS in the bank's own configuration reports
+       it too (ON3 3 gates more, ON4 3 fewer). The model fault
+       (model_bit_step_column) now aims at the same row (1 reversal at
+       ff_cold, -79 MHz at code 64). CI: 5 of 5 faults caught. A crossed
+       driver input was not taken: the model's bank run stops on it (its
+       check that bit k is switched in), and a stop is no catch.
+   * - D19 wake advice from one corner; start-up against an unsettled swing
+     - ``make wake`` (ss_hot, ss_cold, ff_cold; doc/runs/wake/); ``make
+       startup_envelope`` (doc/runs/startup/startup_long_ss_hot.txt); CI
+     - On the 16/1 tail (D20): frequency within 0.25 MHz of final from 350
+       ns (ss_hot), 250 ns (ss_cold, ff_cold); swing within 1% from 90,
+       170 and 130 ns. The datasheet's advice is the worst: start
+       acquisition 0.35 us after EN. Start-up at ss_hot to 400 ns: code 0
+       settles at 1.719 V pp (within 1% from 200 ns after EN), t90 against
+       it 69.5 ns; CI's window (87-95 ns) reads 66.1 ns and 1.679 V pp,
+       3.4 ns early and 2.3% low (recorded beside it; margins on the
+       settled figures 80.5 ns and 0.92 V). The start-up plot is redrawn
+       from the long run. Not run: wake at tt, codes other than 127.
+   * - D20 pushing's margin under the bench's resolution
+     - pushing_settle at ff_cold (doc/runs/pushing/settled_ff_cold.txt);
+       the path breakdown (paths_ff_cold.txt); pushing at every corner (CI);
+       supply_step at tt and ff_cold (supply_step.txt)
+     - Settled: the window reads 0.138 to 0.143 MHz high at all three
+       supplies, so 18.7 MHz/V was real. Largest path: the core's own supply
+       (-23.0 MHz/V), the tail current falling with its enable switch's drop
+       and its drain moving through the cascode. Cut: the tail 44 x 16/1
+       with a 44 x 8/0.5 cascode. Pushing 12.8 (tt), 11.7 (ss_hot), 14.3
+       (ss_cold), 14.33 MHz/V (ff_cold; CI): 15 or less at every corner,
+       met. Cost: t90 at ss_hot 66.1 ns (59.5), restorer_startup 49.0 ns
+       at ss_cold (34.9; its short run is 80 ns), phase noise -112.77
+       dBc/Hz (-112.94). Supply step with the filters closed: -20.1 MHz/V
+       at tt, -14.0 at ff_cold, larger than the DC pushing at tt (open:
+       the terms were not run apart). Not rerun on the new tail:
+       pushing_settle.
+   * - D21 CI twice its budget
+     - .ci/run on a clean clone of c45a001 (doc/runs/ci/record_c45a001.txt);
+       doc/runs/durations/profile_step.txt; stepcheck at ss_hot
+     - **Met**: 11,054 s of processor time (23,132 s on ddcdb47), 30
+       minutes of wall time on 8 cores. Cuts (design notes, run lengths for
+       two cores): frequency step 3 to 5 ps (halving it moves code 127 by
+       0.035%); one 8-period window from 6 ns with a swing steadiness check
+       (dco, bracket, the model); dco's TEST-high run to make review; the
+       restored clock at code 0 alone away from ss_hot; start-up and
+       prescale at 5 ps (8 ps read start-up 5 ns late and was not taken);
+       the tail's runs and the estimate at ss_hot alone; faults on the
+       nominal monotonic row. Every row keeps its corners, points, samples
+       and codes. Not met: the 9,000 s aim. Duplicated states that only the
+       lock's figure names can remove are listed in the design notes.
+   * - D22 stale arithmetic beside devices
+     - the cited runs (cml_block, restcap, testpath, bankstep at tt;
+       the wake record for XRBC)
+     - XRBC stated as about 1.44 kohm at tt (0.29 V; 0.346 V at ss_hot);
+       the bias leg's load about 16 pF with the 16/1 tail (an estimate);
+       the prescale deck's clock time 18 to 35 ns from sleep; the footer
+       2.6 times the drivers' 7.56 um of NMOS. Measured tables and
+       histories moved to the design notes; comments that no present run
+       shows were dropped or turned into design targets (the CML fault's
+       patch was remade on the corrected cell). testpath's out_min_high_v reads
+       millivolts (its window opens before the output path does; no row
+       reads it): open, design notes.
+   * - F1 to F5 the fine-tuning plan
+     - not run yet
+     - The tracking bank is not built yet; its rows, cells and fault are
+       for that stage.

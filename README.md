@@ -50,76 +50,83 @@ operating range, the model's parameters and the main curves.
 
 ### Every row at the locked corners (CI)
 
-From `.ci/run` on a clean clone of 7145bdb (8 cores, empty HOME), recorded
-in doc/runs/ci/ (signoff's row tables and verdict lines for both
-configurations, the run times): **SIGNOFF PASS** on signoff/banlo.toml (36 rows, 4 planted faults caught) and on signoff/bank.toml, nothing pending; 63 minutes of wall time, 21,907 s of processor time. The table's figures are that
-run's. The bracket rows take each process corner at both ends of supply and
-temperature, which covers ss_cold; so does sleep_current; the mismatch rows
-take 8 fixed-seed samples a corner, the model's monotonic rows 40. "schematic
-block" marks a row from a block's own bench (the block's schematic, or the
-extracted bank on the bias block), not the whole circuit.
+From `.ci/run` on a clean clone of c45a001 (8 cores, empty HOME), recorded
+in doc/runs/ci/record_c45a001.txt (signoff's row tables and verdict lines
+for both configurations, the run times): **SIGNOFF PASS** on
+signoff/banlo.toml (38 rows, 5 planted faults caught) and on
+signoff/bank.toml, nothing pending; 30 minutes of wall time, 11,054 s of
+processor time. The table's figures are that run's. The bracket rows take
+each process corner at both ends of supply and temperature, which covers
+ss_cold; so does sleep_current; the mismatch rows take 8 fixed-seed samples
+a corner, the model's monotonic rows 40. "schematic block" marks a row from
+a block's own bench (the block's schematic, or the extracted bank on the
+bias block), not the whole circuit. Frequencies are read over 8 periods
+from 6 ns after the tank's start from the EN-high operating point, at
+maxstep 5 ps: they read 0.5 to 1.0 MHz below a 2 ps run, and code 127
+about 2 MHz above a 110 ns run (design notes, run lengths for two cores).
 
 | row (limit) | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| main_tt, main_corners: smallest steady tank swing, codes 0, 64, 127 (0.8 V pp or more) | 1.960 | 1.738 | 1.820 | 2.070 |
-| f at code 0 / 64 / 127, TEST low, GHz (dco) | 2.181 / 2.376 / 2.629 | 2.058 / 2.290 / 2.608 | 2.039 / 2.274 / 2.598 | 2.305 / 2.464 / 2.661 |
-| typical_code0 / typical_code127 (project rows): f(0) 2.28 GHz or less, f(127) 2.62 GHz or more at tt | 2.181 / 2.629 | | | |
-| code0_below: f(0), worst of both ends of supply and temperature (2.36 GHz or less) | 2.198 | 2.058 | covered by the ss_hot runs | 2.333 |
-| code127_above: f(127), worst of both ends (2.52 GHz or more) | 2.622 | 2.589 | covered by the ss_hot runs | 2.661 |
-| power, TEST low, code 64 (15 mW or less) | 9.69 mW | | | |
-| startup_time, t90 from EN out of sleep (150 ns or less) | | 59.5 ns | | |
-| startup_swing (0.8 V pp or more) | | 1.727 | | |
-| restorer_startup, full-swing restored clock (150 ns or less) | 22.4 ns | 30.3 ns | 34.9 ns | 18.3 ns |
+| main_tt, main_corners: smallest steady tank swing, codes 0, 64, 127 (0.8 V pp or more) | 1.949 | 1.738 | 1.840 | 2.056 |
+| f at code 0 / 64 / 127, TEST low, GHz (dco) | 2.181 / 2.377 / 2.631 | 2.057 / 2.291 / 2.610 | 2.039 / 2.273 / 2.598 | 2.307 / 2.466 / 2.664 |
+| typical_code0 / typical_code127 (project rows): f(0) 2.28 GHz or less, f(127) 2.62 GHz or more at tt | 2.181 / 2.631 | | | |
+| code0_below: f(0), worst of both ends of supply and temperature (2.36 GHz or less) | 2.199 | 2.057 | covered by the ss_hot runs | 2.335 |
+| code127_above: f(127), worst of both ends (2.52 GHz or more) | 2.624 | 2.591 | covered by the ss_hot runs | 2.664 |
+| power, TEST low, code 64 (15 mW or less) | 9.58 mW | | | |
+| startup_time, t90 from EN out of sleep (150 ns or less; 69.5 ns against the settled swing, below) | | 66.1 ns | | |
+| startup_swing (0.8 V pp or more; settled 1.719) | | 1.679 | | |
+| restorer_startup, full-swing restored clock (150 ns or less) | 27.7 ns | 37.4 ns | 49.0 ns | 24.2 ns |
 | restorer_stability, phase margin (60 deg or more; schematic block) | 79.7 | 73.3 | 68.2 | 87.3 |
 | prescale_exact, TEST high, codes 0 and 127 (0 edges) | 0 | 0 | 0 | 0 |
-| pushing, code 64, 1.62-1.98 V (20 MHz/V or less) | 15.7 | 13.9 | 16.5 | 18.7 |
+| pushing, code 64, 1.62-1.98 V (20 MHz/V or less) | 12.8 | 11.7 | 14.3 | 14.3 |
 | pushing_stretch (5 MHz/V, gates nothing) | missed | missed | missed | missed |
-| model_agreement: model against transistors, worst of codes 0, 32, 63, 64, 96, 127 (1% or less; model) | 0.064% | 0.135% | 0.154% | 0.101% |
-| model_variant_agreement (project row): the monotonic bench's variant, the same codes (1% or less; model) | 0.607% | 0.664% | 0.700% | 0.557% |
-| phase_noise at 1 MHz from 2.44 GHz (-105 dBc/Hz or better; estimate: Leeson and the tail's term) | | -112.9 | | |
+| model_agreement: model against transistors, worst of codes 0, 32, 63, 64, 96, 127 (1% or less; model) | 0.094% | 0.157% | 0.184% | 0.129% |
+| model_variant_agreement (project row): the monotonic bench's variant, the same codes (1% or less; model) | 0.634% | 0.695% | 0.731% | 0.583% |
+| phase_noise at 1 MHz from 2.44 GHz (-105 dBc/Hz or better; estimate: Leeson and the tail's term) | | -112.77 | | |
 | phase_noise_stretch (-112 dBc/Hz, gates nothing) | | met | | |
 | monotonic: codes that fail to rise, 40 mismatch seeds of the extracted bank (0; model) | 0 | | 0 (project row) | |
-| step_ratio: largest over smallest step, 40 seeds (2.5 or less; model) | 1.739 | | 2.015 (project row) | |
+| step_ratio: largest over smallest step, 40 seeds (2.5 or less; model) | 1.738 | | 2.014 (project row) | |
+| monotonic_corners / step_ratio_corners (project rows): the same on the nominal bank (model) | 0 / 1.707 | 0 / 1.967 | 0 / 1.990 | 0 / 1.507 |
 | selftest_bench: failed checks around the model's tt curve (0; Icarus) | 0 | | | |
 | selftest_reset: outputs unknown after reset (0; Icarus) | 0 | | | |
 | flow_clean: routed violations, sky130hd stock flow (0) | 0 | | | |
 | flow_slack: worst setup or hold slack, slow and fast, 5% derate (0 ns or more) | 0.102 ns | | | |
-| sleep_current (project row): EN low, beyond the 50 uA reference, worst of both ends of supply and temperature (10 uA or less) | 2.09 uA | 1.38 uA | 1.38 uA | 6.35 uA |
-| cml_swing (project row): OUTP-OUTN into the divider's latch pair (0.6 V pp or more) | 2.106 | 1.868 | 2.026 | 2.064 |
-| cml_swing_mismatch (project row; schematic block): from a 0.8 V pp tank, 8 samples (0.6 V pp or more) | 1.510 | 1.489 | 1.611 | 1.367 |
+| sleep_current (project row): EN low, beyond the 50 uA reference, worst of both ends of supply and temperature (10 uA or less) | 2.08 uA | 1.38 uA | 1.38 uA | 6.31 uA |
+| cml_swing (project row): OUTP-OUTN into the divider's latch pair (0.6 V pp or more) | 2.121 | 1.775 | 2.184 | 1.992 |
+| cml_swing_mismatch (project row; schematic block): from a 0.8 V pp tank, 8 samples (0.6 V pp or more) | | | | 1.367 (worst) |
 | cml_divide_mismatch (project row; schematic block): the divider's latch pair from a 0.8 V pp tank, 8 samples (0 edges) | 0 | 0 | 0 | 0 |
 | testpath_mismatch (project row; schematic block): restorer and divider at 3.3 GHz, 8 samples (0 edges) | | | 0 | |
-| bank_node_a/b_recovery (project rows; schematic block): probed switched-out node back at VOFF, 8 samples (1 us or less) | 252 ns | 243 ns | 463 ns | 281 ns |
-| bank_nodes_a/b_recovery_all (project rows; schematic block): slowest of the 128 bit-6 nodes, 8 samples (1 us or less) | 359 ns | 324 ns | 745 ns | 438 ns |
-| bank_carry_steps (project row; schematic block): smallest carry C(15)-C(16), C(31)-C(32), C(63)-C(64), 8 samples (above 0) | 2.26 fF | 3.06 fF | 3.09 fF | 1.60 fF |
-| bank_unit_con_sigma / coff_sigma (project rows; schematic block; 0.04 fF or less) | 0.011 / 0.004 | 0.009 / 0.003 | 0.012 / 0.005 | 0.010 / 0.004 |
-| f_test_shift_mhz, code 64, TEST high less low (printed, R6) | 0.180 | 0.144 | 0.191 | 0.121 |
-| trough_min_v, smallest single-ended tank voltage (printed, D5: not 0.1 V; trade recorded) | -0.012 | -0.009 | -0.004 | -0.013 |
+| bank_node_a/b_recovery (project rows; schematic block): probed switched-out node back at VOFF, 8 samples (1 us or less) | | | 463 ns (worst) | |
+| bank_nodes_a/b_recovery_all (project rows; schematic block): slowest of the 128 bit-6 nodes, 8 samples (1 us or less) | | | 745 ns (worst) | |
+| bank_carry_steps (project row; schematic block): smallest carry, 8 samples (above 0) | | | | 1.60 fF (worst) |
+| bank_unit_con_sigma / coff_sigma (project rows; schematic block; 0.04 fF or less) | | | 0.012 / 0.005 (worst) | |
+| trough_min_v, smallest single-ended tank voltage (printed, D5: not 0.1 V; trade recorded) | -0.011 | -0.008 | -0.004 | -0.012 |
+
+The TEST-high shift of R6 (code 64) is the testshift bench's, in `make
+review`, not run on this revision.
 
 The bank alone (signoff/bank.toml, CI): zero DRC errors in the kit's
 KLayout deck and Magic's full rules, LVS match, extraction, bank_carry_step
 1.60 fF or more at tt, ss_hot and ff_cold, and its planted fault (ON5 and
 ON6 merged) caught by LVS: SIGNOFF PASS.
 
-Outside CI, recorded: `make crossings` (doc/runs/crossings/; run before
-this revision for the bank, bracket, restorer, testpath and corecap): at ff
-1.62 V 125 C and with the passives crossed against the transistors, f(0) at
-most 2.323 GHz and f(127) at least 2.589 GHz (L_half 5.38 nH) over both ends
-of supply and temperature; the CML (schematic block) rerun on the present
-cell: the divider divides by 2 in all 24 samples, 1.25 V pp or more; sleep
-6.35 uA or less at both ends of supply and temperature. `make settle`
-(doc/runs/durations/settle.txt): against a 110 ns run the frequency windows
-read within 0.2 MHz at codes 0 and 64 but 1.1 (tt) to 1.9 MHz (ss_hot) high
-at code 127. The first microsecond after EN at ss_hot (`sim wake ss_hot`,
-doc/runs/wake/): swing within 1% from 80 ns, frequency within 0.25 MHz from
-325 ns. Small-signal loop gain at ss_hot, code 0: 3.26 (R9, 3 or more;
-doc/runs/review/corecap_ss_hot.txt). `make model` (doc/runs/model/): the
-model's figures at every corner as CI runs them. Recorded before this
-revision and not run again: with the start-up seed cut tenfold, t90 at
-ss_hot moved by 0.93 ns (R5; doc/runs/seedcut_ss_hot.txt); `make codestep`
-(R7, doc/runs/codestep/): 68.3 ns after a 0 to 127 step at ss_hot, against
-the self-test's 2.0 us wait; `make monotonic` (doc/runs/monotonic/); `make
-review`.
+Outside CI, recorded on the present core (the 16/1 tail): `make wake`
+(doc/runs/wake/; code 127, TEST high, the first microsecond after EN):
+frequency within 0.25 MHz of final from 350 ns (ss_hot), 250 ns (ss_cold,
+ff_cold), swing within 1% from 90, 170 and 130 ns; `make
+startup_envelope` (doc/runs/startup/startup_long_ss_hot.txt): at ss_hot,
+code 0's swing settles at 1.719 V pp (within 1% from 200 ns after EN) and
+t90 against it is 69.5 ns, so CI's window reads t90 3.4 ns early and the
+swing 2.3% low; pushing's path breakdown, the settled pushing at ff_cold
+(the window within 0.005 MHz alike at the three supplies; earlier core) and
+the supply step with the tail filters closed (-20.1 MHz/V at tt, -14.0 at
+ff_cold) in doc/runs/pushing/; `make model` (doc/runs/model/): the model's
+figures at every corner as CI runs them, with the phase-noise estimate at
+each. Recorded before this revision and not run again: `make crossings`
+(doc/runs/crossings/; L_half 5.38 nH then), `make settle`
+(doc/runs/durations/settle.txt, 3 ps, 16-period windows), the loop gain
+at ss_hot (3.26, R9; the 8/0.5 tail), the seed cut (R5), `make codestep`
+(R7), `make monotonic`, `make review`.
 
 
 ### Schematic against extracted bank
@@ -157,53 +164,46 @@ met4, one control track a bit.
 
 ![The drawn bank](doc/img/banlo_bank.png)
 
-Planted faults (CI on 7145bdb, each a patch applied to a copy; all four
+Planted faults (CI on c45a001, each a patch applied to a copy; all five
 caught, and the bank's): restorer_wide_inv2 caught by restorer_stability;
 logic_rise_ge (a >= in the self-test's rise test) caught by selftest_bench;
-model_bit_step_column (bit 5's step read from bit 6's column of the bank
-run: it moves the model's own curve) caught by model_agreement, 3.3 to 4.2%
-at every corner; cml_stage2_on_tail1 (the CML's second pair typed on the
-first stage's tail) caught by cml_divide_mismatch; in signoff/bank.toml the
-drawn bank's ON5/ON6 bus merge caught by LVS. The crossed-bank-bits fault
-of earlier runs is gone: it moved the transistors, not the model, and cost
-a second rerun of the model bench at every corner.
+cml_stage2_on_tail1 (the CML's second pair typed on the first stage's tail)
+caught by cml_divide_mismatch; bank_unit_on_bit3_track (one bit-4 unit of
+the drawn bank with its gate via on bit 3's track: a circuit slip that the
+model's bank run reads) and model_bit_step_column (bit 5's step read from
+bit 6's column of the bank run, in the model's own code) both caught by
+monotonic_corners, the model's nominal curve at every corner; in
+signoff/bank.toml the drawn bank's ON5/ON6 bus merge caught by LVS.
 
-### Run times (D7, D14)
+### Run times (D7, D14, D21)
 
-The CI run on 7145bdb (doc/runs/ci/record_7145bdb.txt; 8 cores, one
-ngspice thread a run, the extracted bank in every whole-circuit run; the
-machine was shared with a second, single-thread simulation for part of it)
-took 63 minutes of wall time and 21,907 s of processor time summed over its
-processes, against the 30-minute aim and the 12,000 s budget (about 100
-minutes on 2 cores): **not met** (D14; a 2-core machine would need about
-3 hours, past CI's 120 minutes). The run folders' spans by bench
+The CI run on c45a001 (doc/runs/ci/record_c45a001.txt; 8 cores, one
+ngspice thread a run, the extracted bank in every whole-circuit run) took
+30 minutes of wall time and 11,054 s of processor time summed over its
+processes: within the 12,000 s budget (about 95 minutes on 2 cores), over
+the 9,000 s aim. It was 21,907 s on 7145bdb; the cuts are argued in the
+design notes ("Run lengths for two cores"). The run folders' spans by bench
 (tools/run_times.py; wall seconds a run):
 
 | bench | runs | seconds a run | summed seconds |
 |---|---|---|---|
-| startup (ss_hot 2 x 100 ns; the other corners 2 x 60 ns) | 4 | 633 to 1084 | 3035 |
-| bracket (codes 0 and 127; 3 corners x 4 ends) | 12 | 198 to 284 | 2962 |
-| model (block runs, six agreement codes, the tail's two runs, phase noise) | 4 | 659 to 752 | 2777 |
-| prescale (8 DIV16 periods at codes 0 and 127) | 4 | 535 to 669 | 2417 |
-| dco (codes 0, 64, 127 and 64 with TEST high) | 4 | 516 to 575 | 2191 |
-| monotonic (40 samples at tt and 40 at ss_cold) | 80 | 24 to 32 | 2144 |
-| faults (the model fault's four corners, the CML fault's 32 samples, restorer, logic; wall time of each) | 4 | 2 to 1289 | 1665 |
-| pushing (three supplies) | 4 | 282 to 331 | 1208 |
-| bankstep (8 samples a corner) | 32 | 23 to 36 | 957 |
-| bankmm (8 samples a corner) | 32 | 17 to 35 | 749 |
-| cml_block (8 samples a corner) | 32 | 17 to 24 | 614 |
-| sleep (4 corners x 4 ends) | 16 | 15 to 40 | 458 |
-| testpath (8 samples, ss_cold) | 8 | 25 to 29 | 214 |
-| flow (OpenROAD, two cores) | 1 | 157 | 157 |
-| selftest (Icarus) | 1 | 55 | 55 |
-| restorer_loop | 4 | 1 | 4 |
+| monotonic (40 samples at tt and at ss_cold, nominal at 4 corners) | 84 | 18 to 29 | 1871 |
+| prescale (8 DIV16 periods at codes 0 and 127) | 4 | 437 to 476 | 1802 |
+| startup (ss_hot 2 x 100 ns; the other corners code 0, 80 ns) | 4 | 215 to 482 | 1169 |
+| model (block runs, six agreement codes; the tail's runs and the estimate at ss_hot) | 4 | 249 to 299 | 1085 |
+| bracket (codes 0 and 127; 3 corners x 4 ends) | 12 | 53 to 79 | 788 |
+| faults (5; wall time of each) | 5 | 4 to 528 | 769 |
+| pushing (three supplies, 20 ns) | 4 | 154 to 173 | 656 |
+| bankmm (8 samples a corner) | 32 | 14 to 27 | 625 |
+| bankstep (8 samples a corner) | 32 | 16 to 23 | 618 |
+| cml_block (8 samples a corner) | 32 | 16 to 18 | 527 |
+| sleep (4 corners x 4 ends) | 16 | 13 to 31 | 346 |
+| dco (codes 0, 64, 127) | 4 | 82 to 91 | 338 |
+| testpath (8 samples, ss_cold) | 8 | 22 to 23 | 182 |
+| flow (OpenROAD, two cores) | 1 | 142 | 142 |
+| selftest (Icarus) | 1 | 56 | 56 |
+| restorer_loop | 4 | 0 to 1 | 3 |
 | signoff/bank.toml: bankalone and its fault | 4 | 2 to 13 | 40 |
-
-Each bench's longest run against its time-out: startup 1084 s against 50
-minutes (a third is 1000 s: over, on this loaded run; 918 s or less with
-one other run beside it, doc/runs/durations/), every other bench under a
-third of 30 minutes. What was cut and what was not: design notes, run
-lengths; the review table, D14.
 
 ## Using it
 

@@ -78,18 +78,27 @@ of supply and temperature (CI); at its worst corner (ff, 125 C, 1.98 V) the
 sleep bench splits it by block: restorers 3.2, divider 1.2, the bench's own
 1 Mohm beside IBIAS 1.25, core 0.3 to 0.5, bias 0.2 uA.
 
-**The first microsecond after EN** (ss, 1.62 V, 125 C, code 127, TEST high;
-`sim wake ss_hot`, doc/runs/wake/wake_ss_hot.txt, extracted). The core's
-tail gates are filtered (D11) and reach their bias through a bypass that
-opens about 0.35 us after EN, so the tank starts about 22 ns after EN.
-The swing is within 1% of its final 2.23 V pp from 80 ns; the frequency
-is within 1 MHz of its final value from 225 ns and within 0.25 MHz (0.06
-average LSB) from 325 ns, and holds to 1 us (the bypass's opening moves
-nothing visible). What sets the slow part: the bias block's own wake
-transient (VBP and VBC relax with about 45 ns after kicks on the IBIAS
-node at EN) and the switched-out units' nodes settling under swing
-(about 0.3 us). An ADPLL should start frequency acquisition 0.35 us or more
-after EN, or track a drift of a few LSB over the first 0.3 us.
+**The first microsecond after EN** (code 127, TEST high; `make wake`:
+`signoff sim signoff/banlo.toml wake --corner C` for C = ss_hot, ss_cold,
+ff_cold, doc/runs/wake/wake_C.txt; extracted). The core's tail gates are
+filtered (D11) and reach their bias through a bypass that opens a few
+tenths of a microsecond after EN. The swing is within 1% of its final value
+from 90 ns (ss_hot), 130 ns (ff_cold) and 170 ns (ss_cold); the frequency
+is within 1 MHz of its final value from 250, 190 and 200 ns, and within
+0.25 MHz (0.06 average LSB) from 350 ns (ss_hot) and 250 ns (ss_cold,
+ff_cold), and holds to 1 us. What sets the slow part: the bias block's own
+wake transient and the switched-out units' nodes settling under swing.
+**An ADPLL should start frequency acquisition 0.35 us or more after EN**
+(the worst of the three corners: the frequency then within 0.25 MHz and the
+swing within 1%), or track a drift of a few LSB before that. Not run: tt,
+and codes other than 127.
+
+**Supply sensitivity above the tail filter's corner** (`signoff sim
+signoff/banlo.toml supply_step --corner C`, doc/runs/pushing/supply_step.txt):
+a -50 mV step of VDD with the filters closed moves the frequency by -20.1
+MHz/V at tt and -14.0 MHz/V at ff_cold (it rises as VDD falls), steady from
+1 to 20 ns after the step: this, not the DC pushing row, carries supply
+ripple and LDO noise above about 33 kHz into phase noise.
 
 ## Rows
 
@@ -98,23 +107,23 @@ margin to the limit, source and run.
 
 | row | limit | worst | unit | where | margin | source | run |
 |---|---|---|---|---|---|---|---|
-| main_tt: smallest steady tank swing, codes 0, 64, 127 | >= 0.8 | 1.960 | V pp | tt | +1.160 V | extracted | CI, dco |
+| main_tt: smallest steady tank swing, codes 0, 64, 127 | >= 0.8 | 1.949 | V pp | tt | +1.149 V | extracted | CI, dco |
 | main_corners: the same at every corner | >= 0.8 | 1.738 | V pp | ss_hot | +0.938 V | extracted | CI, dco |
-| power: TEST low, code 64, 1.8 V, 27 C | <= 15 | 9.69 | mW | tt | 5.31 mW | extracted | CI, dco |
-| code0_below: f(0), every corner, both ends of supply and temperature | <= 2.36 | 2.3329 | GHz | ff, 125 C, 1.62 V | 27.1 MHz (1.1%) | extracted | CI, bracket |
-| code127_above: f(127), the same | >= 2.52 | 2.5892 | GHz | ss, -40 C, 1.98 V | 69.2 MHz (2.7%) | extracted | CI, bracket |
-| startup_time: EN to 90% of the final swing, ss_hot 1.62 V | <= 150 | 59.5 | ns | ss_hot, code 0 | 90.5 ns | extracted | CI, startup |
-| startup_swing: final swing after EN | >= 0.8 | 1.727 | V pp | ss_hot | +0.927 V | extracted | CI, startup |
-| restorer_startup: EN to a full-swing restored clock | <= 150 | 34.9 | ns | ss_cold | 115 ns | extracted | CI, startup |
+| power: TEST low, code 64, 1.8 V, 27 C | <= 15 | 9.58 | mW | tt | 5.42 mW | extracted | CI, dco |
+| code0_below: f(0), every corner, both ends of supply and temperature | <= 2.36 | 2.3352 | GHz | ff, 125 C, 1.62 V | 24.8 MHz (1.1%) | extracted | CI, bracket |
+| code127_above: f(127), the same | >= 2.52 | 2.5905 | GHz | ss, -40 C, 1.98 V | 70.5 MHz (2.8%) | extracted | CI, bracket |
+| startup_time: EN to 90% of the final swing, ss_hot 1.62 V | <= 150 | 66.1 (69.5 against the settled swing) | ns | ss_hot, code 0 | 80.5 ns on the settled figure | extracted | CI, startup |
+| startup_swing: final swing after EN | >= 0.8 | 1.679 (settled 1.719) | V pp | ss_hot | +0.879 V | extracted | CI, startup |
+| restorer_startup: EN to a full-swing restored clock | <= 150 | 49.0 | ns | ss_cold | 101 ns | extracted | CI, startup |
 | restorer_stability: phase margin of the restorer's self-bias loop | >= 60 | 68.2 | deg | ss_cold | +8.2 deg | schematic block (restorer) | CI, restorer_loop |
 | prescale_exact: DIV16 edges against 16 tank edges, TEST high, codes 0 and 127 | 0 | 0 | edges | every corner | met | extracted | CI, prescale |
-| pushing: code 64, 1.62 to 1.98 V | <= 20 | 18.68 | MHz/V | ff_cold | 1.32 MHz/V | extracted | CI, pushing |
-| pushing_stretch (gates nothing) | <= 5 | 18.68 | MHz/V | ff_cold | missed by 13.7 | extracted | CI, pushing |
-| model_agreement: model against transistors, codes 0, 32, 63, 64, 96, 127 | <= 1 | 0.154 | % | ss_cold, code 0 | 0.846 points | model and extracted | CI, model |
-| phase_noise: 1 MHz from 2.44 GHz (Leeson and the tail's term) | <= -105 | -112.9 | dBc/Hz | ss_hot | 7.9 dB | estimate (model) | CI, model |
-| phase_noise_stretch (gates nothing) | <= -112 | -112.9 | dBc/Hz | ss_hot | 0.9 dB | estimate (model) | CI, model |
+| pushing: code 64, 1.62 to 1.98 V | <= 20 | 14.33 | MHz/V | ff_cold | 5.67 MHz/V | extracted | CI, pushing |
+| pushing_stretch (gates nothing) | <= 5 | 14.33 | MHz/V | ff_cold | missed by 9.3 | extracted | CI, pushing |
+| model_agreement: model against transistors, codes 0, 32, 63, 64, 96, 127 | <= 1 | 0.184 | % | ss_cold | 0.816 points | model and extracted | CI, model |
+| phase_noise: 1 MHz from 2.44 GHz (Leeson and the tail's term) | <= -105 | -112.77 | dBc/Hz | ss_hot | 7.8 dB | estimate (model) | CI, model |
+| phase_noise_stretch (gates nothing) | <= -112 | -112.77 | dBc/Hz | ss_hot | 0.8 dB | estimate (model) | CI, model |
 | monotonic: codes that fail to rise, 40 mismatch seeds of the bank | 0 | 0 | codes | tt, 40 seeds | met | model (bank extracted, each seed) | CI, monotonic |
-| step_ratio: largest over smallest step, 40 seeds | <= 2.5 | 1.739 |  | tt, seed 14 | 0.761 | model (bank extracted, each seed) | CI, monotonic |
+| step_ratio: largest over smallest step, 40 seeds | <= 2.5 | 1.738 |  | tt, seed 14 | 0.762 | model (bank extracted, each seed) | CI, monotonic |
 | selftest_bench: failed checks of the bench around the model | 0 | 0 | checks | tt curve | met | RTL, Icarus | CI, selftest |
 | selftest_reset: outputs unknown after reset | 0 | 0 | outputs |  | met | RTL, Icarus | CI, selftest |
 | flow_clean: routed DRC, antenna and routing violations | 0 | 0 | violations |  | met | OpenROAD flow, sky130hd | CI, flow |
@@ -124,25 +133,26 @@ The project's own rows (signoff/banlo.toml and signoff/bank.toml):
 
 | row | limit | worst | unit | where | margin | source | run |
 |---|---|---|---|---|---|---|---|
-| typical_code0: f(0), tt, 1.8 V, 27 C | <= 2.28 | 2.1806 | GHz | tt | 99 MHz | extracted | CI, dco |
-| typical_code127: f(127), tt, 1.8 V, 27 C | >= 2.62 | 2.6294 | GHz | tt | 9.4 MHz (the window reads code 127 about 1.1 MHz high: design notes, run lengths) | extracted | CI, dco |
-| model_variant_agreement: the monotonic bench's model variant against transistors, the same codes | <= 1 | 0.700 | % | ss_cold, code 127 | 0.300 points | model and extracted | CI, model |
+| typical_code0: f(0), tt, 1.8 V, 27 C | <= 2.28 | 2.1810 | GHz | tt | 99 MHz | extracted | CI, dco |
+| typical_code127: f(127), tt, 1.8 V, 27 C | >= 2.62 | 2.6313 | GHz | tt | 11.3 MHz (at 5 ps the reading is about 1 MHz low, and the window reads code 127 about 2 MHz high: design notes, run lengths for two cores) | extracted | CI, dco |
+| model_variant_agreement: the monotonic bench's model variant against transistors, the same codes | <= 1 | 0.731 | % | ss_cold | 0.269 points | model and extracted | CI, model |
 | monotonic_ss_cold: codes that fail to rise, 40 seeds, ss_cold | 0 | 0 | codes | ss_cold, 40 seeds | met | model (bank extracted, each seed) | CI, monotonic |
-| step_ratio_ss_cold: largest over smallest step, 40 seeds, ss_cold | <= 2.5 | 2.015 |  | ss_cold, seed 14 | 0.485 | model (bank extracted, each seed) | CI, monotonic |
-| sleep_current: EN low, beyond the 50 uA reference, every corner at both ends of supply and temperature | <= 10 | 6.35 | uA | ff, 125 C, 1.98 V | 3.65 uA | extracted | CI, sleep |
-| cml_swing: OUTP-OUTN into the divider's latch pair, codes 0, 64, 127 | >= 0.6 | 1.868 | V pp | ss_hot | +1.268 V | extracted | CI, dco |
+| step_ratio_ss_cold: largest over smallest step, 40 seeds, ss_cold | <= 2.5 | 2.014 |  | ss_cold, seed 14 | 0.486 | model (bank extracted, each seed) | CI, monotonic |
+| sleep_current: EN low, beyond the 50 uA reference, every corner at both ends of supply and temperature | <= 10 | 6.31 | uA | ff, 125 C, 1.98 V | 3.69 uA | extracted | CI, sleep |
+| cml_swing: OUTP-OUTN into the divider's latch pair, codes 0, 64, 127 | >= 0.6 | 1.775 | V pp | ss_hot | +1.175 V | extracted | CI, dco |
 | cml_swing_mismatch: from a 0.8 V pp tank, 8 samples, every corner | >= 0.6 | 1.367 | V pp | ff_cold | +0.767 V | schematic block (CML) | CI, cml_block |
 | cml_divide_mismatch: the divider's latch pair from a 0.8 V pp tank, input edges off a divide-by-2, 8 samples, every corner | 0 | 0 | edges | every corner | met | schematic block (CML and latch pair) | CI, cml_block |
 | testpath_mismatch: restorer and divider at 3.3 GHz, 0.2 V, 8 samples | 0 | 0 | edges | ss_cold | met | schematic block (restorer, divider) | CI, testpath |
 | bank_node_a/b_recovery: probed switched-out node back at VOFF, 8 samples | <= 1000 | 463 | ns | ss_cold | 537 ns | schematic block (extracted bank on the bias block) | CI, bankstep |
 | bank_nodes_a/b_recovery_all: slowest of the 128 bit-6 nodes, 8 samples | <= 1000 | 745 | ns | ss_cold | 255 ns | schematic block (extracted bank on the bias block) | CI, bankstep |
-| bank_carry_steps: smallest carry of either side, 8 samples | > 0 | 1.599 | fF | ff_cold | 1.599 fF | schematic block (extracted bank on the bias block) | CI, bankmm |
+| monotonic_corners / step_ratio_corners: the model on the nominal bank, every corner | 0 / <= 2.5 | 0 / 1.990 |  | ss_cold | met / 0.510 | model (bank extracted) | CI, monotonic |
+| bank_carry_steps: smallest carry of either side, 8 samples | > 0 | 1.598 | fF | ff_cold | 1.599 fF | schematic block (extracted bank on the bias block) | CI, bankmm |
 | bank_unit_con_sigma / coff_sigma: one unit's spread, 8 samples | <= 0.04 | 0.0123 / 0.0047 | fF | ss_cold | 0.0277 fF | schematic block (extracted bank on the bias block) | CI, bankmm |
 | bank_carry_step (signoff/bank.toml): the bank alone | > 0 | 1.595 | fF | ff_cold | 1.595 fF | extracted bank alone | CI, bankalone |
 
 The drawn bank (signoff/bank.toml, CI): zero DRC errors (the kit's KLayout
 deck and Magic's full rules), LVS match, extraction; SIGNOFF PASS. The
-whole project: SIGNOFF PASS on signoff/banlo.toml and signoff/bank.toml, nothing pending (doc/runs/ci/, the clean-clone CI run on 7145bdb).
+whole project: SIGNOFF PASS on signoff/banlo.toml and signoff/bank.toml, nothing pending (doc/runs/ci/record_c45a001.txt, the clean-clone CI run on c45a001).
 "extracted" in these tables means the whole circuit as transistors with the
 drawn bank's extraction (each run's cells.spice holds "banlo_bank,
 extracted by Magic"); signoff's own table labels these rows "met on the
@@ -158,7 +168,7 @@ shaded (`make model`, doc/runs/model/).
 
 ![Step against code](img/dsh_step_code.png)
 
-The model's step f(c+1) - f(c) at each corner without mismatch (tt 2.68 to 4.64, ss_hot 3.07 to 6.13, ss_cold 3.09 to 6.24, ff_cold 2.26 to 3.44 MHz;
+The model's step f(c+1) - f(c) at each corner without mismatch (tt 2.68 to 4.63, ss_hot 3.07 to 6.13, ss_cold 3.08 to 6.22, ff_cold 2.26 to 3.44 MHz;
 `make model`). Each corner's largest step over 2.5 is dotted; the
 step_ratio row itself is judged over 40 mismatch seeds (`make monotonic`).
 
@@ -166,22 +176,21 @@ step_ratio row itself is judged over 40 mismatch seeds (`make monotonic`).
 
 Phase noise, an estimate (Leeson from .noise at the operating point, with
 the tail current's noise turned into frequency noise), at each corner at
-the code nearest 2.44 GHz, ss_hot bold (-112.9 dBc/Hz at 1 MHz), with the
+the code nearest 2.44 GHz, ss_hot bold (-112.77 dBc/Hz at 1 MHz), with the
 -105 limit and the -112 stretch at 1 MHz (`make model`). Below about
 300 kHz the tail's flicker noise, through its filter, rises over Leeson.
 
 ![Start-up from EN](img/dsh_startup.png)
 
-**Drawn from the previous core** (before the tail-gate filters, the sleep
-gating and the two-stage CML; its record doc/runs/startup/ was not run
-again): start-up from EN out of sleep at ss_hot (1.62 V, 125 C): the tank swing per
-period at codes 0 and 127, each code's 90% level and t90 (7.44 and
-4.93 ns), the 0.8 V pp row and the 150 ns limit; transistors with the
-extracted bank (`signoff sim signoff/banlo.toml startup --corner ss_hot`,
-doc/runs/startup/). The swing overshoots to about 2.05 V pp (code 0) near
-10 ns and is still falling slowly at the end of the 100 ns record; the
-dco bench's steady swing at ss_hot (from the operating point with EN high)
-is 1.743 V pp.
+Start-up from EN out of sleep at ss_hot (1.62 V, 125 C): the tank swing
+per period at codes 0 and 127 to 400 ns after EN, each code's 90% level
+and t90 against the settled swing (69.5 and 60.0 ns), the 0.8 V pp row and
+the 150 ns limit; transistors with the extracted bank (`make
+startup_envelope`: `signoff sim signoff/banlo.toml startup_long --corner
+ss_hot`, doc/runs/startup/startup_long_ss_hot.txt). Code 0 settles at
+1.719 V pp, within 1% from 200 ns after EN. The startup rows read CI's
+100 ns run with its final swing from 87 ns: t90 66.1 ns and 1.679 V pp,
+3.4 ns early and 2.3% low against the settled figures.
 
 ![The drawn bank](img/banlo_bank.png)
 
@@ -206,26 +215,26 @@ Its parameters at each corner come from block runs in the model bench
 |---|---|---|---|---|
 | L_half, nH | 5.33 | 5.33 | 5.33 | 5.33 |
 | C_wire a side, fF | 40 | 40 | 40 | 40 |
-| C_loads TP / TN, fF | 26.0 / 26.0 | 25.7 / 25.7 | 25.2 / 25.2 | 26.5 / 26.5 |
-| C_bank(127) TP / TN, fF | 252.9 / 274.1 | 279.2 / 300.5 | 271.8 / 293.9 | 227.6 / 248.5 |
+| C_loads TP / TN, fF | 26.0 / 26.0 | 25.8 / 25.8 | 25.3 / 25.3 | 26.5 / 26.5 |
+| C_bank(127) TP / TN, fF | 253.0 / 274.2 | 279.4 / 300.7 | 271.8 / 293.9 | 227.7 / 248.6 |
 | C_bank(0) TP / TN, .ac, fF | 569.3 / 583.6 | 703.7 / 718.2 | 704.3 / 718.7 | 456.6 / 470.9 |
-| dC_swing at code 0, TP / TN, fF | -1.8 / -4.6 | -2.4 / -4.6 | -2.2 / -5.2 | -1.6 / -3.9 |
+| dC_swing at code 0, TP / TN, fF | -1.9 / -4.6 | -2.4 / -4.6 | -2.2 / -5.2 | -1.6 / -3.9 |
 | dC_swing at code 127, TP / TN, fF | -8.3 / -8.4 | -9.7 / -9.8 | -9.7 / -9.8 | -6.9 / -6.9 |
-| C_core at codes 0 / 127, fF | 343.9 / 361.0 | 327.4 / 346.8 | 346.3 / 360.4 | 354.5 / 368.9 |
-| core run swing at codes 0 / 127, V pp | 2.002 / 2.253 | 1.844 / 2.230 | 1.912 / 2.270 | 2.084 / 2.255 |
-| f(0) / f(64) / f(127), model, GHz | 2.1814 / 2.3760 / 2.6283 | 2.0603 / 2.2891 / 2.6081 | 2.0426 / 2.2731 / 2.5965 | 2.3048 / 2.4646 / 2.6590 |
-| f(0) / f(64) / f(127), transistors (extracted), GHz | 2.1806 / 2.3762 / 2.6300 | 2.0582 / 2.2906 / 2.6088 | 2.0395 / 2.2738 / 2.5982 | 2.3050 / 2.4641 / 2.6617 |
-| model error at codes 0 / 32 / 63 / 64 / 96 / 127, % | +0.038 / -0.005 / -0.003 / -0.009 / -0.062 / -0.064 | +0.102 / -0.007 / -0.055 / -0.064 / -0.135 / -0.025 | +0.154 / +0.034 / -0.022 / -0.028 / -0.112 / -0.065 | -0.011 / -0.005 / +0.022 / +0.018 / -0.037 / -0.101 |
-| worst at codes no fit uses (32, 63, 64, 96), % | 0.062 | 0.135 | 0.112 | 0.037 |
-| the monotonic bench's variant (no dC_swing): worst error, % | 0.607 | 0.664 | 0.700 | 0.557 |
-| step ratio, no mismatch (with / without dC_swing) | 1.728 / 1.708 | 1.996 / 1.967 | 2.020 / 1.992 | 1.522 / 1.508 |
-| phase-noise estimate at 1 MHz: code, F, loaded Q | 82, 8.88, 8.71 | 97, 8.33, 8.63 | 100, 10.07, 8.77 | 55, 9.76, 8.80 |
-| Leeson term / tail's term / total at 1 MHz, dBc/Hz (estimate) | -114.4 / -120.6 / -113.5 | -113.2 / -124.9 / -112.9 | -115.1 / -125.1 / -114.7 | -115.1 / -117.5 / -113.1 |
-| tail current's noise at 1 MHz, pA/sqrt(Hz) | 16.4 | 14.7 | 16.0 | 17.6 |
-| df/dI_tail, MHz/mA (code 64) | -80.5 | -54.7 | -49.1 | -107.2 |
-| df/dIBIAS at DC, MHz/uA (code 64) | -1.74 | -1.19 | -0.94 | -2.39 |
-| gain from IBIAS to the tail current at 1 MHz (22 at DC) | 0.78 | 0.63 | 0.62 | 0.91 |
-| IBIAS noise at 1 MHz that alone gives -115 dBc/Hz, pA/sqrt(Hz) | 40 | 73 | 83 | 26 |
+| C_core at codes 0 / 127, fF | 343.1 / 360.6 | 327.2 / 346.4 | 346.5 / 360.9 | 353.3 / 368.2 |
+| core run swing at codes 0 / 127, V pp | 1.991 / 2.244 | 1.833 / 2.223 | 1.913 / 2.272 | 2.070 / 2.242 |
+| f(0) / f(64) / f(127), model, GHz | 2.1823 / 2.3767 / 2.6288 | 2.0604 / 2.2893 / 2.6084 | 2.0424 / 2.2726 / 2.5953 | 2.3064 / 2.4661 / 2.6604 |
+| f(0) / f(64) / f(127), transistors (extracted), GHz | 2.1810 / 2.3772 / 2.6313 | 2.0573 / 2.2908 / 2.6099 | 2.0386 / 2.2733 / 2.5979 | 2.3065 / 2.4659 / 2.6638 |
+| model error at codes 0 / 32 / 63 / 64 / 96 / 127, % | +0.061 / +0.002 / -0.011 / -0.017 / -0.081 / -0.094 | +0.152 / +0.020 / -0.054 / -0.064 / -0.157 / -0.058 | +0.184 / +0.048 / -0.024 / -0.031 / -0.130 / -0.099 | -0.005 / -0.008 / +0.014 / +0.009 / -0.058 / -0.129 |
+| worst at codes no fit uses (32, 63, 64, 96), % | 0.081 | 0.157 | 0.130 | 0.058 |
+| the monotonic bench's variant (no dC_swing): worst error, % | 0.634 | 0.695 | 0.731 | 0.583 |
+| step ratio, no mismatch (with / without dC_swing) | 1.727 / 1.707 | 1.996 / 1.967 | 2.018 / 1.990 | 1.521 / 1.507 |
+| phase-noise estimate at 1 MHz: code, F, loaded Q | 82, 8.86, 8.72 | 97, 8.34, 8.63 | 100, 10.12, 8.77 | 54, 9.68, 8.81 |
+| Leeson term / tail's term / total at 1 MHz, dBc/Hz (estimate) | -114.4 / -119.4 / -113.2 | -113.2 / -123.3 / -112.8 | -115.1 / -124.5 / -114.6 | -115.1 / -116.6 / -112.8 |
+| tail current's noise at 1 MHz, pA/sqrt(Hz) | 18.1 | 17.3 | 17.0 | 18.9 |
+| df/dI_tail, MHz/mA (code 64) | -83.8 | -56.2 | -49.3 | -111.1 |
+| df/dIBIAS at DC, MHz/uA (code 64) | -1.76 | -1.21 | -0.97 | -2.44 |
+| gain from IBIAS to the tail current at 1 MHz (22 at DC) | 0.53 | 0.44 | 0.47 | 0.62 |
+| IBIAS noise at 1 MHz that alone gives -115 dBc/Hz, pA/sqrt(Hz) | 57 | 102 | 110 | 37 |
 
 All from `make model` (doc/runs/model/model_CORNER.txt; the same bench CI
 runs). Codes 0 and 127 are the fit's own (the core runs); 32, 63, 64 and 96
@@ -252,9 +261,9 @@ voltage-limited tank's frequency follows its tail current (df/dI_tail from
 two whole-circuit runs at code 64 with IBIAS 2% low and high), so the tail
 current's noise density S_i (.noise of the core on its own bias block,
 its tail current sensed) gives L_tail = 10 log10[(df/dI_tail)^2 S_i / (2
-df^2)]. At ss_hot, code 97 (2.44 GHz): F 8.3, Q 8.63, P_sig 0.39 mW,
-Leeson -113.2, tail -124.9, **-112.9 dBc/Hz** at 1 MHz (`make model`; the
-row's figure). Before the tail's gates were filtered the tail's term alone
+df^2)]. At ss_hot (2.44 GHz; the figures in the table above): Leeson
+-113.2, tail -123.3, **-112.8 dBc/Hz** at 1 MHz (`make model`; CI's row
+figure -112.77). Before the tail's gates were filtered the tail's term alone
 was -106.8 and the total -105.9 (design notes, phase noise). It is an
 estimate: an operating-point .noise overstates the pair's cycle-averaged
 noise and sees no other upconversion.
@@ -262,16 +271,15 @@ noise and sees no other upconversion.
 ### Noise on IBIAS
 
 The bench's 50 uA reference is noiseless; the integrator's is not. At DC
-the frequency moves by df/dIBIAS (-0.94 to -2.39 MHz/uA at code 64 over the
+the frequency moves by df/dIBIAS (-0.97 to -2.44 MHz/uA at code 64 over the
 corners, table above): a change of about 1 uA (2%) of IBIAS moves the
 frequency by about one average LSB (2.7 MHz). At offsets above a few tens of kHz the
 core's tail-gate filters (33 kHz on the tail's gate, 80 kHz on its
 cascode's) take the reference's noise down: at 1 MHz a reference current
-reaches the tail at 0.62 to 0.91 of itself instead of 22 times. A reference
-noise density of 26 pA/sqrt(Hz) at 1 MHz (ff_cold; 40 at tt, 73 at ss_hot)
-alone gives -115 dBc/Hz, 10 dB under the row; a reference that noisy at
-ss_hot (73 pA/sqrt(Hz)) would take the estimate there from -112.9 to
--110.8 dBc/Hz (the two terms added). A 50 uA shot-noise-limited reference
+reaches the tail at 0.44 to 0.62 of itself instead of 22 times. A reference
+noise density of 37 pA/sqrt(Hz) at 1 MHz (ff_cold; 57 at tt, 102 at ss_hot)
+alone gives -115 dBc/Hz, 10 dB under the row; such a reference at ss_hot
+adds its term (-115 dBc/Hz) to the estimate's -112.8 there. A 50 uA shot-noise-limited reference
 has about 4 pA/sqrt(Hz).
 
 ## The self-test
@@ -300,9 +308,11 @@ whole sweep takes about 8.5 ms.
 
 ## Not met, not run
 
-- pushing_stretch (5 MHz/V) is missed at every corner (13.9 to 18.7 MHz/V; CI). The
-  largest term is the swing's growth with VDD in a voltage-limited tank
-  (design notes, pushing).
+- pushing_stretch (5 MHz/V) is missed at every corner (11.7 to 14.3 MHz/V; CI). The
+  largest remaining term is the core's own supply through the tail
+  (design notes, pushing by path). The supply step with the filters
+  closed reads -20.1 MHz/V at tt, more than the DC pushing there; its
+  terms were not run apart.
 - The tank's trough is not brought to 0.1 V (D5): -0.013 to -0.004 V (CI, dco); a
   smaller tail would leave code 0 under R9's loop gain of 3. The
   phase-noise estimate counts the triode loading; at ss_hot it finds none
@@ -311,20 +321,18 @@ whole sweep takes about 8.5 ms.
   (bankalone, tt); the coverage rows it served are met.
 - The fill's capacitance is not flat within 5% over the swing (R1; first
   circuit): its large-signal value is in the model's C_core.
-- The frequency windows of dco, bracket and pushing read code 127 1.1 MHz
-  (tt) to 1.9 MHz (ss_hot) above a 110 ns run (doc/runs/durations/): the
-  switched-out units' nodes settle under swing over about 0.3 us. The
-  typical_code127 figure is that much optimistic.
-- The wake tail (VBP and VBC relaxing with about 45 ns after EN) is
-  explained, not shortened (design notes, sleep and wake 11).
-- CI's budget (D14): 21,907 s of processor time summed over every process of the clean-clone CI run on 7145bdb and 63 minutes of wall time on 8 cores (doc/runs/ci/record_7145bdb.txt; run folders sum 21,647 s), against 12,000 s of simulation and 30
-  minutes on 8 cores: not met.
+- The frequency windows read code 127 about 2 MHz above a 110 ns run (the
+  switched-out units' nodes settle under swing over about 0.3 us), and the
+  5 ps step reads 0.5 to 1.0 MHz low (design notes, run lengths for two
+  cores).
+- CI's aim of 9,000 s: the clean-clone run on c45a001 took 11,054 s of
+  processor time and 30 minutes on 8 cores (doc/runs/ci/record_c45a001.txt):
+  within the 12,000 s budget, over the aim.
 - The phase noise is an estimate from .noise at the operating point and a
   quasi-static tail term (ngspice has no periodic noise analysis).
 - Not run: the self-test logic against the transistor DCO in one
   simulation (the logic's bench runs around the model's curve); `make
   review` and `make codestep` on the present design (code-step settling
-  was last recorded before the sleep gating, 68.3 ns worst); the start-up
-  plot's record (doc/img/dsh_startup.png is the previous core's; the
-  present core's first microsecond is the wake record, above); the whole CI
-  on a 2-core machine.
+  was last recorded before the sleep gating, 68.3 ns worst); `make
+  crossings`, `make settle` and R9's loop gain on the 16/1 tail; settled
+  pushing on the 16/1 tail; the whole CI on a 2-core machine.

@@ -841,13 +841,15 @@ longer run (doc/runs/durations/profile_step.txt unless named):
    bracket.f_code127_ghz), pushing (pushing.mhz_per_v) or model_agreement
    (model.freq_err_pct) to read a figure that another bench prints, which
    the lock's figure names decide.
-11. Per-run costs on this revision (user seconds, one bench at one corner,
-    the machine shared with 4 to 7 other simulations): dco at tt 64 s at 8
-    ps (three codes; 516 to 575 s a corner on 7145bdb); bracket at ss_hot,
-    1.62 V, 125 C 37 s at 8 ps (198 to 284); the model at tt 262 s and at
-    ss_hot 303 s (659 to 752); prescale at ss_cold 296 s at 8 ps (535 to
-    669); restorer_startup at tt 85 s at 8 ps (633 to 700 for both codes at
-    3 ps). CI's record (doc/runs/ci/) gives the whole run's figures.
+11. **Result** (.ci/run on a clean clone of c45a001, 8 cores; doc/runs/ci/
+    record_c45a001.txt): 11,054 s of processor time and 30 minutes of wall
+    time, SIGNOFF PASS on both configurations, 5 of 5 faults caught. Run
+    folders by bench (seconds summed): monotonic 1871 (84 runs), prescale
+    1802, startup 1169, model 1085, bracket 788, faults 769, pushing 656,
+    bankmm 625, bankstep 618, cml_block 527, sleep 346, dco 338, testpath
+    182, flow 142, selftest 56. The 9,000 s aim is not met: prescale (8
+    DIV16 periods at two codes and four corners) and the 84 monotonic
+    runs are the largest items left.
 
 ## Pushing by path (D20)
 
