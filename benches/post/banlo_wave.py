@@ -255,39 +255,41 @@ def _need_env(name):
     return val
 
 
-def _param(path, name):
-    """A number the deck wrote as `name = value` into params file `path`."""
+def _param_fields(path, name):
+    """The fields after `name =` on the first line of params file `path`
+    that starts with `name`."""
     if not os.path.isfile(path):
         raise MeasureError(f"missing parameter file {path}")
     with open(path) as fh:
         for line in fh:
             parts = line.replace("=", " ").split()
-            if len(parts) == 2 and parts[0] == name:
-                try:
-                    return float(parts[1])
-                except ValueError:
-                    raise MeasureError(f"{path}: {name} is not a number") from None
+            if parts and parts[0] == name:
+                return parts[1:]
     raise MeasureError(f"{path}: no value for {name}")
+
+
+def _param(path, name):
+    """A number the deck wrote as `name = value` into params file `path`."""
+    fields = _param_fields(path, name)
+    if len(fields) != 1:
+        raise MeasureError(f"{path}: {name} is not one number")
+    try:
+        return float(fields[0])
+    except ValueError:
+        raise MeasureError(f"{path}: {name} is not a number") from None
 
 
 def _codes(path):
     """The codes a start-up deck ran, written as `codes = C [C ...]` into
     params file `path`: distinct whole numbers from 0 to 127, in order."""
-    if not os.path.isfile(path):
-        raise MeasureError(f"missing parameter file {path}")
-    with open(path) as fh:
-        for line in fh:
-            parts = line.replace("=", " ").split()
-            if parts and parts[0] == "codes":
-                try:
-                    codes = [int(p) for p in parts[1:]]
-                except ValueError:
-                    raise MeasureError(f"{path}: codes are not whole numbers") from None
-                if not codes or len(set(codes)) != len(codes) or \
-                        any(not 0 <= c <= 127 for c in codes):
-                    raise MeasureError(f"{path}: codes {parts[1:]} are not distinct codes 0-127")
-                return tuple(f"code{c}" for c in codes)
-    raise MeasureError(f"{path}: no value for codes")
+    fields = _param_fields(path, "codes")
+    try:
+        codes = [int(p) for p in fields]
+    except ValueError:
+        raise MeasureError(f"{path}: codes are not whole numbers") from None
+    if not codes or len(set(codes)) != len(codes) or any(not 0 <= c <= 127 for c in codes):
+        raise MeasureError(f"{path}: codes {fields} are not distinct codes 0-127")
+    return tuple(f"code{c}" for c in codes)
 
 
 def main(argv):

@@ -841,7 +841,15 @@ longer run (doc/runs/durations/profile_step.txt unless named):
    bracket.f_code127_ghz), pushing (pushing.mhz_per_v) or model_agreement
    (model.freq_err_pct) to read a figure that another bench prints, which
    the lock's figure names decide.
-11. **Result** (.ci/run on a clean clone of c45a001, 8 cores; doc/runs/ci/
+11. **Two deck-reading failures while cutting.** (a) The start-up deck
+    wrote `"codes = 0 127"` with its quotes (ngspice's echo of a list
+    variable inside a quoted string), and the post script failed with "no
+    value for codes" at ss_hot. Fix: the line is echoed unquoted. (b) At
+    maxstep 8 ps ngspice wrote prescale's stop time twice, and the reader
+    failed with "time does not rise". Fix: the reader drops a last point at
+    the time of the one before it (a repeated time anywhere else still
+    fails; unit tests both ways); prescale went back to 5 ps regardless.
+12. **Result** (.ci/run on a clean clone of c45a001, 8 cores; doc/runs/ci/
     record_c45a001.txt): 11,054 s of processor time and 30 minutes of wall
     time, SIGNOFF PASS on both configurations, 5 of 5 faults caught. Run
     folders by bench (seconds summed): monotonic 1871 (84 runs), prescale
