@@ -42,15 +42,19 @@ test: unit
 bank:
 	$(PYTHON) tools/gen_bank.py
 
-# The drawn bank: layout/banlo_bank.py writes build/gds/banlo_bank.gds (never
-# committed); `make png` redraws doc/img/banlo_bank.png from it with
-# layout/render.py. Both need the Python with the klayout module ($PYTHON_EXE).
+# The drawn blocks: layout/banlo_bank.py and layout/banlo_core.py write
+# build/gds/banlo_bank.gds and build/gds/banlo_core.gds (never committed);
+# `make png` redraws doc/img/banlo_bank.png and doc/img/banlo_core.png from
+# them with layout/render.py. All need the Python with the klayout module
+# ($PYTHON_EXE).
 .PHONY: layout png
 layout:
 	$${PYTHON_EXE:-python3} layout/banlo_bank.py
+	$${PYTHON_EXE:-python3} layout/banlo_core.py
 
 png: layout
-	$${PYTHON_EXE:-python3} layout/render.py
+	$${PYTHON_EXE:-python3} layout/render.py build/gds/banlo_bank.gds doc/img/banlo_bank.png
+	$${PYTHON_EXE:-python3} layout/render.py build/gds/banlo_core.gds doc/img/banlo_core.png
 
 # The design review's runs and the blocks' own benches, which no row uses,
 # at every corner; outputs land in doc/runs/review/.

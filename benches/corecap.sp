@@ -17,7 +17,8 @@ corecap: the core's admittance at its operating point, and its small-signal loop
 .include $ROOT/benches/lib/banlo_top.spice
 XB2 VDD VSS IB2 VDD VBP2 VBC2 VBN2 VOFF2 VKP2 VCMB2 banlo_bias
 IREF2 VDD IB2 50u
-XC2 VDD VSS P2 N2 CT2 VBP2 VBC2 VDD banlo_core
+XF2 VDD VSS VBP2 VBC2 VDD VBPF2 VBCF2 banlo_tailfilter
+XC2 VDD VSS P2 N2 CT2 VBPF2 VBCF2 VDD banlo_core
 LT1 CT2 P2 1m
 LT2 CT2 N2 1m
 IAC2 P2 N2 dc 0 ac 1

@@ -55,7 +55,7 @@ sleep: whole DCO asleep (EN low), supply current beyond the reference, and each 
 .include $ROOT/benches/lib/banlo_tank.spice
 .include $ROOT/benches/lib/cml_latch_load.spice
 * the inductor half of benches/lib/banlo_top.spice (no current in sleep)
-.param lh=5.33n
+.param lh=5.82n
 * the state: TEST level (0/1) and every D pin's level (0: code 0, 1: code 127)
 .param test=0 dall=0
 .include $ROOT/cells/banlo_dco.spice
@@ -102,7 +102,9 @@ VSREF VDDC VDD_REF 0
 IREFC VDD_REF CIBIAS 50u
 RREFC VDD_REF CIBIAS 1meg
 XCBIAS VDD_BIAS VSS CIBIAS EN CVBP CVBC CVBN CVOFF CVKP CVCMB banlo_bias
-XCCORE VDD_CORE VSS CTP CTN CCT CVBP CVBC EN banlo_core
+* the tail filter on the core's sense source, as it was inside the core
+XCFILT VDD_CORE VSS CVBP CVBC EN CVBPF CVBCF banlo_tailfilter
+XCCORE VDD_CORE VSS CTP CTN CCT CVBPF CVBCF EN banlo_core
 XCDRV VDD_DRV VSS EN D0 D1 D2 D3 D4 D5 D6 CON0 CON1 CON2 CON3 CON4 CON5 CON6 banlo_drivers
 XCBANK CTP CTN CON0 CON1 CON2 CON3 CON4 CON5 CON6 VSS CVOFF CVKP banlo_bank
 XCCML VDD_CML VSS CTP CTN COUTP COUTN CVBN CVCMB banlo_cml

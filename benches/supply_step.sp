@@ -44,10 +44,10 @@ let k = 0
 * run 1: the supply held
 reset
 * reset drops the save list: name the vectors again
-save v(TP) v(TN) v(VDD) v(xdut.xcore.vbpf)
+save v(TP) v(TN) v(VDD) v(xdut.vbpf)
 tran 3p 40n 0 3p
 let vd = v(TP)-v(TN)
-let vsg = v(VDD)-v(xdut.xcore.vbpf)
+let vsg = v(VDD)-v(xdut.vbpf)
 meas tran vdd0 avg v(VDD) from=5n to=9n
 let vafter = vdd0 + $vstep
 set v0 = "$&vdd0"
@@ -72,10 +72,10 @@ end
 setplot const
 alter @vdd[pwl] = [ 0 $v0 10n $v0 11n $v1 ]
 alter @vddl[pwl] = [ 0 $v0 10n $v0 11n $v1 ]
-save v(TP) v(TN) v(VDD) v(xdut.xcore.vbpf)
+save v(TP) v(TN) v(VDD) v(xdut.vbpf)
 tran 3p 40n 0 3p
 let vd = v(TP)-v(TN)
-let vsg = v(VDD)-v(xdut.xcore.vbpf)
+let vsg = v(VDD)-v(xdut.vbpf)
 meas tran vdd1 avg v(VDD) from=30n to=40n
 let dvdd = (vdd1-$v0)*1e3
 echo "vdd_before_v = $v0"

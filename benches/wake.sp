@@ -33,7 +33,7 @@ wake: the first microsecond after EN, code 127, TEST high: frequency, swing and 
 .include $ROOT/benches/lib/seed_from_noise.ctl
 reset
 * reset drops the save list: name the vectors again
-save v(TP) v(TN) v(CT) v(xdut.voff) v(xdut.vkp) v(xdut.vbp) v(xdut.vbc) v(xdut.xbank.xb6u0_a) v(xdut.xcore.vbpf) v(xdut.xcore.vbcf)
+save v(TP) v(TN) v(CT) v(xdut.voff) v(xdut.vkp) v(xdut.vbp) v(xdut.vbc) v(xdut.xbank.xb6u0_a) v(xdut.vbpf) v(xdut.vbcf)
 tran 5p 1005n 0 5p
 let vd = v(TP)-v(TN)
 let va = v(xdut.xbank.xb6u0_a)
@@ -90,8 +90,8 @@ while i < const.nw
   meas tran xvbc find v(xdut.vbc) at=$&tm
   meas tran xct find v(CT) at=$&tm
   meas tran xva find va at=$&tm
-  meas tran xvbpf find v(xdut.xcore.vbpf) at=$&tm
-  meas tran xvbcf find v(xdut.xcore.vbcf) at=$&tm
+  meas tran xvbpf find v(xdut.vbpf) at=$&tm
+  meas tran xvbcf find v(xdut.vbcf) at=$&tm
   let tw = const.ws[i]
   * a window in the first 20 ns may hold too few clean crossings while the
   * tank is still growing from its seed: it prints f_mhz = -1 (counted as

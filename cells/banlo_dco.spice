@@ -12,7 +12,8 @@
 * Wires the blocks; no device of its own.
 .subckt banlo_dco VDD VSS IBIAS EN TEST D0 D1 D2 D3 D4 D5 D6 TP TN CT OUTP OUTN DIV16
 XBIAS VDD VSS IBIAS EN VBP VBC VBN VOFF VKP VCMB banlo_bias   $ every bias from IBIAS, switched off with EN low
-XCORE VDD VSS TP TN CT VBP VBC EN banlo_core   $ cross-coupled pair, tail and fill on the tank
+XFILT VDD VSS VBP VBC EN VBPF VBCF banlo_tailfilter   $ low-pass on the tail gates, bypassed on wake
+XCORE VDD VSS TP TN CT VBPF VBCF EN banlo_core   $ cross-coupled pair, tail, fill and straps on the tank
 XDRV VDD VSS EN D0 D1 D2 D3 D4 D5 D6 ON0 ON1 ON2 ON3 ON4 ON5 ON6 banlo_drivers   $ ON_i = not (D_i and EN)
 XBANK TP TN ON0 ON1 ON2 ON3 ON4 ON5 ON6 VSS VOFF VKP banlo_bank   $ 127 switched units on TP and TN
 XCML VDD VSS TP TN OUTP OUTN VBN VCMB banlo_cml   $ mission output to the PLL divider

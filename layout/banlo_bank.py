@@ -59,21 +59,8 @@ spare take the two squares next to it).
 import os
 import sys
 
-try:
-    import klayout.db as db
-except ImportError:     # the floor plan (assignment) is read without it by the tests
-    db = None
-
-# ---- kit layers (sky130A.lyp / .map): (layer, datatype)
-L = {
-    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
-    "licon": (66, 44), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20),
-    "via": (68, 44), "met2": (69, 20), "via2": (69, 44), "met3": (70, 20),
-    "via3": (70, 44), "met4": (71, 20), "capm": (89, 44), "nsdm": (93, 44),
-    "psdm": (94, 20), "npc": (95, 20),
-}
-LABEL = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
-PIN = {"met1": (68, 16), "met2": (69, 16), "met3": (70, 16), "met4": (71, 16)}
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from kit import L, LABEL, PIN, Drawer, db, um   # noqa: E402  (the kit's layers, shared)
 
 # ---- site geometry (um); the reason for each value beside it
 CU = 1.25           # MIM side: C_u 3.92 fF (the schematic's size)
@@ -110,26 +97,6 @@ X_LAND = 1.40              # landing x (A side; B at SX - X_LAND): beside the NM
 XC = SX / 2                # site centre line
 X_TP = X_LAND              # TP cap centre: its via3 straight over the A landing
 X_TN = SX - X_LAND         # TN cap centre: its via3 straight under the B landing
-
-
-def um(v):
-    return int(round(v * 1000))
-
-
-class Drawer:
-    def __init__(self, layout, cell):
-        self.ly, self.cell = layout, cell
-        self.idx = {k: layout.layer(*v) for k, v in L.items()}
-
-    def box(self, lay, x1, y1, x2, y2):
-        self.cell.shapes(self.idx[lay]).insert(
-            db.Box(um(min(x1, x2)), um(min(y1, y2)), um(max(x1, x2)), um(max(y1, y2))))
-
-    def poly(self, lay, pts):
-        self.cell.shapes(self.idx[lay]).insert(db.Polygon([db.Point(um(x), um(y)) for x, y in pts]))
-
-    def sq(self, lay, cx, cy, s):
-        self.box(lay, cx - s / 2, cy - s / 2, cx + s / 2, cy + s / 2)
 
 
 def mirror_pair(d, fn):

@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
-"""Render the drawn bank to doc/img/banlo_bank.png (a generated file).
+"""Render a drawn block to a PNG (doc/img/banlo_bank.png, doc/img/banlo_core.png:
+generated files).
 
-Run with the Python that has the klayout module, after layout/banlo_bank.py:
+Run with the Python that has the klayout module, after make layout:
     $PYTHON_EXE layout/render.py [IN.gds] [OUT.png]
 Uses the kit's layer colours (sky130A.lyp); klayout.lay draws without a
 display. The PNG is committed beside this generator; the GDS is not.
