@@ -10,7 +10,7 @@ admittance has no imaginary part:
 C is the mean of the two sides' capacitance (the sides differ by a few fF;
 the differential mode sees their mean to first order):
 
-    C_side(code) = C_bank,side(code) + C_loads,side + C_wire,side + C_core
+    C_side(code) = C_bank,side(code) + C_loads,side + C_core
 
     C_bank,side(code) = C_bank,side(127) + sum over bits i with D_i = 0 of dC_i,side
                         + dC_swing,side(code)
@@ -25,16 +25,16 @@ the differential mode sees their mean to first order):
                        (the code is the number of units out)
     C_loads,side      = the CML's and the restorers' input capacitance in the
                         row's TEST state, from their .ac at 2.44 GHz (R8)
-    C_wire,side       = the estimated wire load on the tank straps
     C_core            = the core's large-signal effective capacitance a side
-                        (pair and thin-oxide fill over the swing), from core
-                        runs with a known capacitance at the bank's values of
-                        codes 0 and 127 (the loads in place as transistors,
-                        so that the swing is the macro's). It moves with the
-                        swing, so it is taken as a straight line in the load
-                        capacitance between the two runs; it also carries
-                        whatever the loads' capacitance over the swing adds
-                        to their .ac value.
+                        (pair and thin-oxide fill over the swing; with the
+                        core's extraction, its drawn TP and TN straps too),
+                        from core runs with a known capacitance at the bank's
+                        values of codes 0 and 127 (the loads in place as
+                        transistors, so that the swing is the macro's). It
+                        moves with the swing, so it is taken as a straight
+                        line in the load capacitance between the two runs; it
+                        also carries whatever the loads' capacitance over the
+                        swing adds to their .ac value.
 
 R_s = 2 pi 2.44 GHz L_half / Q_L with Q_L = 10 (the bench inductor's model).
 Every capacitance here is in farads, every frequency in hertz.
@@ -89,7 +89,6 @@ class Side:
     bank_c127: float                  # C_bank(127), .ac: every unit out
     bank_dc: List[float]              # dC_i, .ac: bit i switched in, LSB first
     loads_c: float                    # CML and restorers, row's TEST state
-    wire_c: float                     # estimated wire load
     bank_swing: Tuple[float, float] = (0.0, 0.0)   # dC_swing at codes 0 and 127
 
     def bank_small_signal(self, code):
@@ -100,7 +99,7 @@ class Side:
 
     def load(self, code):
         """Everything on the side but the core."""
-        return self.bank(code) + self.loads_c + self.wire_c
+        return self.bank(code) + self.loads_c
 
 
 @dataclass
@@ -147,13 +146,13 @@ class Model:
         return np.array([self.frequency(c) for c in CODES])
 
 
-def core_point(l_half, f_run, known_c_mean, wire_c_mean, q=Q_INDUCTOR):
+def core_point(l_half, f_run, known_c_mean, q=Q_INDUCTOR):
     """One core run: the core's C a side from its frequency with a known
-    capacitance on each side. The core cell carries the wire load's
-    estimate, which the model counts apart: C_core = C_tank - C_known - C_wire.
+    capacitance on each side, C_core = C_tank - C_known. Whatever the core
+    cell carries (its straps, once drawn and extracted) is the core's.
     Returns (the load the core saw, not counting the core; C_core)."""
     c_tank = float(tank_capacitance(l_half, f_run, series_loss(l_half, q)))
-    return known_c_mean + wire_c_mean, c_tank - known_c_mean - wire_c_mean
+    return known_c_mean, c_tank - known_c_mean
 
 
 def steps(curve):

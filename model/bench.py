@@ -90,15 +90,12 @@ def env(name):
 def build(workdir, header, netlist, report=pr, large_signal=True):
     """The block runs and the model at this corner (TEST low)."""
     l_half = blocks.harness_lh()
-    wire = blocks.wire_loads(netlist)
     bank_r = blocks.bank(workdir, header, netlist)
     loads_r = blocks.loads(workdir, header, netlist, test=0)
-    tp, tn, core_c, runs = blocks.characterise(workdir, header, netlist, l_half, wire,
+    tp, tn, core_c, runs = blocks.characterise(workdir, header, netlist, l_half,
                                                bank_r, loads_r, test=0,
                                                large_signal=large_signal)
     report("l_half_nh", l_half * 1e9)
-    report("c_wire_p_ff", wire[0] * 1e15)
-    report("c_wire_n_ff", wire[1] * 1e15)
     report("c_loads_p_ff", tp.loads_c * 1e15)
     report("c_loads_n_ff", tn.loads_c * 1e15)
     report("c_bank127_p_ff", tp.bank_c127 * 1e15)
@@ -135,7 +132,8 @@ def main():
     iref_lo = blocks.IREF_UA * (1 - IREF_STEP)
     iref_hi = blocks.IREF_UA * (1 + IREF_STEP)
     iref_runs = ((TAIL_CODE, iref_lo), (TAIL_CODE, iref_hi)) if with_pn else ()
-    whole = blocks.whole(workdir, header, netlist, AGREEMENT_CODES, iref_runs=iref_runs)
+    whole = blocks.whole(workdir, header, netlist, AGREEMENT_CODES, iref_runs=iref_runs,
+                         l_half=model.l_half)
     worst = worst_row = worst_unfit = worst_variant = 0.0
     for c in AGREEMENT_CODES:
         err = (curve[c] - whole[c]["f"]) / whole[c]["f"] * 100

@@ -12,33 +12,16 @@ from .banlo_model import Side, CoreCapacitance, Model, core_point, bits_in
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 
-def harness_lh(root=ROOT):
-    """L_half of the bench inductor, from the whole-circuit harness."""
-    with open(os.path.join(root, "benches", "lib", "banlo_top.spice")) as f:
-        text = f.read()
+def harness_lh(root=ROOT, text=None):
+    """L_half of the bench inductor, from the whole-circuit harness (or
+    from its text)."""
+    if text is None:
+        with open(os.path.join(root, "benches", "lib", "banlo_top.spice")) as f:
+            text = f.read()
     m = re.search(r"^\.param\s+lh\s*=\s*([0-9.eE+-]+)n\s*$", text, re.M)
     if not m:
         raise ngspice.SimulationError("no '.param lh=...n' in the harness")
     return float(m.group(1)) * 1e-9
-
-
-_SI = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "a": 1e-18}
-
-
-def wire_loads(netlist):
-    """The estimated wire load a side, CWP and CWN in banlo_core."""
-    with open(netlist) as f:
-        text = f.read()
-    m = re.search(r"^\.subckt\s+banlo_core\b(.*?)^\.ends", text, re.M | re.S | re.I)
-    if not m:
-        raise ngspice.SimulationError("banlo_core is not in the netlist")
-    found = {}
-    for name in ("CWP", "CWN"):
-        w = re.search(r"^%s\s+\S+\s+\S+\s+([0-9.]+)([fpnua])\s*$" % name, m.group(1), re.M | re.I)
-        if not w:
-            raise ngspice.SimulationError("no %s in banlo_core" % name)
-        found[name] = float(w.group(1)) * _SI[w.group(2).lower()]
-    return found["CWP"], found["CWN"]
 
 
 def _fields(header, netlist, **more):
@@ -123,15 +106,21 @@ def run_tag(code, iref_ua):
     return "%di%g" % (code, iref_ua)
 
 
-def whole(workdir, header, netlist, codes=(0, 64, 127), iref_runs=()):
+def whole(workdir, header, netlist, codes=(0, 64, 127), iref_runs=(), l_half=None):
     """The whole circuit on transistors: frequency (Hz), swing (V pp) and
     the core's tail current (A) at each code with the 50 uA reference, and
     at each (code, iref_ua) of iref_runs. Returns {key: figures}: the int
-    code for a 50 uA run, else run_tag(code, iref_ua)."""
+    code for a 50 uA run, else run_tag(code, iref_ua). With l_half, the
+    harness read here must hold the inductor that the model's core runs
+    took (the harness is read from the project when each runs)."""
     with open(os.path.join(ROOT, "benches", "lib", "seed_from_noise.ctl")) as f:
         seedctl = f.read()
     with open(os.path.join(ROOT, "benches", "lib", "banlo_top.spice")) as f:
         harness = f.read()
+    if l_half is not None and abs(harness_lh(text=harness) / l_half - 1) > 1e-9:
+        raise ngspice.SimulationError(
+            "the harness's inductor is %.4g nH, the core runs took %.4g nH: the harness "
+            "changed during the run" % (harness_lh(text=harness) * 1e9, l_half * 1e9))
     with open(os.path.join(ngspice.DECKS, "whole_run.inc")) as f:
         one_run = f.read()
     harness = harness.replace("$ROOT", ROOT)
@@ -177,7 +166,7 @@ def bank_large_signal(workdir, header, netlist, code, f, amp):
             {s: r["bank_g_%s_us" % s] * 1e-6 for s in ("p", "n")})
 
 
-def characterise(workdir, header, netlist, l_half, wire, bank_r, loads_r, test=0,
+def characterise(workdir, header, netlist, l_half, bank_r, loads_r, test=0,
                  codes=(0, 127), large_signal=True):
     """At each code: a core run on the bank's .ac values with the loads in
     place, the bank driven at that run's swing, and a second core run on
@@ -198,17 +187,17 @@ def characterise(workdir, header, netlist, l_half, wire, bank_r, loads_r, test=0
             f, vpp = core(workdir, header, netlist, l_half, c_ls, g_ls, test, "code%d" % code)
         else:
             c_ls, g_ls, f, vpp = c_ss, g_ss, f1, vpp1
-        # the loads' .ac capacitance and the wire are counted apart from the core
+        # the loads' .ac capacitance is counted apart from the core
         counted = 0.5 * (c_ls["p"] + c_ls["n"] + loads_r["p"]["c"] + loads_r["n"]["c"])
-        load, c_core = core_point(l_half, f, counted, 0.5 * (wire[0] + wire[1]))
+        load, c_core = core_point(l_half, f, counted)
         cc.points.append((load, c_core))
         runs[code] = {"f_ac": f1, "vpp_ac": vpp1, "c_ac": c_ss, "vpp": vpp, "c_core": c_core,
                       "swing": {s: c_ls[s] - c_ss[s] for s in ("p", "n")}}
     if tuple(codes) != (0, 127):
         raise ValueError("the model's straight lines run from code 0 to 127")
-    tp, tn = [Side(bank_r[s]["c127"], bank_r[s]["dc"], loads_r[s]["c"], w,
+    tp, tn = [Side(bank_r[s]["c127"], bank_r[s]["dc"], loads_r[s]["c"],
                    (runs[0]["swing"][s], runs[127]["swing"][s]))
-              for s, w in (("p", wire[0]), ("n", wire[1]))]
+              for s in ("p", "n")]
     return tp, tn, cc, runs
 
 
@@ -216,9 +205,8 @@ def small_signal_variant(model, runs):
     """The same model without the bank's swing term, its core line taken
     from the first core run of each code (as the monotonic bench takes it)."""
     cc = CoreCapacitance()
-    wire = 0.5 * (model.tp.wire_c + model.tn.wire_c)
     for code, r in runs.items():
         counted = 0.5 * (r["c_ac"]["p"] + r["c_ac"]["n"] + model.tp.loads_c + model.tn.loads_c)
-        cc.points.append(core_point(model.l_half, r["f_ac"], counted, wire))
-    sides = [Side(s.bank_c127, s.bank_dc, s.loads_c, s.wire_c) for s in (model.tp, model.tn)]
+        cc.points.append(core_point(model.l_half, r["f_ac"], counted))
+    sides = [Side(s.bank_c127, s.bank_dc, s.loads_c) for s in (model.tp, model.tn)]
     return Model(model.l_half, sides[0], sides[1], cc)

@@ -14,10 +14,12 @@ Its inputs, at one corner and the code nearest 2.44 GHz:
   contribution at f0; F is the total over the part from the tank's loss
   alone (inductor series resistances, bank and its drivers, the fill, the
   loads: CML buffer, restorers, prescaler, dummy, the divider's latch pair).
-  Everything else (the pair, the tail, the bias, the bench's control
-  resistors and any device not named here) counts as active, which can only
-  raise F. The input-referred density inoise is the noise current across
-  the tank.
+  Everything else (the pair, the tail, the bias and the tail gates' filter,
+  the bench's control resistors and any device not named here) counts as
+  active, which can only raise F. The core's devices are classed by their
+  terminals in the core's own netlist (core_classes), which reads its
+  schematic and its flat extraction alike. The input-referred density
+  inoise is the noise current across the tank.
 - G_tank and the loaded Q: .ac of the same circuit gives the differential
   admittance Yw of everything on the tank; a second circuit in the same deck,
   the core alone on its own bias with bench bias tees (as benches/corecap.sp),
@@ -86,7 +88,8 @@ Every figure here is an estimate and is labelled so.
 
 The tail current i_tail_a is the one the caller reads from the transient
 (its mean under oscillation); the balanced operating point's tail current is
-measured here as well and returned (i_tail_op_a) for comparison.
+measured here as well, where it leaves CT (tail_currents_op), and returned
+(i_tail_op_a) for comparison.
 
 Any failed, missing or garbled simulation output raises SimulationError.
 """
@@ -111,6 +114,9 @@ OFFSET_HZ = 1e6
 AC_SPAN = 1e-3
 # the device contributions must add up to ngspice's total within this
 SUM_TOLERANCE = 0.01
+# the whole DCO's and the core-alone circuit's tail currents at the
+# operating point (the same bias, filter and core) agree within this
+TAIL_OP_TOLERANCE = 0.02
 # the level of a reference-noise term that the datasheet sizes IBIAS's
 # noise density for: 10 dB under the phase-noise row's -105 dBc/Hz
 REF_TERM_DBC_HZ = -115.0
@@ -120,19 +126,26 @@ TANK_CLASSES = (
     ("inductor", ("xind.",)),
     ("bank", ("xdut.xbank.", "xdut.xdrv.", "rd0", "rd1", "rd2", "rd3", "rd4",
               "rd5", "rd6")),
-    ("fill", ("xdut.xcore.xfp.", "xdut.xcore.xfn.")),
     ("loads", ("xdut.xcml.", "xdut.xrsp.", "xdut.xrsn.", "xdut.xdiv.",
                "xdut.xdum.", "xload.")),
 )
-# Active: named for the report; anything unnamed is active too.
+# Active: named for the report; anything unnamed is active too. The tail
+# gates' filter (banlo_tailfilter, xdut.xfilt) counts with the bias: it
+# carries the bias block's VBP and VBC to the tail, and its noise reaches
+# the tank the way theirs does, through the tail's gates.
 ACTIVE_CLASSES = (
-    ("pair", ("xdut.xcore.xm1.", "xdut.xcore.xm2.")),
-    ("tail", ("xdut.xcore.xmt.", "xdut.xcore.xmc.", "xdut.xcore.xms.",
-              "xdut.xcore.xmip.", "xdut.xcore.xmin.", "xdut.xcore.xdc1.")),
-    ("bias", ("xdut.xbias.", "rref", "ren", "rtest")),
+    ("bias", ("xdut.xbias.", "xdut.xfilt.", "rref", "ren", "rtest")),
 )
+# The core's devices (instance path CORE_PATH) are classed from the core's
+# own netlist by their terminals (core_classes), so that one rule serves
+# its schematic and its flat extraction, whose devices are renumbered, one
+# instance a finger: pair and tail are active, the fill is the tank's loss.
+CORE_PATH = "xdut.xcore."
+CORE_CELL = "banlo_core"
+CORE_TANK = ("fill",)
+CORE_ACTIVE = ("pair", "tail")
 # The core-alone circuit of the deck: it must add nothing to v(TP,TN).
-REPLICA = ("xb2.", "xc2.", "rref2", "iac2", "lt1", "lt2", "iref2")
+REPLICA = ("xb2.", "xf2.", "xc2.", "rref2", "iac2", "lt1", "lt2", "iref2")
 
 
 # ---------------------------------------------------------------- equations
@@ -326,6 +339,116 @@ def read_ascii_raw(path, plotname):
     return data
 
 
+# ---------------------------------------------------------- core classes
+
+def _netlist_lines(text):
+    """A netlist's element lines: continuations joined, comments dropped."""
+    lines = []
+    for raw in text.splitlines():
+        line = re.sub(r"\s[$;].*$", "", raw).strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not lines:
+                raise SimulationError("netlist: a continuation line with nothing before it")
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
+def _side(net):
+    """'TP' or 'TN' for a tank node (or a piece of one, TP__1, as an RC
+    extraction names them), else None."""
+    base = net.upper().split("__")[0]
+    return base if base in ("TP", "TN") else None
+
+
+def core_classes(netlist):
+    """Each device of banlo_core, as the netlist file defines it (its first
+    definition, the one ngspice keeps: signoff puts an extracted cell before
+    any schematic), classed by its terminals: {instance name, lower case:
+    class}. The same rule reads the schematic and the flat extraction:
+      pair  an nfet with a diffusion (drain or source, which an extraction
+            may swap) on TP or TN and its gate on the other side;
+      fill  a pfet with its gate on TP or TN (the accumulation capacitors);
+      tail  everything else in the core: the tail and its cascode, the
+            enable switch and its inverter, CT's decoupling, and any
+            resistor or capacitor that an extraction adds.
+    A transistor needs its four terminals; the core must hold a pair device
+    on each side, a fill device and a tail transistor. Anything else raises
+    SimulationError. Only the kit's devices and plain elements are read: an
+    instance of another subcircuit would hide its devices from the classes."""
+    with open(netlist, errors="replace") as fh:
+        lines = _netlist_lines(fh.read())
+    start = None
+    for k, line in enumerate(lines):
+        words = line.split()
+        if words[0].lower() == ".subckt" and len(words) > 1 and words[1].lower() == CORE_CELL:
+            start = k
+            break
+    if start is None:
+        raise SimulationError(f"{netlist}: no subcircuit {CORE_CELL}")
+    ports = [w for w in lines[start].split()[2:] if "=" not in w]
+    if not {"TP", "TN"} <= {p.upper() for p in ports}:
+        raise SimulationError(f"{netlist}: {CORE_CELL} has no port TP or TN ({' '.join(ports)})")
+    classes = {}
+    pair_sides = set()
+    tail_fets = 0
+    for line in lines[start + 1:]:
+        words = line.split()
+        head = words[0].lower()
+        if head == ".ends":
+            break
+        if head.startswith("."):
+            if head == ".subckt":
+                raise SimulationError(f"{netlist}: {CORE_CELL} has no .ends")
+            continue
+        name = head
+        fields = [w for w in words[1:] if "=" not in w]
+        if name[0] in "xm":
+            # nodes, then the model (a kit device's subcircuit for an x)
+            model = fields[-1].lower() if fields else ""
+            nodes = fields[:-1]
+            if name[0] == "x" and not model.startswith("sky130_fd_pr__"):
+                raise SimulationError(
+                    f"{netlist}: {CORE_CELL}'s {words[0]} is an instance of {model or 'nothing'}, "
+                    "no device of the kit: the core is read as a flat cell")
+        else:
+            model = ""
+            nodes = fields[:2]
+        fet = "nfet" if "nfet" in model else "pfet" if "pfet" in model else None
+        if (fet and len(nodes) != 4) or len(nodes) < 2:
+            raise SimulationError(
+                f"{netlist}: {CORE_CELL}'s {words[0]} has {len(nodes)} terminals "
+                f"({' '.join(nodes)}), not {4 if fet else 'two or more'}")
+        if name in classes:
+            raise SimulationError(f"{netlist}: {CORE_CELL} names {words[0]} twice")
+        cls = "tail"
+        if fet:
+            drain, gate, source = (_side(n) for n in nodes[:3])
+            if fet == "nfet" and gate:
+                on = {drain, source} - {None, gate}
+                if on:
+                    cls = "pair"
+                    pair_sides |= on
+            elif fet == "pfet" and gate:
+                cls = "fill"
+            tail_fets += cls == "tail"
+        classes[name] = cls
+    else:
+        raise SimulationError(f"{netlist}: {CORE_CELL} has no .ends")
+    if pair_sides != {"TP", "TN"}:
+        raise SimulationError(
+            f"{netlist}: {CORE_CELL} has no cross-coupled pair device on "
+            + " and ".join(sorted({"TP", "TN"} - pair_sides)))
+    if "fill" not in classes.values():
+        raise SimulationError(f"{netlist}: {CORE_CELL} has no fill device")
+    if not tail_fets:
+        raise SimulationError(f"{netlist}: {CORE_CELL} has no tail transistor")
+    return classes
+
+
 # ------------------------------------------------------------ noise shares
 
 def _device_path(name):
@@ -344,14 +467,17 @@ def _match(path, prefixes):
     return False
 
 
-def noise_shares(noise, f0_hz):
-    """Each device's noise at f0, in classes. Returns a dict with the total
-    output density squared (V^2/Hz), the input-referred density inoise
-    (A/sqrt Hz), the tank-loss and active parts and each class's share, and
-    F = total / tank loss. A device total is a vector onoise.<t>.<path> or
-    onoise_<t>.<path> that is no generator of another (generators add a
-    '.id', '_thermal' ... suffix); their squares must add up to ngspice's
-    onoise_spectrum."""
+def noise_shares(noise, f0_hz, core):
+    """Each device's noise at f0, in classes; core is core_classes() of the
+    netlist that ran. Returns a dict with the total output density squared
+    (V^2/Hz), the input-referred density inoise (A/sqrt Hz), the tank-loss
+    and active parts and each class's share, and F = total / tank loss. A
+    device total is a vector onoise.<t>.<path> or onoise_<t>.<path> that is
+    no generator of another (generators add a '.id', '_thermal' ...
+    suffix); their squares must add up to ngspice's onoise_spectrum. Under
+    the core (CORE_PATH) each contribution must name a device of core, and
+    each pair and fill device of core must have one: the netlist read is
+    the one that ran."""
     for need in ("frequency", "onoise_spectrum", "inoise_spectrum"):
         if need not in noise:
             raise SimulationError(f"noise: no {need} vector")
@@ -374,10 +500,12 @@ def noise_shares(noise, f0_hz):
     if not devices:
         raise SimulationError("noise: no device contributions (a save list drops them)")
     classes = {name: 0.0 for name, _ in TANK_CLASSES + ACTIVE_CLASSES}
+    classes.update({name: 0.0 for name in CORE_TANK + CORE_ACTIVE})
     classes["other"] = 0.0
     replica = 0.0
     tank = 0.0
     total = 0.0
+    seen = set()
     for n in devices:
         v = noise[n][0]
         if v < 0:
@@ -387,6 +515,17 @@ def noise_shares(noise, f0_hz):
         path = _device_path(n)
         if _match(path, REPLICA):
             replica += s
+            continue
+        if path.startswith(CORE_PATH):
+            inst = path[len(CORE_PATH):].split(".")[0]
+            if inst not in core:
+                raise SimulationError(
+                    f"noise: {n} names {CORE_PATH}{inst}, no device of the netlist's {CORE_CELL}")
+            seen.add(inst)
+            cname = core[inst]
+            classes[cname] += s
+            if cname in CORE_TANK:
+                tank += s
             continue
         for cname, prefixes in TANK_CLASSES:
             if _match(path, prefixes):
@@ -400,6 +539,13 @@ def noise_shares(noise, f0_hz):
                     break
             else:
                 classes["other"] += s
+    silent = sorted(i for i, c in core.items() if c in ("pair", "fill") and i not in seen)
+    if silent:
+        raise SimulationError(
+            f"noise: {CORE_CELL}'s " + ", ".join(silent[:5])
+            + " add nothing to the run (is the netlist read the one that ran?)")
+    if not any(core[i] == "tail" for i in seen):
+        raise SimulationError(f"noise: no contribution from {CORE_CELL}'s tail")
     onoise2 = onoise * onoise
     if abs(total / onoise2 - 1) > SUM_TOLERANCE:
         raise SimulationError(
@@ -452,6 +598,38 @@ def tank_from_ac(ac, f0_hz):
 
 
 # ------------------------------------------------------------------- runs
+
+def _op_value(op, names, what):
+    """One operating-point value under the first of its names present
+    (ngspice writes a saved branch current as i(NAME))."""
+    for n in names:
+        if n in op and op[n]:
+            return op[n][0]
+    raise SimulationError(f"op: no {what} ({' or '.join(names)})")
+
+
+def tail_currents_op(op):
+    """The two tails' currents at the operating point (A): the whole DCO's,
+    the inductor halves' branch currents out of CT (its only DC path), and
+    the core-alone circuit's, through VTS between its CT and the bias tees.
+    Read where the current leaves the core, so that no device of the core
+    is named (an extracted core's devices are renumbered, one a finger);
+    the two circuits are the same bias, filter and core, so they must agree
+    within TAIL_OP_TOLERANCE."""
+    halves = [_op_value(op, (f"i(l.xind.{h})", f"l.xind.{h}#branch"), "inductor current")
+              for h in ("l1", "l2")]
+    whole = abs(sum(halves))
+    alone = abs(_op_value(op, ("i(vts)", "vts#branch"), "core-alone tail current"))
+    if not (whole > 0 and alone > 0):
+        raise SimulationError(f"op: a tail current is zero (whole {whole}, alone {alone})")
+    if halves[0] * halves[1] <= 0:
+        raise SimulationError(f"op: the inductor halves carry {halves[0]} and {halves[1]} A "
+                              "out of CT: not a tail current")
+    if abs(whole / alone - 1) > TAIL_OP_TOLERANCE:
+        raise SimulationError(f"op: the two circuits' tails disagree: {whole:.5g} A in the "
+                              f"whole DCO, {alone:.5g} A in the core alone")
+    return whole, alone
+
 
 def _temp_k(header):
     """The corner's temperature: the header's .temp, which SIGNOFF_TEMP must
@@ -525,8 +703,9 @@ def estimate(workdir, header, netlist, root, code, f0_hz, vpp_diff, i_tail_a,
         if not (isinstance(v, (int, float)) and math.isfinite(v) and v > 0):
             raise ValueError(f"{name} must be finite and positive, got {v!r}")
     temp_k = _temp_k(header)
+    core = core_classes(netlist)
     noise, op, ac, tail = run_deck(workdir, header, netlist, root, code, f0_hz)
-    ns = noise_shares(noise, f0_hz)
+    ns = noise_shares(noise, f0_hz, core)
     tank = tank_from_ac(ac, f0_hz)
     # the noise's gain from ISEED to v(TP,TN) is the .ac's |Zw| at f0: a
     # check that the two files are one circuit's
@@ -535,10 +714,10 @@ def estimate(workdir, header, netlist, root, code, f0_hz, vpp_diff, i_tail_a,
     if abs(z_noise / z_ac - 1) > 0.01:
         raise SimulationError(
             f"noise and ac disagree on |Z| at f0: {z_noise:.4g} against {z_ac:.4g} ohm")
-    i_op = op.get("i(@m.xdut.xcore.xmc.msky130_fd_pr__pfet_01v8_lvt[id])")
+    i_op, i_alone = tail_currents_op(op)
     vcm = op.get("v(tp)")
-    if not i_op or not vcm or not abs(i_op[0]) > 0:
-        raise SimulationError("op: no tail current or tank voltage")
+    if not vcm:
+        raise SimulationError("op: no tank voltage")
     p_sig = p_sig_w(vpp_diff, tank["g_tank_s"])
     r_eff = r_eff_large_signal(vpp_diff, i_tail_a)
     q_eff, factor = derate_q(tank["q_loaded"], tank["r_p_ohm"], r_eff)
@@ -571,7 +750,8 @@ def estimate(workdir, header, netlist, root, code, f0_hz, vpp_diff, i_tail_a,
         "temp_k": temp_k,
         "vpp_diff": float(vpp_diff),
         "i_tail_a": float(i_tail_a),
-        "i_tail_op_a": abs(i_op[0]),
+        "i_tail_op_a": i_op,
+        "i_tail_alone_op_a": i_alone,
         "vcm_v": vcm[0],
         "with_tail": with_tail,
         "pn_dbc_hz": power_sum_dbc(leeson, l_tail) if with_tail else None,

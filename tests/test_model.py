@@ -52,14 +52,23 @@ class Code(unittest.TestCase):
                 bm.bits_in(c)
 
     def test_side_adds_the_steps_of_bits_in(self):
-        s = bm.Side(100e-15, [1e-15 * 2 ** i for i in range(7)], 20e-15, 40e-15)
+        s = bm.Side(100e-15, [1e-15 * 2 ** i for i in range(7)], 20e-15)
         self.assertAlmostEqual(s.bank(127), 100e-15)
         self.assertAlmostEqual(s.bank(0), 227e-15)
         self.assertAlmostEqual(s.bank(126), 101e-15)
-        self.assertAlmostEqual(s.load(127), 160e-15)
+        self.assertAlmostEqual(s.load(127), 120e-15)
+        self.assertAlmostEqual(s.load(0), 247e-15)
+
+    def test_side_adds_the_swing_term(self):
+        # -2 fF at code 0, -10 fF at 127: -6 fF at the middle of the line
+        s = bm.Side(100e-15, [1e-15 * 2 ** i for i in range(7)], 20e-15, (-2e-15, -10e-15))
+        self.assertAlmostEqual(s.bank(0), 225e-15)
+        self.assertAlmostEqual(s.bank(127), 90e-15)
+        self.assertAlmostEqual(s.bank_small_signal(127), 100e-15)
+        self.assertAlmostEqual(bm.between((-2e-15, -10e-15), 63.5), -6e-15)
 
     def test_frequency_rises_with_the_code(self):
-        s = bm.Side(250e-15, [2.5e-15 * 2 ** i for i in range(7)], 25e-15, 40e-15)
+        s = bm.Side(290e-15, [2.5e-15 * 2 ** i for i in range(7)], 25e-15)
         core = bm.CoreCapacitance([(300e-15, 340e-15), (650e-15, 334e-15)])
         m = bm.Model(5.38e-9, s, s, core)
         c = m.curve()
@@ -81,13 +90,24 @@ class CoreLine(unittest.TestCase):
         with self.assertRaises(ValueError):
             bm.CoreCapacitance()(1e-12)
 
-    def test_core_point_takes_out_known_and_wire(self):
+    def test_core_point_takes_out_the_known(self):
+        # 900 fF in the tank, 540 fF of it known: the core carries the rest
         l = 5.38e-9
         rs = bm.series_loss(l)
         f = bm.tank_frequency(l, 900e-15, rs)
-        load, cc = bm.core_point(l, f, 500e-15, 40e-15)
+        load, cc = bm.core_point(l, f, 540e-15)
         self.assertAlmostEqual(load / 1e-15, 540.0, places=6)
         self.assertAlmostEqual(cc / 1e-15, 360.0, places=4)
+
+    def test_model_frequency_from_its_parts(self):
+        # both sides 500 fF at code 127, a flat core of 400 fF: the tank
+        # frequency of 900 fF
+        s = bm.Side(480e-15, [1e-15] * 7, 20e-15)
+        m = bm.Model(5.33e-9, s, s, bm.CoreCapacitance([(500e-15, 400e-15)]))
+        self.assertAlmostEqual(m.capacitance(127) / 1e-15, 900.0, places=6)
+        self.assertAlmostEqual(m.frequency(127),
+                               float(bm.tank_frequency(5.33e-9, 900e-15, bm.series_loss(5.33e-9))),
+                               delta=1.0)
 
 
 class Monotonicity(unittest.TestCase):
@@ -111,7 +131,8 @@ class Monotonicity(unittest.TestCase):
 
 class Reading(unittest.TestCase):
     def read(self, name):
-        return open(os.path.join(CASES, name)).read()
+        with open(os.path.join(CASES, name)) as fh:
+            return fh.read()
 
     def test_figures_known_answer(self):
         f = ngspice.parse_figures(self.read("model_log_ok.txt"), ["core_f_ghz"])
@@ -142,17 +163,39 @@ class Reading(unittest.TestCase):
         with self.assertRaises(ngspice.SimulationError):
             ngspice.fill("a @X@", {"X": 1, "Z": 2})
 
-    def test_wire_loads_from_the_core(self):
-        p, n = blocks.wire_loads(os.path.join(CASES, "model_netlist_ok.spice"))
-        self.assertAlmostEqual(p, 40e-15)
-        self.assertAlmostEqual(n, 35e-15)
-
-    def test_missing_wire_load_fails(self):
-        with self.assertRaises(ngspice.SimulationError):
-            blocks.wire_loads(os.path.join(CASES, "model_netlist_nowire.spice"))
+    def test_small_signal_variant_known_answer(self):
+        # the variant's core line comes from each code's first core run: at
+        # code 0 the bank's .ac 600 fF a side and 20 fF of loads, a run at
+        # the tank frequency of 950 fF: the core carries 330 fF there
+        l = 5.33e-9
+        rs = bm.series_loss(l)
+        sides = [bm.Side(280e-15, [320e-15 / 127 * 2 ** i for i in range(7)], 20e-15,
+                         (-3e-15, -9e-15)) for _ in range(2)]
+        full = bm.Model(l, sides[0], sides[1], bm.CoreCapacitance([(0.0, 0.0)]))
+        runs = {0: {"c_ac": {"p": 600e-15, "n": 600e-15},
+                    "f_ac": float(bm.tank_frequency(l, 950e-15, rs))},
+                127: {"c_ac": {"p": 280e-15, "n": 280e-15},
+                      "f_ac": float(bm.tank_frequency(l, 640e-15, rs))}}
+        v = blocks.small_signal_variant(full, runs)
+        self.assertEqual(v.tp.bank_swing, (0.0, 0.0))
+        self.assertAlmostEqual(v.core(620e-15) / 1e-15, 330.0, places=4)
+        self.assertAlmostEqual(v.core(300e-15) / 1e-15, 340.0, places=4)
+        self.assertAlmostEqual(v.capacitance(0) / 1e-15, 950.0, places=3)
 
     def test_harness_inductor(self):
-        self.assertAlmostEqual(blocks.harness_lh() / 1e-9, 5.33, places=6)
+        self.assertAlmostEqual(blocks.harness_lh(text="* h\n.param lh=5.82n\n") / 1e-9, 5.82,
+                               places=9)
+        with self.assertRaises(ngspice.SimulationError):
+            blocks.harness_lh(text="* h\n.param lh=5.82\n")       # no unit: not read
+        # the project's harness reads as an inductor half of a few nH
+        self.assertTrue(3e-9 < blocks.harness_lh() < 9e-9)
+
+    def test_whole_circuit_on_another_inductor_fails(self):
+        # the core runs took another L_half than the harness now holds: the
+        # run stops before any simulation
+        with self.assertRaises(ngspice.SimulationError):
+            blocks.whole("/nonexistent", "header.spice", "cells.spice", (0,),
+                         l_half=blocks.harness_lh() * 1.01)
 
 
 class EstimateCorner(unittest.TestCase):

@@ -48,8 +48,13 @@ def write_raw(path, plotname, variables, points, flags="real", npoints=None):
 
 
 # The noise case at F0: pair 2 x 9e-18 V^2/Hz (each as its total, thermal and
-# flicker parts), inductor 2 x 1e-18, a driver and the core-alone circuit at
-# zero; onoise^2 = 2e-17, |Z| = 400 ohm, so inoise = sqrt(2e-17) / 400.
+# flicker parts), inductor 2 x 1e-18, a driver, the core's tail and fill, the
+# tail gates' filter and the core-alone circuit at zero; onoise^2 = 2e-17,
+# |Z| = 400 ohm, so inoise = sqrt(2e-17) / 400. The core's devices are those
+# of the cut-down schematic CORE_NETLIST.
+CASES = os.path.join(HERE, "cases")
+CORE_NETLIST = os.path.join(CASES, "model_core_schematic.spice")
+CORE = pn.core_classes(CORE_NETLIST)
 PAIR1 = "onoise.m.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8"
 PAIR2 = "onoise.m.xdut.xcore.xm2.msky130_fd_pr__nfet_01v8"
 NOISE_OK = [
@@ -66,7 +71,13 @@ NOISE_OK = [
     ("onoise_r.xind.r2", "voltage-density", 1.0e-09),
     ("onoise_r.xind.r2_thermal", "voltage-density", 1.0e-09),
     ("onoise_rd0", "voltage-density", 0.0),
+    ("onoise.m.xdut.xcore.xmt.msky130_fd_pr__pfet_01v8_lvt", "voltage-density", 0.0),
+    ("onoise.m.xdut.xcore.xmc.msky130_fd_pr__pfet_01v8_lvt", "voltage-density", 0.0),
+    ("onoise.m.xdut.xcore.xfp.msky130_fd_pr__pfet_01v8", "voltage-density", 0.0),
+    ("onoise.m.xdut.xcore.xfn.msky130_fd_pr__pfet_01v8", "voltage-density", 0.0),
+    ("onoise_r.xdut.xfilt.xrf.rbody", "voltage-density", 0.0),
     ("onoise.m.xc2.xm1.msky130_fd_pr__nfet_01v8", "voltage-density", 0.0),
+    ("onoise.m.xf2.xbn.msky130_fd_pr__nfet_01v8", "voltage-density", 0.0),
 ]
 
 
@@ -166,7 +177,7 @@ class NoiseFile(unittest.TestCase):
         return pn.read_ascii_raw(noise_case(self.tmp, **variant), NOISE_PLOT)
 
     def test_known_shares(self):
-        ns = pn.noise_shares(self.read(), F0)
+        ns = pn.noise_shares(self.read(), F0, CORE)
         # pair 2 x 9e-18, inductor 2 x 1e-18 V^2/Hz: F = 20e-18 / 2e-18 = 10
         self.assertAlmostEqual(ns["F"], 10.0, delta=1e-9)
         self.assertAlmostEqual(ns["shares"]["pair"], 0.9, delta=1e-9)
@@ -196,17 +207,17 @@ class NoiseFile(unittest.TestCase):
     def test_non_positive_density(self):
         data = self.read(rows=replaced(2, 0.0))
         with self.assertRaises(pn.SimulationError):
-            pn.noise_shares(data, F0)
+            pn.noise_shares(data, F0, CORE)
 
     def test_contributions_must_add_up(self):
         # the second pair device left out: the parts sum to 11e-18 of 20e-18
         data = self.read(rows=[r for r in NOISE_OK if not r[0].startswith(PAIR2)])
         with self.assertRaises(pn.SimulationError):
-            pn.noise_shares(data, F0)
+            pn.noise_shares(data, F0, CORE)
 
     def test_wrong_frequency(self):
         with self.assertRaises(pn.SimulationError):
-            pn.noise_shares(self.read(), 2.0e9)
+            pn.noise_shares(self.read(), 2.0e9, CORE)
 
 
 # ---- a known tank, written as ngspice's three-point .ac would leave it
@@ -235,20 +246,15 @@ def write_ac(path, g_core=G_CORE):
                                     ("v(n2)", "voltage")], rows, flags="complex")
 
 
-OP_RAW = """Title: hand-written operating point
-Date: (none)
-Plotname: Operating Point
-Flags: real
-No. Variables: 2
-No. Points: 1
-Variables:
-\t0\tv(tp)\tvoltage
-\t1\ti(@m.xdut.xcore.xmc.msky130_fd_pr__pfet_01v8_lvt[id])\tcurrent
-Values:
- 0\t7.4e-01
-\t1.11e-03
+# The operating point as the deck leaves it: the whole DCO's tail as the two
+# inductor halves' currents out of CT, the core-alone circuit's through VTS.
+OP_NAMES = [("v(tp)", "voltage"), ("i(l.xind.l1)", "current"),
+            ("i(l.xind.l2)", "current"), ("i(vts)", "current")]
+OP_OK = [0.74, 0.555e-3, 0.555e-3, 1.1102e-3]
 
-"""
+
+def write_op(path, values=OP_OK, names=OP_NAMES):
+    write_raw(path, "Operating Point", names, [values])
 
 # The tail's noise: a flat 4e-21 A^2/Hz from 10 kHz to 100 MHz (10 a
 # decade), as (b)'s sensed tail current through the 1 V/A probe; and a
@@ -297,8 +303,7 @@ class Estimate(unittest.TestCase):
         for d in (self.src, self.bin, self.work):
             os.makedirs(d)
         write_noise(os.path.join(self.src, "noise.raw"))
-        with open(os.path.join(self.src, "op.raw"), "w") as fh:
-            fh.write(OP_RAW)
+        write_op(os.path.join(self.src, "op.raw"))
         write_ac(os.path.join(self.src, "ac.raw"))
         write_tail(os.path.join(self.src, "tail.raw"))
         fake = os.path.join(self.bin, "ngspice")
@@ -308,9 +313,7 @@ class Estimate(unittest.TestCase):
         self.header = os.path.join(self.tmp, "header.spice")
         with open(self.header, "w") as fh:
             fh.write("* hand-written header\n.temp 125\n.param vdd=1.62\n")
-        self.netlist = os.path.join(self.tmp, "cells.spice")
-        with open(self.netlist, "w") as fh:
-            fh.write("* no cells\n")
+        self.netlist = CORE_NETLIST
         self.env = dict(os.environ)
         os.environ["PATH"] = self.bin + os.pathsep + os.environ["PATH"]
         os.environ["PN_FAKE_SRC"] = self.src
@@ -348,12 +351,16 @@ class Estimate(unittest.TestCase):
         # the reference density that alone gives -115 dBc/Hz through 22 x K:
         # sqrt(2e12 * 3.1623e-12) / 1.43e12 = 1.7588e-12 A/sqrt(Hz)
         self.assertAlmostEqual(r["ref_noise_max_a_rthz"] * 1e12, 1.7588, delta=0.0005)
+        # the whole DCO's tail at the operating point: the two halves' 0.555 mA
+        self.assertAlmostEqual(r["i_tail_op_a"], 1.11e-3, delta=1e-12)
+        self.assertAlmostEqual(r["i_tail_alone_op_a"], 1.1102e-3, delta=1e-12)
         self.assertEqual(len(r["offsets_hz"]), len(r["l_dbc_hz"]))
         self.assertIn("estimate", r["label"])
         lines = pn.report_lines(r)
         self.assertIn("pn_dbc_hz = -107.657", lines)
         self.assertIn("pn_leeson_dbc_hz = -110.604", lines)
         self.assertIn("pn_raw_dbc_hz = -111.364", lines)
+        self.assertIn("pn_i_tail_op_a = 0.00111", lines)
 
     def test_current_limited_not_derated(self):
         r = self.run_estimate("ok", i_tail=1.0e-3)   # R_eff 1570.8 > R_p
@@ -398,10 +405,6 @@ class Estimate(unittest.TestCase):
         os.environ["SIGNOFF_TEMP"] = "27"
         with self.assertRaises(pn.SimulationError):
             self.run_estimate("ok")
-
-
-if __name__ == "__main__":
-    unittest.main()
 
 
 class TailTerm(unittest.TestCase):
@@ -465,3 +468,181 @@ class RefGain(unittest.TestCase):
         self.assertRaises(pn.SimulationError, pn.ref_gain_at,
                           {"frequency": [1e5, 1e7], "onoise_spectrum": [1e-10, 1e-12],
                            "inoise_spectrum": [0.0, 1e-12]}, 1e6)
+
+
+class CoreClasses(unittest.TestCase):
+    """The core's devices classed by their terminals, on its schematic and
+    on a flat extraction alike."""
+
+    def classes(self, name):
+        return pn.core_classes(os.path.join(CASES, name))
+
+    @staticmethod
+    def by_class(core):
+        out = {}
+        for inst, cls in core.items():
+            out.setdefault(cls, set()).add(inst)
+        return out
+
+    def test_schematic_case(self):
+        self.assertEqual(self.by_class(CORE), {"pair": {"xm1", "xm2"}, "fill": {"xfp", "xfn"},
+                                               "tail": {"xmt", "xmc"}})
+
+    def test_the_core_cell(self):
+        # the design's own schematic: the pair, the fill, and the tail with
+        # its cascode, switch, EN inverter and CT decoupling
+        core = pn.core_classes(os.path.join(ROOT, "cells", "banlo_core.spice"))
+        got = self.by_class(core)
+        self.assertEqual(got["pair"], {"xm1", "xm2"})
+        self.assertEqual(got["fill"], {"xfp", "xfn"})
+        self.assertTrue({"xmt", "xmc", "xms", "xdc1"} <= got["tail"])
+
+    def test_flat_extraction_case(self):
+        got = self.by_class(self.classes("model_core_extracted.spice"))
+        self.assertEqual(got["pair"], {"x0", "x1", "x2", "x3"})
+        self.assertEqual(got["fill"], {"x4", "x5"})
+        self.assertEqual(got["tail"], {"x%d" % k for k in range(6, 14)}
+                         | {"c0", "c1", "c2", "c3"})
+
+    def test_no_core_fails(self):
+        with self.assertRaises(pn.SimulationError):
+            self.classes("model_core_none.spice")
+
+    def test_too_few_terminals_fails(self):
+        with self.assertRaises(pn.SimulationError):
+            self.classes("model_core_short.spice")
+
+    def variant(self, drop=(), add=()):
+        """The extraction case without the lines that begin with drop, with
+        the lines add before its first .ends of banlo_core."""
+        with open(os.path.join(CASES, "model_core_extracted.spice")) as fh:
+            text = fh.read()
+        lines = [ln for ln in text.split("\n") if not ln.startswith(tuple(drop))]
+        if add:
+            k = lines.index(".subckt banlo_core VDD VSS TP TN CT VBP VBC EN")
+            k = lines.index(".ends banlo_core", k)
+            lines[k:k] = list(add)
+        tmp = tempfile.mkdtemp(prefix="pn_core_")
+        self.addCleanup(shutil.rmtree, tmp)
+        path = os.path.join(tmp, "cells.spice")
+        with open(path, "w") as fh:
+            fh.write("\n".join(lines))
+        return path
+
+    def test_missing_parts_fail(self):
+        for drop in (("X4 ", "X5 ", "+ "),                       # no fill
+                     ("X2 ", "X3 "),                             # no pair device on TN
+                     tuple("X%d " % k for k in range(6, 14)),    # no tail transistor
+                     (".ends banlo_core",)):                     # never closed
+            with self.assertRaises(pn.SimulationError, msg=str(drop)):
+                pn.core_classes(self.variant(drop=drop))
+
+    def test_hierarchy_and_twice_fail(self):
+        for add in (["X20 TP TN VSS pair_unit"],                 # a subcircuit, not a device
+                    ["X3 VSS TP TN VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15"]):
+            with self.assertRaises(pn.SimulationError, msg=str(add)):
+                pn.core_classes(self.variant(add=add))
+
+    def test_device_with_too_few_terminals_in_the_extraction_fails(self):
+        with self.assertRaises(pn.SimulationError):
+            pn.core_classes(self.variant(add=["X20 TP TN sky130_fd_pr__nfet_01v8 w=5 l=0.15"]))
+
+
+class CoreNoise(unittest.TestCase):
+    """The noise shares on a flat extracted core: each finger a device."""
+    EXTRACTED = pn.core_classes(os.path.join(CASES, "model_core_extracted.spice"))
+
+    def rows(self, core_values, extra=()):
+        """The noise case with the core's devices replaced by one row each
+        for the extraction's instances in core_values {instance: density}."""
+        rows = [r for r in NOISE_OK if not r[0].startswith("onoise.m.xdut.xcore.")]
+        rows += [(f"onoise.m.xdut.xcore.{i}.msky130_fd_pr__nfet_01v8", "voltage-density", v)
+                 for i, v in core_values.items()]
+        return rows + list(extra)
+
+    def shares(self, rows):
+        with tempfile.TemporaryDirectory() as d:
+            data = pn.read_ascii_raw(noise_case(d, rows=rows), NOISE_PLOT)
+        return pn.noise_shares(data, F0, self.EXTRACTED)
+
+    def fingers(self):
+        # the pair's 2 x 9e-18 V^2/Hz over four fingers, 4.5e-18 each; fill
+        # and tail silent; the parasitic capacitors make no noise
+        v = {i: 0.0 for i in self.EXTRACTED if not i.startswith("c")}
+        v.update({i: 3.0e-9 / math.sqrt(2) for i in ("x0", "x1", "x2", "x3")})
+        return v
+
+    def test_fingers_add_up_as_the_schematic(self):
+        ns = self.shares(self.rows(self.fingers()))
+        self.assertAlmostEqual(ns["F"], 10.0, delta=1e-9)
+        self.assertAlmostEqual(ns["shares"]["pair"], 0.9, delta=1e-9)
+
+    def test_fill_counts_with_the_tank(self):
+        # 4 fill fingers' worth moved from the inductor to X4: F unchanged
+        v = self.fingers()
+        v["x4"] = 1.0e-9
+        rows = [r if r[0] != "onoise_r.xind.r2" else (r[0], r[1], 0.0) for r in self.rows(v)]
+        ns = self.shares(rows)
+        self.assertAlmostEqual(ns["F"], 10.0, delta=1e-9)
+        self.assertAlmostEqual(ns["shares"]["fill"], 0.05, delta=1e-9)
+
+    def test_tail_finger_is_active(self):
+        # the inductor's 1e-18 of R2 moved to a tail finger: F doubles
+        v = self.fingers()
+        v["x7"] = 1.0e-9
+        rows = [r if r[0] != "onoise_r.xind.r2" else (r[0], r[1], 0.0) for r in self.rows(v)]
+        ns = self.shares(rows)
+        self.assertAlmostEqual(ns["F"], 20.0, delta=1e-9)
+        self.assertAlmostEqual(ns["shares"]["tail"], 0.05, delta=1e-9)
+
+    def test_device_not_in_the_netlist_fails(self):
+        v = self.fingers()
+        v["x99"] = 0.0
+        with self.assertRaises(pn.SimulationError):
+            self.shares(self.rows(v))
+
+    def test_silent_pair_finger_fails(self):
+        # X3 absent from the run: the netlist read is not the one that ran
+        v = self.fingers()
+        del v["x3"]
+        v["x2"] = 3.0e-9
+        with self.assertRaises(pn.SimulationError):
+            self.shares(self.rows(v))
+
+    def test_schematic_names_on_an_extracted_netlist_fail(self):
+        with tempfile.TemporaryDirectory() as d:
+            data = pn.read_ascii_raw(noise_case(d), NOISE_PLOT)
+        with self.assertRaises(pn.SimulationError):
+            pn.noise_shares(data, F0, self.EXTRACTED)
+
+
+class TailAtOperatingPoint(unittest.TestCase):
+    def op(self, values=OP_OK, names=OP_NAMES):
+        with tempfile.TemporaryDirectory() as d:
+            path = os.path.join(d, "op.raw")
+            write_op(path, values, names)
+            return pn.read_ascii_raw(path, "Operating Point")
+
+    def test_known_answer(self):
+        whole, alone = pn.tail_currents_op(self.op())
+        self.assertAlmostEqual(whole, 1.11e-3, delta=1e-12)
+        self.assertAlmostEqual(alone, 1.1102e-3, delta=1e-12)
+
+    def test_branch_names_either_way(self):
+        names = [("v(tp)", "voltage"), ("l.xind.l1#branch", "current"),
+                 ("l.xind.l2#branch", "current"), ("vts#branch", "current")]
+        whole, _ = pn.tail_currents_op(self.op(names=names))
+        self.assertAlmostEqual(whole, 1.11e-3, delta=1e-12)
+
+    def test_garbled_fails(self):
+        for values in ([0.74, 0.555e-3, -0.555e-3, 1.11e-3],     # halves of opposite sign
+                       [0.74, 0.555e-3, 0.555e-3, 1.2e-3],       # the two circuits disagree
+                       [0.74, 0.0, 0.0, 1.11e-3]):               # no current
+            with self.assertRaises(pn.SimulationError, msg=str(values)):
+                pn.tail_currents_op(self.op(values))
+        with self.assertRaises(pn.SimulationError):
+            pn.tail_currents_op(self.op([0.74, 0.555e-3, 0.555e-3], OP_NAMES[:3]))
+
+
+if __name__ == "__main__":
+    unittest.main()

@@ -1,6 +1,7 @@
 banlo model: the core's large-signal capacitance, from a core run with a known capacitance
 * Block run of the model (model/bench.py fills the @...@ fields). banlo_core
-* biased by its own banlo_bias (EN high) drives the bench's lumped inductor
+* biased by its own banlo_bias through banlo_tailfilter (EN high), as in the
+* macro (cells/banlo_dco.spice), drives the bench's lumped inductor
 * (two halves of LH with series loss for Q 10 at 2.44 GHz) and, on each side,
 * a known bench capacitance and parallel conductance standing for the bank
 * at one code (its small-signal values, @CP@ and @CN@ fF, @GP@ and @GN@ uS),
@@ -25,7 +26,8 @@ banlo model: the core's large-signal capacitance, from a core run with a known c
 .option num_threads=1
 .param lh=@LH@ tst=@TEST@
 .include @ROOT@/model/decks/bias_en.inc
-XCORE vdd 0 tp tn ct vbp vbc en banlo_core
+XFILT vdd 0 vbp vbc en vbpf vbcf banlo_tailfilter
+XCORE vdd 0 tp tn ct vbpf vbcf en banlo_core
 XIND tp ct tn banlo_tb_inductor lh={lh}
 CKP tp 0 @CP@f
 CKN tn 0 @CN@f

@@ -8,7 +8,8 @@ pn_noise: small-signal runs of the whole DCO for the phase-noise estimate (model
 *     drives TP-TN. .noise of v(TP,TN) referred to ISEED gives the noise
 *     current density across the tank, with each device's share; .ac gives
 *     the differential admittance Yw of everything on the tank.
-* (b) banlo_core alone, biased by its own banlo_bias, its drains fed at DC
+* (b) banlo_core alone, biased by its own banlo_bias through its own
+*     banlo_tailfilter (as the macro feeds it), its drains fed at DC
 *     through bench bias tees (1 mH each side from CT, an open near 2.4 GHz),
 *     driven by 1 A ac across its drains: the core's own admittance Yc.
 *     The rest of the tank (inductor, bank, loads, wiring) is Yr = Yw - Yc.
@@ -24,7 +25,8 @@ pn_noise: small-signal runs of the whole DCO for the phase-noise estimate (model
 XB2 VDD VSS IB2 VDD VBP2 VBC2 VBN2 VOFF2 VKP2 VCMB2 banlo_bias
 IREF2 VDD IB2 dc 50u ac 0
 RREF2 VDD IB2 1meg
-XC2 VDD VSS P2 N2 CT2 VBP2 VBC2 VDD banlo_core
+XF2 VDD VSS VBP2 VBC2 VDD VBPF2 VBCF2 banlo_tailfilter
+XC2 VDD VSS P2 N2 CT2 VBPF2 VBCF2 VDD banlo_core
 LT1 CT2S P2 1m
 LT2 CT2S N2 1m
 IAC2 P2 N2 dc 0 ac 1
@@ -46,8 +48,15 @@ reset
 noise v(TP,TN) ISEED lin 1 @F0@ @F0@ 1
 setplot noise1
 write pn_noise.raw all
-* the operating point: tank common mode and the two tails' currents
-save v(TP) v(TN) v(CT) v(P2) v(N2) @m.xdut.xcore.xmc.msky130_fd_pr__pfet_01v8_lvt[id] @m.xc2.xmc.msky130_fd_pr__pfet_01v8_lvt[id]
+* the operating point: tank common mode and the two tails' currents, each
+* read where it leaves the core's CT rather than as the cascode's drain
+* current: an extracted core's cascode is 44 renumbered instances, one a
+* finger, whose names move with every extraction. (a)'s is the two inductor
+* halves' branch currents out of the centre tap, CT's only DC path (the
+* harness wires CT to the inductor; the same reading as the model's
+* whole-circuit transients, model/decks/whole_run.inc); (b)'s is VTS's
+* current, between its CT and the bias tees
+save v(TP) v(TN) v(CT) v(P2) v(N2) l.xind.l1#branch l.xind.l2#branch vts#branch
 op
 write pn_op.raw all
 * three points about f0 for the admittances and their slope
