@@ -23,7 +23,7 @@ LT1 CT2 P2 1m
 LT2 CT2 N2 1m
 IAC2 P2 N2 dc 0 ac 1
 * fill replica: gate on a swept level, diffusion and n-well on VSS
-XFR VSS GF VSS VSS sky130_fd_pr__pfet_01v8 w=28 l=1 nf=7 ad=4.06 as=4.64 pd=8.2 ps=9.3
+XFR VSS GF VSS VSS sky130_fd_pr__pfet_01v8 w=16 l=1 nf=4 ad=2.32 as=2.9 pd=4.7 ps=5.8
 VF GF VSS dc 0.65 ac 1
 .control
 setplot const

@@ -55,7 +55,7 @@ sleep: whole DCO asleep (EN low), supply current beyond the reference, and each 
 .include $ROOT/benches/lib/banlo_tank.spice
 .include $ROOT/benches/lib/cml_latch_load.spice
 * the inductor half of benches/lib/banlo_top.spice (no current in sleep)
-.param lh=5.82n
+.param lh=5.79n
 * the state: TEST level (0/1) and every D pin's level (0: code 0, 1: code 127)
 .param test=0 dall=0
 .include $ROOT/cells/banlo_dco.spice

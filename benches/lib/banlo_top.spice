@@ -8,13 +8,15 @@
 *         take code (100 ps edges); by default there is no step
 *   iref  the IBIAS reference current (default 50 uA; the model's runs
 *         of the tail's sensitivity move it by +-2%)
-* The inductor half lh is set here: 5.82 nH, each half TP-CT and CT-TN
-* (11.64 nH differential), the two halves uncoupled (k = 0). L follows the
-* capacitance, L = 1/((2 pi f)^2 C), as the plan asks. Set once on the
-* drawn core (its extraction, the straps in it) with the core's fill cut
-* from 7 to 4 fingers a side: the typical curve's f(127) some 7 MHz over the
-* specification's 2.62 GHz, which binds, and f(0) at the ff corner, 125 C,
-* 1.62 V some 43 MHz under 2.36 GHz (doc/design-notes.md, frequency plan).
+* The inductor half lh is set here: 5.79 nH, each half TP-CT and CT-TN
+* (11.58 nH differential), the two halves uncoupled (k = 0). L follows the
+* capacitance, L = 1/((2 pi f)^2 C), as the plan asks. Set on the drawn
+* core (its extraction, the straps in it) with the core's fill cut from 7
+* to 4 fingers a side, on the settled figures: the typical curve's f(127),
+* which binds, some 7 MHz over the specification's 2.62 GHz after its
+* slow last settling (the frequency windows read it about 7 MHz high), and
+* f(0) at the ff corner, 125 C, 1.62 V some 37 MHz under 2.36 GHz
+* (doc/design-notes.md, frequency plan on the drawn core).
 * Sources are 1.8 V-style logic through 1 kohm with 100 ps edges; IBIAS is a
 * 50 uA bench current source with 1 Mohm in parallel, drawn from VDD so that
 * the supply current counts it; the CML drives the PLL divider's first latch
@@ -28,7 +30,7 @@
 .param a4={floor(cf/16)-2*floor(cf/32)}
 .param a5={floor(cf/32)-2*floor(cf/64)}
 .param a6={floor(cf/64)-2*floor(cf/128)}
-.param lh=5.82n
+.param lh=5.79n
 .param b0={floor(code/1)-2*floor(code/2)}
 .param b1={floor(code/2)-2*floor(code/4)}
 .param b2={floor(code/4)-2*floor(code/8)}

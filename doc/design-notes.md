@@ -1022,3 +1022,156 @@ cells/banlo_core.spice now gives only the reason for its size.
    opens the bypass about 0.35 us after EN at ss_hot and 0.26 us at
    ff_cold; the bias block's own wake starts with VBP 55 mV and VBC 148 mV
    off (wake bench, ss_hot).
+
+## The drawn core (layout/banlo_core.py)
+
+Figures from the core alone (coreac, signoff/core.toml: the core on bench
+bias, 1.12 mA of tail current, the differential admittance at 2.44 GHz) on
+the extraction that `signoff extract signoff/core.toml banlo_core` makes,
+and from the whole circuit (dco at tt, `signoff sim`, scratch runs) with
+the drawn bank's extraction in both.
+
+1. **The tail filters had no place among the tank's devices.** The core's
+   schematic carried the tail and cascode gate filters (three 800 kohm
+   res_high_po resistors of 800 um, 10 pF of decaps) and their wake bypass
+   and timer. Fix: they moved, unchanged, to a block of their own,
+   banlo_tailfilter (cells/banlo_tailfilter.spice), between the bias block
+   and the core, with its own minimum EN inverter for the timer's
+   discharge device (it had used the core's ENB). The dco at tt gave the
+   same figures before and after (f(0) / f(127) 2.18102 / 2.63117 GHz
+   with the old wire loads in place, against 2.181 / 2.6313 in CI on
+   c45a001; scratch). The core's drawn cell is the pair, fill, tail,
+   cascode, switch and inverter, the CT decoupling and the straps.
+2. **NC reached only the tail's left-hand drains.** Failed: LVS split the
+   tail's drain net in three. Cause: the tail's drain bar (met2) was drawn
+   to the cascode's right-hand end, and the cascode row is 22 um narrower
+   than the tail's. Fix: the bar runs the tail's whole width.
+3. **Latch-up spacing (Magic's LU.3).** Failed: 59 places where a p-diffusion
+   lay over 15 um from an n-tap: the middle of the 57 um tail, the 35 um
+   cascode and the 18.5 um decap, with taps only at the well ends. The
+   kit's KLayout deck does not check it. Fix: an n-tap strip over the
+   tail's and the cascode's gate bars (tap and li only, joined to the end
+   columns, so that the CT bar can cross it on met1), a column at each
+   side of the enable switch, and one at the decap's far end.
+4. **Contacts at the tap joints.** Failed: the guard ring's four sides
+   overlapped at the corners (licon and mcon arrays drawn twice: not
+   rectangles), and abutting tap pieces each kept their li 0.035 um in
+   (0.07 um gaps, li.3). Fix: the ring's vertical sides run between the
+   horizontal ones, every tap piece's li covers the whole tap, and mcons
+   sit 0.1 um in, so that two abutting pieces' mcons are 0.2 um apart.
+5. **npc of the inverter's two gate contacts 0.16 um apart** (npc.2, 0.27):
+   the NMOS's gate contact above its diffusion faced the PMOS's below its
+   own. Fix: the NMOS 0.2 um lower.
+6. **The core's row on the bias block counted as a schematic row.** The
+   first coreac biased the drawn core with banlo_bias and banlo_tailfilter;
+   in the analog configuration a row whose bench holds an undrawn block is
+   "met on the schematic", which fails. Fix: the bench biases the core on
+   its own: a servo on the tail gate sets 1.12 mA into CT (the bias
+   block's figure at tt) and the cascode gate sits 0.30 V under it. C a
+   side 328.77 fF on bench bias against 328.79 on the bias block at tt
+   (scratch).
+7. **The straps and the core's wiring came to 43 fF a side** against the 40
+   fF estimate they replace: TP 36.0 fF and TN 35.3 fF to VSS and 2.65 fF
+   TP-TN in the extraction; C a side 420.6 fF (extracted) against 377.9
+   (schematic, no wire load) at tt, 413.3 / 370.7 at ss_hot, 421.2 / 378.4
+   at ff_cold (coreac, 7 fill fingers).
+8. **The extracted core's fill loses less than its schematic.** Magic
+   extracts the fill as 7 devices of one finger each; the kit's model of
+   one nf=7 device gives it about 0.21 mS a side more loss: the core's
+   conductance a side -7.88 mS extracted against -7.67 on the schematic
+   (coreac, tt), and -7.88 on the schematic with the fill written as 7
+   single fingers (scratch). The pair's perimeter figures and its fingers
+   written one by one changed nothing (-7.67 both, scratch). With less
+   loss the tank swings more at code 127 (2.39 against 2.23 V pp at tt),
+   and the swing's capacitance (D20) brings f(127) down: 2.594 GHz against
+   2.631 on the schematic with the 40 fF loads, while f(0) moved only from
+   2.181 to 2.178 (dco, tt, scratch). The span f(127)/f(0) fell from 1.206
+   to 1.191: see the frequency plan on the drawn core.
+
+## Frequency plan on the drawn core
+
+1. **f(127) at tt 2.594 GHz against the typical curve's 2.62 (5.33 nH,
+   7 fill fingers, extracted core and bank).** The bracket's ends were
+   2.3237 GHz at code 0 (ff, 125 C, 1.62 V: 36 MHz inside 2.36) and 2.5597
+   GHz at code 127 (ss, -40 C, 1.98 V: 40 MHz inside 2.52). Lifting f(127)
+   at tt by L alone leaves f(0) at the ff corner about 13 MHz inside.
+   Cause: item 8 above; the typical row, not the bracket, binds the top of
+   the curve (f(127) at tt must reach 2.62 GHz while f(127) at the ss
+   corner need only reach 2.52). Fix: less fixed capacitance, so that the
+   bank's share of the tank widens the span, and L re-centred once on it.
+   Trial runs (scratch, dco at tt and the bracket's two binding ends):
+
+   | fill fingers a side, L_half | f(0) / f(127) at tt, GHz | f(0) ff 125 C 1.62 V | f(127) ss -40 C 1.98 V | f(127) tt over f(0) ff |
+   |---|---|---|---|---|
+   | 7, 5.33 nH | 2.1780 / 2.5942 | 2.3237 | 2.5597 | 1.1164 |
+   | 5, 5.33 nH | 2.2397 / 2.6931 | 2.3883 | 2.6602 | 1.1276 |
+   | 4, 5.33 nH | 2.2723 / 2.7481 | 2.4232 | 2.7159 | 1.1341 |
+   | 4, 5.84 nH | 2.1695 / 2.6229 | 2.3126 | 2.5900 (ss, 125 C, 1.98 V) | 1.1342 |
+   | 4, 5.82 nH | 2.1733 / 2.6275 | 2.3167 | 2.5946 (ss, 125 C, 1.98 V) | 1.1342 |
+
+   Four fingers (TP 4 x 4/1, TN 4 x 3.66/1; the core's capacitance a side
+   328.8 fF at tt) and L_half 5.82 nH read f(127) at tt 7.5 MHz over 2.62
+   GHz in the dco bench's window, f(0) at the ff corner, 125 C, 1.62 V
+   43.3 MHz under 2.36 GHz and the worst f(127), now at ss, 125 C, 1.98 V,
+   74.5 MHz over 2.52 GHz (bracket, all twelve ends, scratch). The larger L
+   raises the tank's parallel resistance: the small-signal loop gain at
+   ss_hot, code 0 is 3.58 (corecap, extracted core and bank) against 3.26
+   before (R9).
+2. **The windows read f(127) about 7 MHz high on the drawn core.** Failed:
+   the settle bench (110 ns, `make settle`, 5.82 nH) gave f(127) at tt
+   2619.89 MHz settled, 0.1 MHz under the typical row's 2.62 GHz, while the
+   dco bench's window (8 periods from 6 ns) read 2627.5; the window's error
+   at code 127 was 6.8 MHz at tt and 8.0 MHz at ss_hot (16 periods from 6
+   ns), against about 2 MHz on the earlier core (D8). Code 0 reads within
+   0.2 MHz and code 64 within 1.1 MHz. Cause: at code 127 the tank's swing
+   still grows by about 1% after 6 ns (2.621 V pp over 6 to 15 ns, 2.644
+   from 100 ns, tt), and the swing's capacitance (D20) takes f(127) down
+   with it; most of it is over by 40 ns (the 64-period figure from 40 ns is
+   within 0.1 MHz of the final one). A tail of 40 fingers (1.0 mA) did not
+   shorten it: 6.6 MHz at tt (settle, scratch). Fix: L_half set on the
+   settled figure, 5.79 nH (+0.26% in frequency on 5.82): f(127) at tt
+   2.6345 GHz in the window, about 2.628 settled (7.6 MHz over 2.62);
+   f(0) at the ff corner, 125 C, 1.62 V 2.3228 GHz (37.2 MHz under 2.36);
+   the worst f(127) 2.6015 GHz in the window at ss, 125 C, 1.98 V, about
+   73 MHz over 2.52 settled (bracket and dco, all corners, scratch runs of
+   the committed design; `make settle` recorded on it in
+   doc/runs/durations/settle_make.txt). The bracket's code-0 end, 37 MHz
+   inside, misses the 40 MHz aim: with four fill fingers the settled span
+   f(127, tt) over f(0, ff 125 C 1.62 V) is about 1.131, and the typical
+   row binds the top end; 40 MHz at code 0 (about 5.80 nH) would leave the
+   typical f(127) about 4 MHz over 2.62 GHz settled, inside the windows'
+   own scatter (the 5 ps step reads 0.5 to 1 MHz low, D21). 5.79 nH splits
+   the two: 37 MHz and about 8 MHz.
+
+## The model on the drawn core
+
+Figures from `make model` on the drawn core (fill 4 fingers, L_half 5.79
+nH; doc/runs/model/) unless named; scratch runs at 5.82 nH.
+
+1. **The model's error grew from 0.18% to 0.62%** (model_agreement, limit
+   1%: met). At the fit codes themselves: -0.46% at code 127 at tt, +0.62%
+   at code 0 at ss_hot. Cause, in part: the whole circuit's window reads
+   f(127) about 7 MHz high (frequency plan on the drawn core, item 2), and
+   the model's core runs and whole runs settle differently within it: the
+   same model with both windows from 30 ns (scratch, tt, 5.82 nH) gave
+   -0.16% at code 127 and 0.29% worst.
+2. **The monotonic bench's variant misses its 1% (open).** Failed:
+   model_variant_agreement 1.070% at ss_cold (0.968 tt, 0.971 ss_hot, 0.978
+   ff_cold). Cause: the variant leaves out the bank's swing term (-9.7 fF a
+   side at code 127, about 0.5% in frequency), on top of item 1. Tried
+   (scratch, 5.82 nH): a tail of 40 fingers (1.0 mA) 1.040% at ss_cold; a
+   tail of 36 fingers (0.9 mA) 0.977% at ss_cold (0.855% at tt), but the
+   small-signal loop gain at ss_hot, code 0 falls to 3.16 against R9's 3
+   (corecap), and the swing at code 127 is the one that the phase-noise
+   estimate needs; windows from 30 ns in the model (core and whole runs)
+   0.67% at tt, which would add about 800 s to CI (the model bench's whole
+   runs and the monotonic bench's 84 samples of core runs). Listed in
+   signoff/pending with its figure; the full model, which the locked row
+   judges, is within 0.62%.
+3. **F rose from 8.3 to 10.1 at ss_hot** (phase-noise estimate). Cause:
+   with the fill extracted finger by finger its noise share falls from 1.7%
+   to 0.25% of the tank's, so the rest counts as active (the same with a
+   hand-flattened schematic, scratch); and the tail's term rose from -123.3
+   to -120.0 dBc/Hz as df/dI_tail grew with the swing's share of the tank.
+   phase_noise -112.0 dBc/Hz at ss_hot (limit -105: met); the stretch
+   -112 is missed by 0.02 dB.
