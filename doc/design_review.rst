@@ -99,10 +99,13 @@ undrawn design that has not been run again.
        at codes 0, 64 and 127: worst error 0.040% tt, 0.105% ss_hot,
        0.155% ss_cold, 0.079% ff_cold (1% or less: met; aim 0.3%: met).
    * - R9 the pair's gm was overstated
-     - ``sim corecap ss_hot`` on the present core (doc/runs/review/corecap_ss_hot.txt)
-     - Small-signal loop gain 3.26 at ss_hot, code 0 (22-finger tail,
-       extracted bank's loss, L_half 5.33 nH; recorded): 3 or more, met.
-       (3.52 belonged to a superseded tail.)
+     - ``sim corecap`` at every corner on the drawn core (doc/runs/review/corecap.txt)
+     - Small-signal loop gain 3.58 at ss_hot, code 0 (the drawn core's and
+       the drawn bank's extractions, 4 fill fingers, L_half 5.79 nH;
+       recorded; 5.08 to 7.66 at the other corners): 3 or more, met. The
+       schematic core gave 3.67 in the same circuit (scratch). A 36-finger
+       tail would give 3.16 (scratch; design notes, the model on the drawn
+       core).
    * - R10 the pull-ups' n-wells tied the tank to VDD
      - pushing at every corner (CI)
      - The keepers' n-wells are on VOFF. Pushing 15.7 MHz/V tt, 13.9 ss_hot, 16.5 ss_cold, 18.7 ff_cold (CI on 7145bdb;
@@ -276,16 +279,17 @@ undrawn design that has not been run again.
        in the same bench (below).
    * - D13 the signed-off figures had no record
      - doc/runs/ci/ (the CI run's row tables, verdict lines and run times,
-       written by .ci/run); ``sim corecap ss_hot``
-       (doc/runs/review/corecap_ss_hot.txt); the self-test curve test
+       written by .ci/run); ``sim corecap``
+       (doc/runs/review/corecap.txt); the self-test curve test
        (tests/test_records.py)
      - The README, datasheet and this table cite the CI record. R9 on the
-       present core: loop gain 3.26 at ss_hot, code 0 (recorded). The
+       drawn core: loop gain 3.58 at ss_hot, code 0 (recorded). The
        self-test curve file must equal the model run it names (a unit test
        in CI). The self-test's smallest-step case now steps 0.504 MHz from
        2.4001234 GHz: rises counted as 1 (23 codes) and as 3 (26) occur and
        the sweep passes. The datasheet states the inductor: two uncoupled
-       halves of 5.33 nH, 10.66 nH differential.
+       halves of 5.79 nH, 11.58 nH differential (5.33 nH before the core was
+       drawn).
    * - D14 CI would not land on two cores
      - .ci/run on a clean clone: processor time and wall time printed,
        run times by bench (doc/runs/ci/); long runs against the shortened

@@ -19,7 +19,7 @@ on the tank sees VDD.
 ## Block diagram
 
 ```
- IBIAS 50uA ─► banlo_bias ─VBP─► banlo_core: PMOS tail (EN switch) ─► CT ── L (off-macro, TP─CT─TN)
+ IBIAS 50uA ─► banlo_bias ─VBP,VBC─► banlo_tailfilter ─► banlo_core: PMOS tail (EN switch) ─► CT ── L (off-macro, TP─CT─TN)
  EN ─────────►    │ ─VBN, VCMB─► banlo_cml ─► OUTP/OUTN (PLL divider)
                   │ ─VOFF, VKP─► banlo_bank (127 units, 7 bits)
  D6..D0 ─► banlo_drivers ─ON6..ON0─► banlo_bank ══ TP/TN ══ banlo_core (NMOS pair + fill)
@@ -34,9 +34,10 @@ bank unit is switched in when its bit is 0.
 ## Results
 
 Every figure comes from the whole circuit as transistors in ngspice 45,
-with the bank **drawn and extracted** (capacitance only, by signoff from
-build/gds/banlo_bank.gds) and the other blocks as schematics with junction
-areas and estimated wire loads, unless a row says "schematic". Each names
+with the bank and the core **drawn and extracted** (capacitance only, by
+signoff from build/gds/banlo_bank.gds and build/gds/banlo_core.gds) and
+the other blocks as schematics with junction areas and estimated wire
+loads, unless a row says "schematic". Each names
 the run that made it: "CI" is `signoff run` on signoff/banlo.toml as
 `.ci/run` runs it (fixed seeds; the four locked corners: tt 1.8 V 27 C,
 ss_hot 1.62 V 125 C, ss_cold 1.62 V -40 C, ff_cold 1.98 V -40 C, with the res
@@ -173,7 +174,55 @@ the drawn bank with its gate via on bit 3's track: a circuit slip that the
 model's bank run reads) and model_bit_step_column (bit 5's step read from
 bit 6's column of the bank run, in the model's own code) both caught by
 monotonic_corners, the model's nominal curve at every corner; in
-signoff/bank.toml the drawn bank's ON5/ON6 bus merge caught by LVS.
+signoff/bank.toml the drawn bank's ON5/ON6 bus merge caught by LVS; in
+signoff/core.toml core_pair_gate_on_own_drain (one unit of the pair's TP
+side with its gate lead drawn to its own drain's rail) caught by LVS.
+
+### Schematic against extracted core
+
+The core is drawn too (layout/banlo_core.py; signoff/core.toml: DRC in the
+kit's KLayout deck and Magic's full rules, LVS against
+cells/banlo_core.spice, capacitance-only extraction, and its row). Every
+whole-circuit bench simulates the extractions of both drawn blocks. The
+same whole circuit with the core's schematic (its layout key taken out of
+a scratch copy of signoff/banlo.toml) and with its extraction, the bank
+extracted in both, fill 4 fingers a side, L_half 5.82 nH:
+
+| figure | schematic core | extracted core | run |
+|---|---|---|---|
+| f at code 0 / 64 / 127, tt, GHz | 2.2168 / 2.4363 / 2.7272 | 2.1733 / 2.3730 / 2.6275 | `sim dco tt` on the scratch copy; `sim dco tt` |
+| smallest steady tank swing, codes 0, 64, 127, tt, V pp | 2.129 | 2.114 | as above |
+| power, tt, mW | 9.67 | 9.64 | as above |
+| core capacitance a side at 2.44 GHz, tt / ss_hot / ff_cold, fF | 289.7 / 285.6 / 289.1 | 328.8 / 324.6 / 328.2 | coreac (signoff/core.toml, bench bias; `signoff sim signoff/core.toml coreac`) |
+| core conductance a side at 2.44 GHz, tt, mS | -7.81 | -7.87 | as above |
+| small-signal loop gain, ss_hot, code 0 (R9) | 3.67 | 3.58 | `sim corecap ss_hot` |
+
+The drawn core adds 39 fF a side (the TP and TN straps from the inductor's
+pads to the bank's buses, the pair's rails and the fill's leads: 36.0 and
+35.3 fF to VSS, 2.65 fF between TP and TN, in the extraction), against the
+40 fF estimate it replaces. Its fill, extracted finger by finger, loses
+less than the kit's model of one multi-finger device, so the tank swings
+more at code 127, where the swing's capacitance brought f(127) down; the
+fill was cut from 7 to 4 fingers a side and L_half re-centred once, from
+5.33 to 5.82 nH (doc/design-notes.md, "The drawn core" and "Frequency
+plan on the drawn core").
+
+The drawn core (doc/img/banlo_core.png, drawn by layout/render.py from
+layout/banlo_core.py's GDS): 94.1 x 53.5 um (5,035 um2). It stands on the
+bank with the same x origin: the TP and TN straps (met4, 2 um) run down the
+left and right edges onto the bank's TP and TN buses; the inductor's TP,
+TN and CT pads are the met4 squares along the top edge. The pair is one row
+of 28 fingers, the two sides' two-finger units alternating, with the TP
+rail above and the TN rail below (point-symmetric, no gate lead crossing)
+in a p-tap guard ring; the fill either side; the switch, tail (44 x 16/1)
+and cascode (44 x 8/0.5) rows on the centre line above, each in its
+n-well with taps; the CT decoupling beside the cascode.
+
+![The drawn core](doc/img/banlo_core.png)
+
+Drawn area so far: bank 97.5 x 77.2 um (7,529 um2), core 94.1 x 53.5 um
+(5,035 um2); the bias block, tail filter, drivers, CML, restorers and
+divider are schematics.
 
 ### Run times (D7, D14, D21)
 
@@ -223,20 +272,23 @@ matplotlib for the datasheet's plots.
 
 On a fresh machine, two commands do all the set-up and work:
 
-    make main    # the bank drawn, then the whole DCO at typical: frequency and swing at codes 0, 64, 127
-    make test    # the measurement tests, the bank drawn, then signoff run on each configuration
+    make main    # the bank and core drawn, then the whole DCO at typical: frequency and swing at codes 0, 64, 127
+    make test    # the measurement tests, the bank and core drawn, then signoff run on each configuration
 
 `make test` is the test command that CI (`.ci/run`) runs; it draws the
-bank (`make layout`: build/gds/banlo_bank.gds, never committed), runs
-`signoff run` on signoff/banlo.toml (the whole circuit with the extracted
-bank, the model, the self-test logic's benches and flow, and the planted
-faults) and signoff/bank.toml (the bank alone: DRC, LVS, extraction, its
-planted fault), and ends on signoff's verdict. `.ci/run` then prints the
+bank and the core (`make layout`: build/gds/banlo_bank.gds and
+build/gds/banlo_core.gds, never committed), runs `signoff run` on
+signoff/banlo.toml (the whole circuit with the extracted bank and core,
+the model, the self-test logic's benches and flow, and the planted
+faults), signoff/bank.toml (the bank alone: DRC, LVS, extraction, its
+planted fault) and signoff/core.toml (the core alone: DRC, LVS,
+extraction, its capacitance row, its planted fault), and ends on
+signoff's verdict. `.ci/run` then prints the
 processor time of every process it started, the run folders' summed run
 times by bench (tools/run_times.py) and the wall time, and writes them with
 each configuration's row table and verdict lines to build/ci/record.txt
-(the record that doc/runs/ci/ keeps). `make main` draws the bank first
-(the whole-circuit benches simulate its extraction). Longer runs, recorded in doc/runs/: `make model` (the model bench
+(the record that doc/runs/ci/ keeps). `make main` draws the bank and the
+core first (the whole-circuit benches simulate their extractions). Longer runs, recorded in doc/runs/: `make model` (the model bench
 at every corner: its figures, f(code) and phase-noise curves), `make
 monotonic` (40 mismatch seeds on the model), `make curve` (the self-test
 bench's curve, tests/cases/selftest_curve_tt.txt, from `make model`'s tt
@@ -255,8 +307,10 @@ picture.
 - `cells/`: one block a file, hand-written SPICE subcircuits with the reason
   for each size beside the device (`banlo_bank.spice` is generated by
   `tools/gen_bank.py` and says so).
-- `layout/`: `banlo_bank.py`, the klayout.db script that draws the bank;
-  `render.py`, which draws doc/img/banlo_bank.png from its GDS.
+- `layout/`: `banlo_bank.py` and `banlo_core.py`, the klayout.db scripts
+  that draw the bank and the core; `kit.py`, the kit's layers and the
+  contact helpers they share; `render.py`, which draws
+  doc/img/banlo_bank.png and doc/img/banlo_core.png from their GDS.
 - `benches/`: plain ngspice decks; `benches/lib/` the bench-only harness
   (inductor model, the PLL divider's latch load, the whole-circuit harness,
   shared control lines); `benches/post/banlo_wave.py` the waveform
@@ -265,7 +319,7 @@ picture.
   `benches/wake.sp` the first microsecond after EN (no row).
 - `signoff/`: `banlo.limits.toml` (the locked limits), `banlo.toml` (cells,
   benches, the project's rows, faults), `bank.toml` (the drawn bank alone),
-  `pending` (what is open).
+  `core.toml` (the drawn core alone), `pending` (what is open).
 - `model/`: the Python model: `banlo_model.py` (f(code), its equations),
   `phase_noise.py` (the estimate from .noise: Leeson and the tail's
   noise turned into frequency noise), `blocks.py` and

@@ -10,9 +10,9 @@ tester's range, and a synthesisable self-test logic block sweeps the code
 and reports PASS or the first code whose frequency fails to rise.
 
 Sources. Every figure names where it comes from: **extracted** is the whole
-circuit as transistors in ngspice 45 with the drawn bank's capacitance-only
-extraction and the other blocks as schematics with junction areas and
-estimated wire loads; **schematic** is a block's schematic alone; **model**
+circuit as transistors in ngspice 45 with the drawn bank's and the drawn
+core's capacitance-only extractions and the other blocks as schematics with
+junction areas and estimated wire loads; **schematic** is a block's schematic alone; **model**
 is the Python model (model/), whose parameters come from block runs at the
 same corner; **estimate** is the model's Leeson phase-noise estimate from
 .noise at the operating point (ngspice has no periodic noise analysis); the
@@ -57,7 +57,7 @@ banlo_selftest (rtl/banlo_selftest.sv, standard cells):
 | supply | 1.62 to 1.98 V |
 | temperature | -40 to 125 C |
 | reference | 50 uA into IBIAS |
-| inductor | two halves TP-CT and CT-TN of 5.33 nH each, uncoupled (k = 0): 10.66 nH differential between TP and TN; each half with its series loss for Q 10 at 2.44 GHz (the bench model, benches/lib/banlo_tank.spice). A centre-tapped spiral whose halves couple (k > 0) has a differential inductance of 2 L_half (1 + k): for the same tank, its halves must be 5.33 / (1 + k) nH |
+| inductor | two halves TP-CT and CT-TN of 5.79 nH each, uncoupled (k = 0): 11.58 nH differential between TP and TN; each half with its series loss for Q 10 at 2.44 GHz (the bench model, benches/lib/banlo_tank.spice). A centre-tapped spiral whose halves couple (k > 0) has a differential inductance of 2 L_half (1 + k): for the same tank, its halves must be 5.79 / (1 + k) nH |
 | loads | OUTP/OUTN into the PLL divider's latch pair; DIV16 50 fF |
 | corners judged | tt 1.8 V 27 C; ss_hot ss 1.62 V 125 C (res, cap high); ss_cold ss 1.62 V -40 C (high); ff_cold ff 1.98 V -40 C (low); the bracket rows at both ends of supply and temperature at tt, ss and ff |
 
@@ -206,35 +206,34 @@ side; f = (1/2 pi) sqrt(1/(L_half C) - (R_s/L_half)^2), C the mean of the
 two sides:
 
 C_side(code) = C_bank(127) + sum over bits in of dC_i + dC_swing(code) +
-C_loads + C_wire + C_core(load)
+C_loads + C_core(load)
 
 Its parameters at each corner come from block runs in the model bench
 (`make model`, doc/runs/model/model_CORNER.txt):
 
 | parameter | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| L_half, nH | 5.33 | 5.33 | 5.33 | 5.33 |
-| C_wire a side, fF | 40 | 40 | 40 | 40 |
+| L_half, nH | 5.79 | 5.79 | 5.79 | 5.79 |
 | C_loads TP / TN, fF | 26.0 / 26.0 | 25.8 / 25.8 | 25.3 / 25.3 | 26.5 / 26.5 |
 | C_bank(127) TP / TN, fF | 253.0 / 274.2 | 279.4 / 300.7 | 271.8 / 293.9 | 227.7 / 248.6 |
 | C_bank(0) TP / TN, .ac, fF | 569.3 / 583.6 | 703.7 / 718.2 | 704.3 / 718.7 | 456.6 / 470.9 |
 | dC_swing at code 0, TP / TN, fF | -1.9 / -4.6 | -2.4 / -4.6 | -2.2 / -5.2 | -1.6 / -3.9 |
-| dC_swing at code 127, TP / TN, fF | -8.3 / -8.4 | -9.7 / -9.8 | -9.7 / -9.8 | -6.9 / -6.9 |
-| C_core at codes 0 / 127, fF | 343.1 / 360.6 | 327.2 / 346.4 | 346.5 / 360.9 | 353.3 / 368.2 |
-| core run swing at codes 0 / 127, V pp | 1.991 / 2.244 | 1.833 / 2.223 | 1.913 / 2.272 | 2.070 / 2.242 |
-| f(0) / f(64) / f(127), model, GHz | 2.1823 / 2.3767 / 2.6288 | 2.0604 / 2.2893 / 2.6084 | 2.0424 / 2.2726 / 2.5953 | 2.3064 / 2.4661 / 2.6604 |
-| f(0) / f(64) / f(127), transistors (extracted), GHz | 2.1810 / 2.3772 / 2.6313 | 2.0573 / 2.2908 / 2.6099 | 2.0386 / 2.2733 / 2.5979 | 2.3065 / 2.4659 / 2.6638 |
-| model error at codes 0 / 32 / 63 / 64 / 96 / 127, % | +0.061 / +0.002 / -0.011 / -0.017 / -0.081 / -0.094 | +0.152 / +0.020 / -0.054 / -0.064 / -0.157 / -0.058 | +0.184 / +0.048 / -0.024 / -0.031 / -0.130 / -0.099 | -0.005 / -0.008 / +0.014 / +0.009 / -0.058 / -0.129 |
-| worst at codes no fit uses (32, 63, 64, 96), % | 0.081 | 0.157 | 0.130 | 0.058 |
-| the monotonic bench's variant (no dC_swing): worst error, % | 0.634 | 0.695 | 0.731 | 0.583 |
-| step ratio, no mismatch (with / without dC_swing) | 1.727 / 1.707 | 1.996 / 1.967 | 2.018 / 1.990 | 1.521 / 1.507 |
-| phase-noise estimate at 1 MHz: code, F, loaded Q | 82, 8.86, 8.72 | 97, 8.34, 8.63 | 100, 10.12, 8.77 | 54, 9.68, 8.81 |
-| Leeson term / tail's term / total at 1 MHz, dBc/Hz (estimate) | -114.4 / -119.4 / -113.2 | -113.2 / -123.3 / -112.8 | -115.1 / -124.5 / -114.6 | -115.1 / -116.6 / -112.8 |
-| tail current's noise at 1 MHz, pA/sqrt(Hz) | 18.1 | 17.3 | 17.0 | 18.9 |
-| df/dI_tail, MHz/mA (code 64) | -83.8 | -56.2 | -49.3 | -111.1 |
-| df/dIBIAS at DC, MHz/uA (code 64) | -1.76 | -1.21 | -0.97 | -2.44 |
-| gain from IBIAS to the tail current at 1 MHz (22 at DC) | 0.53 | 0.44 | 0.47 | 0.62 |
-| IBIAS noise at 1 MHz that alone gives -115 dBc/Hz, pA/sqrt(Hz) | 57 | 102 | 110 | 37 |
+| dC_swing at code 127, TP / TN, fF | -8.2 / -8.3 | -9.6 / -9.8 | -9.6 / -9.7 | -6.9 / -6.9 |
+| C_core at codes 0 / 127 (the drawn core, its straps in), fF | 307.7 / 349.5 | 287.2 / 336.1 | 289.7 / 343.1 | 328.5 / 359.2 |
+| core run swing at codes 0 / 127, V pp | 2.159 / 2.602 | 1.950 / 2.511 | 2.081 / 2.609 | 2.290 / 2.692 |
+| f(0) / f(64) / f(127), model, GHz | 2.1788 / 2.3721 / 2.6223 | 2.0525 / 2.2806 / 2.5986 | 2.0499 / 2.2793 / 2.5998 | 2.2988 / 2.4580 / 2.6518 |
+| f(0) / f(64) / f(127), transistors (extracted), GHz | 2.1790 / 2.3793 / 2.6345 | 2.0399 / 2.2875 / 2.6071 | 2.0404 / 2.2855 / 2.6123 | 2.3038 / 2.4649 / 2.6664 |
+| model error at codes 0 / 32 / 63 / 64 / 96 / 127, % | -0.008 / -0.187 / -0.293 / -0.303 / -0.450 / -0.463 | +0.619 / +0.079 / -0.285 / -0.302 / -0.550 / -0.329 | +0.467 / +0.026 / -0.258 / -0.271 / -0.519 / -0.477 | -0.219 / -0.245 / -0.272 / -0.279 / -0.399 / -0.548 |
+| worst at codes no fit uses (32, 63, 64, 96), % | 0.450 | 0.550 | 0.519 | 0.399 |
+| the monotonic bench's variant (no dC_swing): worst error, % | 0.968 | 0.971 | 1.070 (limit 1: not met, pending) | 0.978 |
+| step ratio, no mismatch (with / without dC_swing) | 1.722 / 1.702 | 1.997 / 1.964 | 2.007 / 1.977 | 1.521 / 1.508 |
+| phase-noise estimate at 1 MHz: code, F, loaded Q | 83, 10.86, 8.47 | 99, 10.07, 8.41 | 99, 12.47, 8.55 | 57, 11.99, 8.54 |
+| Leeson term / tail's term / total at 1 MHz, dBc/Hz (estimate) | -113.9 / -116.4 / -112.0 | -112.7 / -120.0 / -112.0 | -114.6 / -119.7 / -113.4 | -114.7 / -112.8 / -110.6 |
+| tail current's noise at 1 MHz, pA/sqrt(Hz) | 17.9 | 17.1 | 16.8 | 18.7 |
+| df/dI_tail, MHz/mA (code 64) | -120.3 | -82.6 | -87.5 | -173.5 |
+| df/dIBIAS at DC, MHz/uA (code 64) | -2.59 | -1.69 | -1.85 | -3.29 |
+| gain from IBIAS to the tail current at 1 MHz (22 at DC) | 0.53 | 0.44 | 0.47 | 0.63 |
+| IBIAS noise at 1 MHz that alone gives -115 dBc/Hz, pA/sqrt(Hz) | 39 | 68 | 61 | 23 |
 
 All from `make model` (doc/runs/model/model_CORNER.txt; the same bench CI
 runs). Codes 0 and 127 are the fit's own (the core runs); 32, 63, 64 and 96
@@ -243,8 +242,9 @@ no fit uses.
 C_bank(127) and dC_i are the extracted bank's .ac at 2.44 GHz on the bias
 block; dC_swing is the bank's large-signal change at the core's swing
 (codes 0 and 127, a straight line in the code between); C_loads is the CML's
-and restorers' .ac in TEST low (R8); C_wire the core straps' estimate; C_core
-the core's large-signal capacitance from core runs with the bank's values
+and restorers' .ac in TEST low (R8); C_core
+the drawn core's large-signal capacitance (its extraction: devices, wiring
+and the TP and TN straps) from core runs with the bank's values
 and the loads in place, a straight line in the load between codes 0 and
 127. Agreement with the whole circuit: freq_err_pct in the rows above.
 
@@ -256,14 +256,14 @@ own taken out; P_sig = V_rms^2 G_tank with the swing from the whole
 circuit's run; L(df) = 10 log10[(2 F k T / P_sig)(1 + (f0 / (2 Q df))^2)].
 The triode loading of D5 is counted by a large-signal R_eff = pi V_amp /
 (2 I_tail), which derates Q where it is under the linear R_p; at ss_hot it
-is not (R_eff 1455 ohm, R_p 1407 ohm). The tail's term (D11): the
+is not (R_eff 1629 ohm, R_p 1516 ohm). The tail's term (D11): the
 voltage-limited tank's frequency follows its tail current (df/dI_tail from
 two whole-circuit runs at code 64 with IBIAS 2% low and high), so the tail
 current's noise density S_i (.noise of the core on its own bias block,
 its tail current sensed) gives L_tail = 10 log10[(df/dI_tail)^2 S_i / (2
 df^2)]. At ss_hot (2.44 GHz; the figures in the table above): Leeson
--113.2, tail -123.3, **-112.8 dBc/Hz** at 1 MHz (`make model`; CI's row
-figure -112.77). Before the tail's gates were filtered the tail's term alone
+-112.7, tail -120.0, **-112.0 dBc/Hz** at 1 MHz (`make model` on the drawn
+core; CI's row figure in the rows above). Before the tail's gates were filtered the tail's term alone
 was -106.8 and the total -105.9 (design notes, phase noise). It is an
 estimate: an operating-point .noise overstates the pair's cycle-averaged
 noise and sees no other upconversion.
@@ -271,15 +271,15 @@ noise and sees no other upconversion.
 ### Noise on IBIAS
 
 The bench's 50 uA reference is noiseless; the integrator's is not. At DC
-the frequency moves by df/dIBIAS (-0.97 to -2.44 MHz/uA at code 64 over the
+the frequency moves by df/dIBIAS (-1.69 to -3.29 MHz/uA at code 64 over the
 corners, table above): a change of about 1 uA (2%) of IBIAS moves the
 frequency by about one average LSB (2.7 MHz). At offsets above a few tens of kHz the
-core's tail-gate filters (33 kHz on the tail's gate, 80 kHz on its
-cascode's) take the reference's noise down: at 1 MHz a reference current
-reaches the tail at 0.44 to 0.62 of itself instead of 22 times. A reference
-noise density of 37 pA/sqrt(Hz) at 1 MHz (ff_cold; 57 at tt, 102 at ss_hot)
-alone gives -115 dBc/Hz, 10 dB under the row; such a reference at ss_hot
-adds its term (-115 dBc/Hz) to the estimate's -112.8 there. A 50 uA shot-noise-limited reference
+tail-gate filters (banlo_tailfilter: 33 kHz on the tail's gate, 80 kHz on
+its cascode's) take the reference's noise down: at 1 MHz a reference
+current reaches the tail at 0.44 to 0.63 of itself instead of 22 times. A
+reference noise density of 23 pA/sqrt(Hz) at 1 MHz (ff_cold; 39 at tt, 68
+at ss_hot) alone gives -115 dBc/Hz, 10 dB under the row; such a reference
+at ss_hot adds its term (-115 dBc/Hz) to the estimate's -112.0 there. A 50 uA shot-noise-limited reference
 has about 4 pA/sqrt(Hz).
 
 ## The self-test

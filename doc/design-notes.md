@@ -1130,7 +1130,8 @@ the drawn bank's extraction in both.
    within 0.1 MHz of the final one). A tail of 40 fingers (1.0 mA) did not
    shorten it: 6.6 MHz at tt (settle, scratch). Fix: L_half set on the
    settled figure, 5.79 nH (+0.26% in frequency on 5.82): f(127) at tt
-   2.6345 GHz in the window, about 2.628 settled (7.6 MHz over 2.62);
+   2.6345 GHz in the window, 2626.8 MHz settled (6.8 MHz over 2.62; the
+   window's error 6.9 MHz at tt and 8.0 at ss_hot, `make settle`);
    f(0) at the ff corner, 125 C, 1.62 V 2.3228 GHz (37.2 MHz under 2.36);
    the worst f(127) 2.6015 GHz in the window at ss, 125 C, 1.98 V, about
    73 MHz over 2.52 settled (bracket and dco, all corners, scratch runs of
@@ -1141,7 +1142,7 @@ the drawn bank's extraction in both.
    row binds the top end; 40 MHz at code 0 (about 5.80 nH) would leave the
    typical f(127) about 4 MHz over 2.62 GHz settled, inside the windows'
    own scatter (the 5 ps step reads 0.5 to 1 MHz low, D21). 5.79 nH splits
-   the two: 37 MHz and about 8 MHz.
+   the two: 37 MHz and 6.8 MHz.
 
 ## The model on the drawn core
 
@@ -1162,8 +1163,8 @@ nH; doc/runs/model/) unless named; scratch runs at 5.82 nH.
    (scratch, 5.82 nH): a tail of 40 fingers (1.0 mA) 1.040% at ss_cold; a
    tail of 36 fingers (0.9 mA) 0.977% at ss_cold (0.855% at tt), but the
    small-signal loop gain at ss_hot, code 0 falls to 3.16 against R9's 3
-   (corecap), and the swing at code 127 is the one that the phase-noise
-   estimate needs; windows from 30 ns in the model (core and whole runs)
+   (corecap), a margin of 5% for start-up at the slow, hot corner; windows
+   from 30 ns in the model (core and whole runs)
    0.67% at tt, which would add about 800 s to CI (the model bench's whole
    runs and the monotonic bench's 84 samples of core runs). Listed in
    signoff/pending with its figure; the full model, which the locked row
