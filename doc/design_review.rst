@@ -30,8 +30,10 @@ undrawn design that has not been run again.
        every corner and both ends of supply and temperature (CI)
      - The fill is thin oxide in accumulation against VSS (pfet_01v8; the
        kit's cap_var_lvt had Q 3 to 15). After the bank was drawn the fill
-       is 7 fingers a side (0.22 pF) and L_half 5.38 nH (design notes,
-       frequency plan on the extracted bank). Fill flat within 5% over the
+       was 7 fingers a side (0.22 pF) and L_half 5.38 nH (design notes,
+       frequency plan on the extracted bank); with the core drawn it is 4
+       fingers a side (about 0.12 pF) and L_half 5.79 nH (frequency plan on
+       the drawn core). Fill flat within 5% over the
        swing: **not met** (replica -18%/+6% at ss_hot, first circuit);
        its effect is in every whole-circuit frequency. Bracket: see
        "code0_below / code127_above" in the README (CI).
@@ -270,9 +272,9 @@ undrawn design that has not been run again.
      - model at every corner at codes 0, 32, 63, 64, 96, 127 (CI, row
        model_agreement; row model_variant_agreement for the monotonic
        bench's variant); planted fault model_bit_step_column (CI)
-     - model_agreement 0.154% at worst over codes 0, 32, 63, 64, 96 and 127 at every corner (ss_cold, code 0; CI: met). The worst at codes no fit uses is printed
-       (freq_err_unfit_pct: 0.037 to 0.135%, ``make model``). The variant
-       without the swing term that the monotonic bench runs: 0.700% at worst (ss_cold, code 127; CI, row model_variant_agreement: met), so the monotonic rows run a model held to the transistors. The
+     - model_agreement 0.154% at worst over codes 0, 32, 63, 64, 96 and 127 at every corner before the core was drawn; on the drawn core 0.619% (ss_hot, code 0; CI on 6b00d6a: met). The worst at codes no fit uses is printed
+       (freq_err_unfit_pct: 0.399 to 0.550% on the drawn core, ``make model``). The variant
+       without the swing term that the monotonic bench runs: 0.700% at worst before; on the drawn core 1.070% (ss_cold, code 127; CI, row model_variant_agreement: **not met**, listed in signoff/pending; design notes, the model on the drawn core). The
        fault (bit 5's step read from bit 6's column) moves the model's own
        curve and is caught by model_agreement: freq_err_pct 3.3 to 4.2% at the four corners, code 0 within 0.1% (the fit takes it up there; CI, faults). It replaces
        the crossed-bits fault, which moved the transistors. D16's rows run
@@ -368,7 +370,12 @@ undrawn design that has not been run again.
        dBc/Hz (-112.94). Supply step with the filters closed: -20.1 MHz/V
        at tt, -14.0 at ff_cold, larger than the DC pushing at tt (open:
        the terms were not run apart). Not rerun on the new tail:
-       pushing_settle.
+       pushing_settle. On the drawn core (fill 4 fingers, L_half 5.79 nH;
+       CI on 6b00d6a): 18.7 (tt), 16.2 (ss_hot), 21.2 (ss_cold), 20.2
+       (ff_cold) MHz/V: **not met** at ss_cold and ff_cold, listed in
+       signoff/pending. A 36-finger tail gave 14.7 and 14.0 at ss_cold and
+       ff_cold (scratch); not yet made (design notes, frequency plan on the
+       drawn core).
    * - D21 CI twice its budget
      - .ci/run on a clean clone of c45a001 (doc/runs/ci/record_c45a001.txt);
        doc/runs/durations/profile_step.txt; stepcheck at ss_hot
@@ -382,7 +389,11 @@ undrawn design that has not been run again.
        the tail's runs and the estimate at ss_hot alone; faults on the
        nominal monotonic row. Every row keeps its corners, points, samples
        and codes. Not met: the 9,000 s aim. Duplicated states that only the
-       lock's figure names can remove are listed in the design notes.
+       lock's figure names can remove are listed in the design notes. With
+       the core drawn and extracted in every whole-circuit run (CI on
+       6b00d6a, doc/runs/ci/record_6b00d6a.txt): 14,448 s and 38 minutes,
+       **over the 12,000 s budget again**; the whole-circuit benches grew by
+       35 to 65% (README, run times).
    * - D22 stale arithmetic beside devices
      - the cited runs (cml_block, restcap, testpath, bankstep at tt;
        the wake record for XRBC)

@@ -51,49 +51,52 @@ operating range, the model's parameters and the main curves.
 
 ### Every row at the locked corners (CI)
 
-From `.ci/run` on a clean clone of c45a001 (8 cores, empty HOME), recorded
-in doc/runs/ci/record_c45a001.txt (signoff's row tables and verdict lines
-for both configurations, the run times): **SIGNOFF PASS** on
-signoff/banlo.toml (38 rows, 5 planted faults caught) and on
-signoff/bank.toml, nothing pending; 30 minutes of wall time, 11,054 s of
-processor time. The table's figures are that run's. The bracket rows take
+From `.ci/run` on a clean clone of 6b00d6a (8 cores, empty HOME), recorded
+in doc/runs/ci/record_6b00d6a.txt (signoff's row tables and verdict lines
+for the three configurations, the run times): **SIGNOFF OPEN** on
+signoff/banlo.toml (38 rows; two missed and listed in signoff/pending:
+pushing and model_variant_agreement; 5 planted faults caught), **SIGNOFF
+PASS** on signoff/bank.toml and on signoff/core.toml. The same figures came
+from the run on 52c33ac (doc/runs/ci/record_52c33ac.txt, before pushing
+was listed: SIGNOFF FAIL). The table's figures are that run's. The bracket rows take
 each process corner at both ends of supply and temperature, which covers
 ss_cold; so does sleep_current; the mismatch rows take 8 fixed-seed samples
 a corner, the model's monotonic rows 40. "schematic block" marks a row from
 a block's own bench (the block's schematic, or the extracted bank on the
 bias block), not the whole circuit. Frequencies are read over 8 periods
 from 6 ns after the tank's start from the EN-high operating point, at
-maxstep 5 ps: they read 0.5 to 1.0 MHz below a 2 ps run, and code 127
-about 2 MHz above a 110 ns run (design notes, run lengths for two cores).
+maxstep 5 ps: they read 0.5 to 1.0 MHz below a 2 ps run, and on the drawn
+core code 127 6.9 MHz (tt) and 8.0 MHz (ss_hot) above a 110 ns run (`make
+settle`; design notes, frequency plan on the drawn core).
 
 | row (limit) | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| main_tt, main_corners: smallest steady tank swing, codes 0, 64, 127 (0.8 V pp or more) | 1.949 | 1.738 | 1.840 | 2.056 |
-| f at code 0 / 64 / 127, TEST low, GHz (dco) | 2.181 / 2.377 / 2.631 | 2.057 / 2.291 / 2.610 | 2.039 / 2.273 / 2.598 | 2.307 / 2.466 / 2.664 |
-| typical_code0 / typical_code127 (project rows): f(0) 2.28 GHz or less, f(127) 2.62 GHz or more at tt | 2.181 / 2.631 | | | |
-| code0_below: f(0), worst of both ends of supply and temperature (2.36 GHz or less) | 2.199 | 2.057 | covered by the ss_hot runs | 2.335 |
-| code127_above: f(127), worst of both ends (2.52 GHz or more) | 2.624 | 2.591 | covered by the ss_hot runs | 2.664 |
-| power, TEST low, code 64 (15 mW or less) | 9.58 mW | | | |
-| startup_time, t90 from EN out of sleep (150 ns or less; 69.5 ns against the settled swing, below) | | 66.1 ns | | |
-| startup_swing (0.8 V pp or more; settled 1.719) | | 1.679 | | |
-| restorer_startup, full-swing restored clock (150 ns or less) | 27.7 ns | 37.4 ns | 49.0 ns | 24.2 ns |
+| main_tt, main_corners: smallest steady tank swing, codes 0, 64, 127 (0.8 V pp or more) | 2.114 | 1.829 | 1.987 | 2.274 |
+| f at code 0 / 64 / 127, TEST low, GHz (dco) | 2.179 / 2.379 / 2.634 | 2.040 / 2.287 / 2.607 | 2.040 / 2.285 / 2.612 | 2.304 / 2.465 / 2.666 |
+| typical_code0 / typical_code127 (project rows): f(0) 2.28 GHz or less, f(127) 2.62 GHz or more at tt | 2.179 / 2.634 (2.627 settled) | | | |
+| code0_below: f(0), worst of both ends of supply and temperature (2.36 GHz or less) | 2.187 | 2.040 | covered by the ss_hot runs | 2.323 |
+| code127_above: f(127), worst of both ends (2.52 GHz or more) | 2.632 | 2.601 | covered by the ss_hot runs | 2.666 |
+| power, TEST low, code 64 (15 mW or less) | 9.64 mW | | | |
+| startup_time, t90 from EN out of sleep (150 ns or less; 68.6 ns against the settled swing, below) | | 64.7 ns | | |
+| startup_swing (0.8 V pp or more; settled 1.822) | | 1.778 | | |
+| restorer_startup, full-swing restored clock (150 ns or less) | 28.4 ns | 35.3 ns | 48.9 ns | 25.1 ns |
 | restorer_stability, phase margin (60 deg or more; schematic block) | 79.7 | 73.3 | 68.2 | 87.3 |
 | prescale_exact, TEST high, codes 0 and 127 (0 edges) | 0 | 0 | 0 | 0 |
-| pushing, code 64, 1.62-1.98 V (20 MHz/V or less) | 12.8 | 11.7 | 14.3 | 14.3 |
+| pushing, code 64, 1.62-1.98 V (20 MHz/V or less) | 18.7 | 16.2 | **21.2 (missed; pending)** | **20.2 (missed; pending)** |
 | pushing_stretch (5 MHz/V, gates nothing) | missed | missed | missed | missed |
-| model_agreement: model against transistors, worst of codes 0, 32, 63, 64, 96, 127 (1% or less; model) | 0.094% | 0.157% | 0.184% | 0.129% |
-| model_variant_agreement (project row): the monotonic bench's variant, the same codes (1% or less; model) | 0.634% | 0.695% | 0.731% | 0.583% |
-| phase_noise at 1 MHz from 2.44 GHz (-105 dBc/Hz or better; estimate: Leeson and the tail's term) | | -112.77 | | |
-| phase_noise_stretch (-112 dBc/Hz, gates nothing) | | met | | |
+| model_agreement: model against transistors, worst of codes 0, 32, 63, 64, 96, 127 (1% or less; model) | 0.463% | 0.619% | 0.519% | 0.548% |
+| model_variant_agreement (project row): the monotonic bench's variant, the same codes (1% or less; model) | 0.968% | 0.971% | **1.070% (missed; pending)** | 0.978% |
+| phase_noise at 1 MHz from 2.44 GHz (-105 dBc/Hz or better; estimate: Leeson and the tail's term) | | -111.98 | | |
+| phase_noise_stretch (-112 dBc/Hz, gates nothing) | | missed by 0.02 dB | | |
 | monotonic: codes that fail to rise, 40 mismatch seeds of the extracted bank (0; model) | 0 | | 0 (project row) | |
-| step_ratio: largest over smallest step, 40 seeds (2.5 or less; model) | 1.738 | | 2.014 (project row) | |
-| monotonic_corners / step_ratio_corners (project rows): the same on the nominal bank (model) | 0 / 1.707 | 0 / 1.967 | 0 / 1.990 | 0 / 1.507 |
+| step_ratio: largest over smallest step, 40 seeds (2.5 or less; model) | 1.735 | | 2.004 (project row) | |
+| monotonic_corners / step_ratio_corners (project rows): the same on the nominal bank (model) | 0 / 1.702 | 0 / 1.964 | 0 / 1.977 | 0 / 1.508 |
 | selftest_bench: failed checks around the model's tt curve (0; Icarus) | 0 | | | |
 | selftest_reset: outputs unknown after reset (0; Icarus) | 0 | | | |
 | flow_clean: routed violations, sky130hd stock flow (0) | 0 | | | |
 | flow_slack: worst setup or hold slack, slow and fast, 5% derate (0 ns or more) | 0.102 ns | | | |
 | sleep_current (project row): EN low, beyond the 50 uA reference, worst of both ends of supply and temperature (10 uA or less) | 2.08 uA | 1.38 uA | 1.38 uA | 6.31 uA |
-| cml_swing (project row): OUTP-OUTN into the divider's latch pair (0.6 V pp or more) | 2.121 | 1.775 | 2.184 | 1.992 |
+| cml_swing (project row): OUTP-OUTN into the divider's latch pair (0.6 V pp or more) | 2.139 | 1.829 | 2.194 | 2.008 |
 | cml_swing_mismatch (project row; schematic block): from a 0.8 V pp tank, 8 samples (0.6 V pp or more) | | | | 1.367 (worst) |
 | cml_divide_mismatch (project row; schematic block): the divider's latch pair from a 0.8 V pp tank, 8 samples (0 edges) | 0 | 0 | 0 | 0 |
 | testpath_mismatch (project row; schematic block): restorer and divider at 3.3 GHz, 8 samples (0 edges) | | | 0 | |
@@ -101,7 +104,13 @@ about 2 MHz above a 110 ns run (design notes, run lengths for two cores).
 | bank_nodes_a/b_recovery_all (project rows; schematic block): slowest of the 128 bit-6 nodes, 8 samples (1 us or less) | | | 745 ns (worst) | |
 | bank_carry_steps (project row; schematic block): smallest carry, 8 samples (above 0) | | | | 1.60 fF (worst) |
 | bank_unit_con_sigma / coff_sigma (project rows; schematic block; 0.04 fF or less) | | | 0.012 / 0.005 (worst) | |
-| trough_min_v, smallest single-ended tank voltage (printed, D5: not 0.1 V; trade recorded) | -0.011 | -0.008 | -0.004 | -0.012 |
+| trough_min_v, smallest single-ended tank voltage (printed, D5: not 0.1 V; trade recorded) | -0.025 | -0.023 | -0.021 | -0.023 |
+
+The core alone (signoff/core.toml, CI): zero DRC errors in the kit's
+KLayout deck and Magic's full rules, LVS match, extraction, core_cap_side
+(the core's capacitance a side at 2.44 GHz on bench bias, 305 to 355 fF)
+324.6 fF at ss_hot, 328.2 at ff_cold and 328.8 at tt, and its planted
+fault caught by LVS: SIGNOFF PASS.
 
 The TEST-high shift of R6 (code 64) is the testshift bench's, in `make
 review`, not run on this revision.
@@ -111,23 +120,25 @@ KLayout deck and Magic's full rules, LVS match, extraction, bank_carry_step
 1.60 fF or more at tt, ss_hot and ff_cold, and its planted fault (ON5 and
 ON6 merged) caught by LVS: SIGNOFF PASS.
 
-Outside CI, recorded on the present core (the 16/1 tail): `make wake`
-(doc/runs/wake/; code 127, TEST high, the first microsecond after EN):
-frequency within 0.25 MHz of final from 350 ns (ss_hot), 250 ns (ss_cold,
-ff_cold), swing within 1% from 90, 170 and 130 ns; `make
-startup_envelope` (doc/runs/startup/startup_long_ss_hot.txt): at ss_hot,
-code 0's swing settles at 1.719 V pp (within 1% from 200 ns after EN) and
-t90 against it is 69.5 ns, so CI's window reads t90 3.4 ns early and the
-swing 2.3% low; pushing's path breakdown, the settled pushing at ff_cold
-(the window within 0.005 MHz alike at the three supplies; earlier core) and
-the supply step with the tail filters closed (-20.1 MHz/V at tt, -14.0 at
-ff_cold) in doc/runs/pushing/; `make model` (doc/runs/model/): the model's
-figures at every corner as CI runs them, with the phase-noise estimate at
-each. Recorded before this revision and not run again: `make crossings`
-(doc/runs/crossings/; L_half 5.38 nH then), `make settle`
-(doc/runs/durations/settle.txt, 3 ps, 16-period windows), the loop gain
-at ss_hot (3.26, R9; the 8/0.5 tail), the seed cut (R5), `make codestep`
-(R7), `make monotonic`, `make review`.
+Outside CI, recorded on the drawn core (6b00d6a's circuit, L_half 5.79
+nH): `make model` (doc/runs/model/): the model's figures at every corner as
+CI runs them, with the phase-noise estimate at each; `make crossings`
+(doc/runs/crossings/): every crossing row met, f(0) 2.330 GHz at ss with
+res and cap low, 125 C, 1.62 V, f(127) 2.609 GHz at ff with res and cap
+high, -40 C, 1.98 V; `make settle` (doc/runs/durations/settle_make.txt):
+the windows against 110 ns runs at tt and ss_hot (code 127 6.9 and 8.0 MHz
+high, code 0 within 0.2 MHz); `make startup_envelope`
+(doc/runs/startup/startup_long_ss_hot.txt): at ss_hot code 0's swing
+settles at 1.822 V pp (within 1% from 200 ns after EN) and t90 against it
+is 68.6 ns, so CI's window reads t90 3.9 ns early and the swing 2.4% low;
+`sim corecap` at every corner (doc/runs/review/corecap.txt): R9's loop
+gain 3.58 at ss_hot, code 0. Recorded on the core before it was drawn
+(the 16/1 tail, L_half 5.33 nH) and not run again: `make wake`
+(doc/runs/wake/; frequency within 0.25 MHz of final from 350 ns at ss_hot,
+250 ns at ss_cold and ff_cold), pushing's path breakdown, the settled
+pushing and the supply step (doc/runs/pushing/). Recorded earlier still
+and not run again: the seed cut (R5), `make codestep` (R7), `make
+monotonic`, the rest of `make review`.
 
 
 ### Schematic against extracted bank
@@ -165,7 +176,7 @@ met4, one control track a bit.
 
 ![The drawn bank](doc/img/banlo_bank.png)
 
-Planted faults (CI on c45a001, each a patch applied to a copy; all five
+Planted faults (CI on 6b00d6a, each a patch applied to a copy; all five
 caught, and the bank's): restorer_wide_inv2 caught by restorer_stability;
 logic_rise_ge (a >= in the self-test's rise test) caught by selftest_bench;
 cml_stage2_on_tail1 (the CML's second pair typed on the first stage's tail)
@@ -203,9 +214,13 @@ pads to the bank's buses, the pair's rails and the fill's leads: 36.0 and
 40 fF estimate it replaces. Its fill, extracted finger by finger, loses
 less than the kit's model of one multi-finger device, so the tank swings
 more at code 127, where the swing's capacitance brought f(127) down; the
-fill was cut from 7 to 4 fingers a side and L_half re-centred once, from
-5.33 to 5.82 nH (doc/design-notes.md, "The drawn core" and "Frequency
-plan on the drawn core").
+fill was cut from 7 to 4 fingers a side and L_half re-centred from 5.33
+to 5.79 nH (5.82 on the windows' readings first, then 5.79 on the settled
+f(127), which the windows read about 7 MHz high on the drawn core;
+doc/design-notes.md, "The drawn core" and "Frequency plan on the drawn
+core"). The larger share of the swing's capacitance costs pushing: 21.2
+MHz/V at ss_cold, over the 20 MHz/V row (pending; a smaller tail is the
+fix found, not yet made).
 
 The drawn core (doc/img/banlo_core.png, drawn by layout/render.py from
 layout/banlo_core.py's GDS): 94.1 x 53.5 um (5,035 um2). It stands on the
@@ -226,33 +241,38 @@ divider are schematics.
 
 ### Run times (D7, D14, D21)
 
-The CI run on c45a001 (doc/runs/ci/record_c45a001.txt; 8 cores, one
-ngspice thread a run, the extracted bank in every whole-circuit run) took
-30 minutes of wall time and 11,054 s of processor time summed over its
-processes: within the 12,000 s budget (about 95 minutes on 2 cores), over
-the 9,000 s aim. It was 21,907 s on 7145bdb; the cuts are argued in the
-design notes ("Run lengths for two cores"). The run folders' spans by bench
-(tools/run_times.py; wall seconds a run):
+The CI run on 6b00d6a (doc/runs/ci/record_6b00d6a.txt; 8 cores, one
+ngspice thread a run, the extracted bank and core in every whole-circuit
+run) took 38 minutes of wall time and **14,448 s of processor time** summed
+over its processes: **over the 12,000 s budget** (about 2 hours on 2
+cores) and over the 9,000 s aim. The run on c45a001, before the core was
+drawn, took 11,054 s and 30 minutes (doc/runs/ci/record_c45a001.txt). The
+whole-circuit benches' runs grew by 35 to 65% (dco 338 to 557 s, bracket
+788 to 1116, prescale 1802 to 2753), the bank's and the blocks' own benches
+by 0 to 8%; the cause (the drawn core's 162 devices, the larger swing and
+its sharper troughs, or both) was not run apart. The run folders' spans by
+bench (tools/run_times.py; wall seconds a run):
 
 | bench | runs | seconds a run | summed seconds |
 |---|---|---|---|
-| monotonic (40 samples at tt and at ss_cold, nominal at 4 corners) | 84 | 18 to 29 | 1871 |
-| prescale (8 DIV16 periods at codes 0 and 127) | 4 | 437 to 476 | 1802 |
-| startup (ss_hot 2 x 100 ns; the other corners code 0, 80 ns) | 4 | 215 to 482 | 1169 |
-| model (block runs, six agreement codes; the tail's runs and the estimate at ss_hot) | 4 | 249 to 299 | 1085 |
-| bracket (codes 0 and 127; 3 corners x 4 ends) | 12 | 53 to 79 | 788 |
-| faults (5; wall time of each) | 5 | 4 to 528 | 769 |
-| pushing (three supplies, 20 ns) | 4 | 154 to 173 | 656 |
-| bankmm (8 samples a corner) | 32 | 14 to 27 | 625 |
-| bankstep (8 samples a corner) | 32 | 16 to 23 | 618 |
-| cml_block (8 samples a corner) | 32 | 16 to 18 | 527 |
-| sleep (4 corners x 4 ends) | 16 | 13 to 31 | 346 |
-| dco (codes 0, 64, 127) | 4 | 82 to 91 | 338 |
-| testpath (8 samples, ss_cold) | 8 | 22 to 23 | 182 |
-| flow (OpenROAD, two cores) | 1 | 142 | 142 |
-| selftest (Icarus) | 1 | 56 | 56 |
-| restorer_loop | 4 | 0 to 1 | 3 |
-| signoff/bank.toml: bankalone and its fault | 4 | 2 to 13 | 40 |
+| prescale (8 DIV16 periods at codes 0 and 127) | 4 | 643 to 729 | 2753 |
+| monotonic (40 samples at tt and at ss_cold, nominal at 4 corners) | 84 | 22 to 32 | 2275 |
+| startup (ss_hot 2 x 100 ns; the other corners code 0, 80 ns) | 4 | 341 to 757 | 1818 |
+| model (block runs, six agreement codes; the tail's runs and the estimate at ss_hot) | 4 | 327 to 420 | 1462 |
+| bracket (codes 0 and 127; 3 corners x 4 ends) | 12 | 75 to 112 | 1116 |
+| pushing (three supplies, 20 ns) | 4 | 230 to 260 | 954 |
+| faults (5; wall time of each) | 5 | 3 to 535 | 811 |
+| bankmm (8 samples a corner) | 32 | 15 to 30 | 675 |
+| bankstep (8 samples a corner) | 32 | 17 to 25 | 613 |
+| dco (codes 0, 64, 127) | 4 | 134 to 153 | 557 |
+| cml_block (8 samples a corner) | 32 | 16 to 19 | 556 |
+| sleep (4 corners x 4 ends) | 16 | 15 to 34 | 390 |
+| testpath (8 samples, ss_cold) | 8 | 24 to 25 | 192 |
+| flow (OpenROAD, two cores) | 1 | 134 | 134 |
+| selftest (Icarus) | 1 | 52 | 52 |
+| restorer_loop | 4 | 1 | 4 |
+| signoff/bank.toml: bankalone and its fault | 4 | 2 to 14 | 41 |
+| signoff/core.toml: coreac and its fault | 4 | 0 to 2 | 4 |
 
 ## Using it
 

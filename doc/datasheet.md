@@ -80,7 +80,10 @@ sleep bench splits it by block: restorers 3.2, divider 1.2, the bench's own
 
 **The first microsecond after EN** (code 127, TEST high; `make wake`:
 `signoff sim signoff/banlo.toml wake --corner C` for C = ss_hot, ss_cold,
-ff_cold, doc/runs/wake/wake_C.txt; extracted). The core's tail gates are
+ff_cold, doc/runs/wake/wake_C.txt; extracted bank, the core before it was
+drawn (L_half 5.33 nH, 7 fill fingers), not run again on the drawn core,
+whose code 127 settles more slowly in its first 40 ns: design notes,
+frequency plan on the drawn core). The core's tail gates are
 filtered (D11) and reach their bias through a bypass that opens a few
 tenths of a microsecond after EN. The swing is within 1% of its final value
 from 90 ns (ss_hot), 130 ns (ff_cold) and 170 ns (ss_cold); the frequency
@@ -94,7 +97,8 @@ swing within 1%), or track a drift of a few LSB before that. Not run: tt,
 and codes other than 127.
 
 **Supply sensitivity above the tail filter's corner** (`signoff sim
-signoff/banlo.toml supply_step --corner C`, doc/runs/pushing/supply_step.txt):
+signoff/banlo.toml supply_step --corner C`, doc/runs/pushing/supply_step.txt;
+the core before it was drawn, not run again):
 a -50 mV step of VDD with the filters closed moves the frequency by -20.1
 MHz/V at tt and -14.0 MHz/V at ff_cold (it rises as VDD falls), steady from
 1 to 20 ns after the step: this, not the DC pushing row, carries supply
@@ -107,23 +111,23 @@ margin to the limit, source and run.
 
 | row | limit | worst | unit | where | margin | source | run |
 |---|---|---|---|---|---|---|---|
-| main_tt: smallest steady tank swing, codes 0, 64, 127 | >= 0.8 | 1.949 | V pp | tt | +1.149 V | extracted | CI, dco |
-| main_corners: the same at every corner | >= 0.8 | 1.738 | V pp | ss_hot | +0.938 V | extracted | CI, dco |
-| power: TEST low, code 64, 1.8 V, 27 C | <= 15 | 9.58 | mW | tt | 5.42 mW | extracted | CI, dco |
-| code0_below: f(0), every corner, both ends of supply and temperature | <= 2.36 | 2.3352 | GHz | ff, 125 C, 1.62 V | 24.8 MHz (1.1%) | extracted | CI, bracket |
-| code127_above: f(127), the same | >= 2.52 | 2.5905 | GHz | ss, -40 C, 1.98 V | 70.5 MHz (2.8%) | extracted | CI, bracket |
-| startup_time: EN to 90% of the final swing, ss_hot 1.62 V | <= 150 | 66.1 (69.5 against the settled swing) | ns | ss_hot, code 0 | 80.5 ns on the settled figure | extracted | CI, startup |
-| startup_swing: final swing after EN | >= 0.8 | 1.679 (settled 1.719) | V pp | ss_hot | +0.879 V | extracted | CI, startup |
-| restorer_startup: EN to a full-swing restored clock | <= 150 | 49.0 | ns | ss_cold | 101 ns | extracted | CI, startup |
+| main_tt: smallest steady tank swing, codes 0, 64, 127 | >= 0.8 | 2.114 | V pp | tt | +1.314 V | extracted | CI, dco |
+| main_corners: the same at every corner | >= 0.8 | 1.829 | V pp | ss_hot | +1.029 V | extracted | CI, dco |
+| power: TEST low, code 64, 1.8 V, 27 C | <= 15 | 9.64 | mW | tt | 5.36 mW | extracted | CI, dco |
+| code0_below: f(0), every corner, both ends of supply and temperature | <= 2.36 | 2.3228 | GHz | ff, 125 C, 1.62 V | 37.2 MHz (1.6%) | extracted | CI, bracket |
+| code127_above: f(127), the same | >= 2.52 | 2.6015 | GHz | ss, 125 C, 1.98 V | 81.5 MHz (3.2%; about 73.5 on the settled figure, the window reading code 127 about 8 MHz high) | extracted | CI, bracket |
+| startup_time: EN to 90% of the final swing, ss_hot 1.62 V | <= 150 | 64.7 (68.6 against the settled swing) | ns | ss_hot, code 0 | 81.4 ns on the settled figure | extracted | CI, startup |
+| startup_swing: final swing after EN | >= 0.8 | 1.778 (settled 1.822) | V pp | ss_hot | +0.978 V | extracted | CI, startup |
+| restorer_startup: EN to a full-swing restored clock | <= 150 | 48.9 | ns | ss_cold | 101 ns | extracted | CI, startup |
 | restorer_stability: phase margin of the restorer's self-bias loop | >= 60 | 68.2 | deg | ss_cold | +8.2 deg | schematic block (restorer) | CI, restorer_loop |
 | prescale_exact: DIV16 edges against 16 tank edges, TEST high, codes 0 and 127 | 0 | 0 | edges | every corner | met | extracted | CI, prescale |
-| pushing: code 64, 1.62 to 1.98 V | <= 20 | 14.33 | MHz/V | ff_cold | 5.67 MHz/V | extracted | CI, pushing |
-| pushing_stretch (gates nothing) | <= 5 | 14.33 | MHz/V | ff_cold | missed by 9.3 | extracted | CI, pushing |
-| model_agreement: model against transistors, codes 0, 32, 63, 64, 96, 127 | <= 1 | 0.184 | % | ss_cold | 0.816 points | model and extracted | CI, model |
-| phase_noise: 1 MHz from 2.44 GHz (Leeson and the tail's term) | <= -105 | -112.77 | dBc/Hz | ss_hot | 7.8 dB | estimate (model) | CI, model |
-| phase_noise_stretch (gates nothing) | <= -112 | -112.77 | dBc/Hz | ss_hot | 0.8 dB | estimate (model) | CI, model |
+| pushing: code 64, 1.62 to 1.98 V | <= 20 | **21.23 (not met; pending)** | MHz/V | ss_cold | missed by 1.23 MHz/V (20.24 at ff_cold also over) | extracted | CI, pushing |
+| pushing_stretch (gates nothing) | <= 5 | 21.23 | MHz/V | ss_cold | missed by 16.2 | extracted | CI, pushing |
+| model_agreement: model against transistors, codes 0, 32, 63, 64, 96, 127 | <= 1 | 0.619 | % | ss_hot | 0.381 points | model and extracted | CI, model |
+| phase_noise: 1 MHz from 2.44 GHz (Leeson and the tail's term) | <= -105 | -111.98 | dBc/Hz | ss_hot | 7.0 dB | estimate (model) | CI, model |
+| phase_noise_stretch (gates nothing) | <= -112 | -111.98 | dBc/Hz | ss_hot | missed by 0.02 dB | estimate (model) | CI, model |
 | monotonic: codes that fail to rise, 40 mismatch seeds of the bank | 0 | 0 | codes | tt, 40 seeds | met | model (bank extracted, each seed) | CI, monotonic |
-| step_ratio: largest over smallest step, 40 seeds | <= 2.5 | 1.738 |  | tt, seed 14 | 0.762 | model (bank extracted, each seed) | CI, monotonic |
+| step_ratio: largest over smallest step, 40 seeds | <= 2.5 | 1.735 |  | tt, seed 14 | 0.765 | model (bank extracted, each seed) | CI, monotonic |
 | selftest_bench: failed checks of the bench around the model | 0 | 0 | checks | tt curve | met | RTL, Icarus | CI, selftest |
 | selftest_reset: outputs unknown after reset | 0 | 0 | outputs |  | met | RTL, Icarus | CI, selftest |
 | flow_clean: routed DRC, antenna and routing violations | 0 | 0 | violations |  | met | OpenROAD flow, sky130hd | CI, flow |
@@ -133,29 +137,34 @@ The project's own rows (signoff/banlo.toml and signoff/bank.toml):
 
 | row | limit | worst | unit | where | margin | source | run |
 |---|---|---|---|---|---|---|---|
-| typical_code0: f(0), tt, 1.8 V, 27 C | <= 2.28 | 2.1810 | GHz | tt | 99 MHz | extracted | CI, dco |
-| typical_code127: f(127), tt, 1.8 V, 27 C | >= 2.62 | 2.6313 | GHz | tt | 11.3 MHz (at 5 ps the reading is about 1 MHz low, and the window reads code 127 about 2 MHz high: design notes, run lengths for two cores) | extracted | CI, dco |
-| model_variant_agreement: the monotonic bench's model variant against transistors, the same codes | <= 1 | 0.731 | % | ss_cold | 0.269 points | model and extracted | CI, model |
+| typical_code0: f(0), tt, 1.8 V, 27 C | <= 2.28 | 2.1790 | GHz | tt | 101 MHz | extracted | CI, dco |
+| typical_code127: f(127), tt, 1.8 V, 27 C | >= 2.62 | 2.6345 | GHz | tt | 14.5 MHz in the window; 6.8 MHz on the settled figure (2626.8 MHz, `make settle`) | extracted | CI, dco |
+| model_variant_agreement: the monotonic bench's model variant against transistors, the same codes | <= 1 | **1.070 (not met; pending)** | % | ss_cold | missed by 0.070 points | model and extracted | CI, model |
 | monotonic_ss_cold: codes that fail to rise, 40 seeds, ss_cold | 0 | 0 | codes | ss_cold, 40 seeds | met | model (bank extracted, each seed) | CI, monotonic |
-| step_ratio_ss_cold: largest over smallest step, 40 seeds, ss_cold | <= 2.5 | 2.014 |  | ss_cold, seed 14 | 0.486 | model (bank extracted, each seed) | CI, monotonic |
+| step_ratio_ss_cold: largest over smallest step, 40 seeds, ss_cold | <= 2.5 | 2.004 |  | ss_cold, seed 14 | 0.496 | model (bank extracted, each seed) | CI, monotonic |
 | sleep_current: EN low, beyond the 50 uA reference, every corner at both ends of supply and temperature | <= 10 | 6.31 | uA | ff, 125 C, 1.98 V | 3.69 uA | extracted | CI, sleep |
-| cml_swing: OUTP-OUTN into the divider's latch pair, codes 0, 64, 127 | >= 0.6 | 1.775 | V pp | ss_hot | +1.175 V | extracted | CI, dco |
+| cml_swing: OUTP-OUTN into the divider's latch pair, codes 0, 64, 127 | >= 0.6 | 1.829 | V pp | ss_hot | +1.229 V | extracted | CI, dco |
 | cml_swing_mismatch: from a 0.8 V pp tank, 8 samples, every corner | >= 0.6 | 1.367 | V pp | ff_cold | +0.767 V | schematic block (CML) | CI, cml_block |
 | cml_divide_mismatch: the divider's latch pair from a 0.8 V pp tank, input edges off a divide-by-2, 8 samples, every corner | 0 | 0 | edges | every corner | met | schematic block (CML and latch pair) | CI, cml_block |
 | testpath_mismatch: restorer and divider at 3.3 GHz, 0.2 V, 8 samples | 0 | 0 | edges | ss_cold | met | schematic block (restorer, divider) | CI, testpath |
 | bank_node_a/b_recovery: probed switched-out node back at VOFF, 8 samples | <= 1000 | 463 | ns | ss_cold | 537 ns | schematic block (extracted bank on the bias block) | CI, bankstep |
 | bank_nodes_a/b_recovery_all: slowest of the 128 bit-6 nodes, 8 samples | <= 1000 | 745 | ns | ss_cold | 255 ns | schematic block (extracted bank on the bias block) | CI, bankstep |
-| monotonic_corners / step_ratio_corners: the model on the nominal bank, every corner | 0 / <= 2.5 | 0 / 1.990 |  | ss_cold | met / 0.510 | model (bank extracted) | CI, monotonic |
+| monotonic_corners / step_ratio_corners: the model on the nominal bank, every corner | 0 / <= 2.5 | 0 / 1.977 |  | ss_cold | met / 0.523 | model (bank extracted) | CI, monotonic |
 | bank_carry_steps: smallest carry of either side, 8 samples | > 0 | 1.598 | fF | ff_cold | 1.599 fF | schematic block (extracted bank on the bias block) | CI, bankmm |
 | bank_unit_con_sigma / coff_sigma: one unit's spread, 8 samples | <= 0.04 | 0.0123 / 0.0047 | fF | ss_cold | 0.0277 fF | schematic block (extracted bank on the bias block) | CI, bankmm |
 | bank_carry_step (signoff/bank.toml): the bank alone | > 0 | 1.595 | fF | ff_cold | 1.595 fF | extracted bank alone | CI, bankalone |
+| core_cap_side (signoff/core.toml): the drawn core's capacitance a side at 2.44 GHz, on bench bias, tt / ss_hot / ff_cold | 305 to 355 | 324.6 (328.8 tt, 328.2 ff_cold) | fF | ss_hot | 19.6 fF to the low end, 26.2 to the high | extracted core alone | CI, coreac |
 
-The drawn bank (signoff/bank.toml, CI): zero DRC errors (the kit's KLayout
-deck and Magic's full rules), LVS match, extraction; SIGNOFF PASS. The
-whole project: SIGNOFF PASS on signoff/banlo.toml and signoff/bank.toml, nothing pending (doc/runs/ci/record_c45a001.txt, the clean-clone CI run on c45a001).
+The drawn bank (signoff/bank.toml, CI) and the drawn core
+(signoff/core.toml, CI): zero DRC errors each (the kit's KLayout deck and
+Magic's full rules), LVS match, extraction, each one's planted layout
+fault caught by LVS; SIGNOFF PASS. The whole project on 6b00d6a: SIGNOFF
+OPEN on signoff/banlo.toml, with pushing and model_variant_agreement
+missed and listed in signoff/pending (doc/runs/ci/record_6b00d6a.txt, the
+clean-clone CI run on 6b00d6a).
 "extracted" in these tables means the whole circuit as transistors with the
-drawn bank's extraction (each run's cells.spice holds "banlo_bank,
-extracted by Magic"); signoff's own table labels these rows "met on the
+drawn bank's and the drawn core's extractions (each run's cells.spice holds
+"banlo_bank, extracted by Magic" and "banlo_core, extracted by Magic"); signoff's own table labels these rows "met on the
 schematic".
 
 ## Curves
@@ -176,7 +185,7 @@ step_ratio row itself is judged over 40 mismatch seeds (`make monotonic`).
 
 Phase noise, an estimate (Leeson from .noise at the operating point, with
 the tail current's noise turned into frequency noise), at each corner at
-the code nearest 2.44 GHz, ss_hot bold (-112.77 dBc/Hz at 1 MHz), with the
+the code nearest 2.44 GHz, ss_hot bold (-111.98 dBc/Hz at 1 MHz), with the
 -105 limit and the -112 stretch at 1 MHz (`make model`). Below about
 300 kHz the tail's flicker noise, through its filter, rises over Leeson.
 
@@ -184,13 +193,13 @@ the code nearest 2.44 GHz, ss_hot bold (-112.77 dBc/Hz at 1 MHz), with the
 
 Start-up from EN out of sleep at ss_hot (1.62 V, 125 C): the tank swing
 per period at codes 0 and 127 to 400 ns after EN, each code's 90% level
-and t90 against the settled swing (69.5 and 60.0 ns), the 0.8 V pp row and
-the 150 ns limit; transistors with the extracted bank (`make
+and t90 against the settled swing (68.6 and 63.9 ns), the 0.8 V pp row and
+the 150 ns limit; transistors with the extracted bank and core (`make
 startup_envelope`: `signoff sim signoff/banlo.toml startup_long --corner
 ss_hot`, doc/runs/startup/startup_long_ss_hot.txt). Code 0 settles at
-1.719 V pp, within 1% from 200 ns after EN. The startup rows read CI's
-100 ns run with its final swing from 87 ns: t90 66.1 ns and 1.679 V pp,
-3.4 ns early and 2.3% low against the settled figures.
+1.822 V pp, within 1% from 200 ns after EN. The startup rows read CI's
+100 ns run with its final swing from 87 ns: t90 64.7 ns and 1.778 V pp,
+3.9 ns early and 2.4% low against the settled figures.
 
 ![The drawn bank](img/banlo_bank.png)
 
@@ -308,31 +317,37 @@ whole sweep takes about 8.5 ms.
 
 ## Not met, not run
 
-- pushing_stretch (5 MHz/V) is missed at every corner (11.7 to 14.3 MHz/V; CI). The
-  largest remaining term is the core's own supply through the tail
-  (design notes, pushing by path). The supply step with the filters
-  closed reads -20.1 MHz/V at tt, more than the DC pushing there; its
-  terms were not run apart.
-- The tank's trough is not brought to 0.1 V (D5): -0.013 to -0.004 V (CI, dco); a
-  smaller tail would leave code 0 under R9's loop gain of 3. The
-  phase-noise estimate counts the triode loading; at ss_hot it finds none
-  to derate.
+- pushing (20 MHz/V) is **not met** on the drawn core: 21.2 MHz/V at
+  ss_cold and 20.2 at ff_cold (18.7 tt, 16.2 ss_hot; CI), listed in
+  signoff/pending. It was 11.7 to 14.3 before the core was drawn: the fill
+  cut to 4 fingers and L_half 5.79 nH give the swing's capacitance a larger
+  share of the tank, and the 1.1 mA tank is voltage-limited at ss_cold.
+  A tail of 36 fingers (0.9 mA) gave 14.7 and 14.0 MHz/V at ss_cold and
+  ff_cold (scratch), with R9's loop gain 3.16; not yet made and run over
+  every row (design notes, frequency plan on the drawn core).
+- model_variant_agreement (1%) is **not met**: 1.070% at ss_cold (CI),
+  listed in signoff/pending; the full model is within 0.62% (design notes,
+  the model on the drawn core).
+- pushing_stretch (5 MHz/V) is missed at every corner, and
+  phase_noise_stretch (-112 dBc/Hz) by 0.02 dB at ss_hot (CI).
+- The bracket's code-0 end is 37.2 MHz inside 2.36 GHz, under the 40 MHz
+  aim: the typical row binds f(127) (design notes, frequency plan on the
+  drawn core).
+- The tank's trough is not brought to 0.1 V (D5): -0.025 to -0.021 V (CI, dco).
 - C_off/C_u is 0.38/0.39 on the drawn bank against the plan's 0.33 budget
   (bankalone, tt); the coverage rows it served are met.
 - The fill's capacitance is not flat within 5% over the swing (R1; first
   circuit): its large-signal value is in the model's C_core.
-- The frequency windows read code 127 about 2 MHz above a 110 ns run (the
-  switched-out units' nodes settle under swing over about 0.3 us), and the
-  5 ps step reads 0.5 to 1.0 MHz low (design notes, run lengths for two
-  cores).
-- CI's aim of 9,000 s: the clean-clone run on c45a001 took 11,054 s of
-  processor time and 30 minutes on 8 cores (doc/runs/ci/record_c45a001.txt):
-  within the 12,000 s budget, over the aim.
+- The frequency windows read code 127 6.9 MHz (tt) and 8.0 MHz (ss_hot)
+  above a 110 ns run on the drawn core, and the 5 ps step reads 0.5 to 1.0
+  MHz low (make settle; design notes).
+- CI's budget: the clean-clone run on 6b00d6a took the processor time and
+  wall time that doc/runs/ci/record_6b00d6a.txt gives (README, run times).
 - The phase noise is an estimate from .noise at the operating point and a
   quasi-static tail term (ngspice has no periodic noise analysis).
-- Not run: the self-test logic against the transistor DCO in one
-  simulation (the logic's bench runs around the model's curve); `make
-  review` and `make codestep` on the present design (code-step settling
-  was last recorded before the sleep gating, 68.3 ns worst); `make
-  crossings`, `make settle` and R9's loop gain on the 16/1 tail; settled
-  pushing on the 16/1 tail; the whole CI on a 2-core machine.
+- Not run on the drawn core: `make wake`, the supply step and pushing's
+  path breakdown (recorded on the core before it was drawn), `make
+  review` apart from corecap, `make codestep`, `make monotonic`, the seed
+  cut (R5); the self-test logic against the transistor DCO in one
+  simulation; the whole CI on a 2-core machine. The bias block, tail
+  filter, drivers, CML, restorers and divider are not drawn.

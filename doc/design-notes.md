@@ -1144,6 +1144,21 @@ the drawn bank's extraction in both.
    own scatter (the 5 ps step reads 0.5 to 1 MHz low, D21). 5.79 nH splits
    the two: 37 MHz and 6.8 MHz.
 
+3. **Pushing over 20 MHz/V at ss_cold (open).** Failed: CI on 52c33ac
+   gave 21.2 MHz/V at ss_cold, 20.2 at ff_cold, 18.7 at tt and 16.2 at
+   ss_hot (limit 20), against 11.7 to 14.3 before the core was drawn; the
+   low half of the supply range (1.62 to 1.80 V) binds. Cause: with 4 fill
+   fingers and L_half 5.79 nH the swing's capacitance is a larger share of
+   the tank, and at ss_cold the tank on its 1.1 mA tail is voltage-limited,
+   so its swing, and f with it, follow VDD (D20). Tried (pushing bench at
+   ss_cold and ff_cold, 5.82 nH, scratch): a 40-finger tail (1.0 mA) 17.8
+   and 17.2 MHz/V; a 36-finger tail (0.9 mA) 14.7 and 14.0, with the
+   small-signal loop gain at ss_hot, code 0 at 3.16 (R9: 3) and the
+   model's variant at 0.977% at ss_cold. Fix, not yet made: the tail cut,
+   with L_half re-centred on the wider span it gives (f(127) at tt 2.657
+   GHz and f(0) 2.185 GHz at 5.82 nH with 36 fingers, scratch), and every
+   row rerun on it. Listed in signoff/pending with its figure.
+
 ## The model on the drawn core
 
 Figures from `make model` on the drawn core (fill 4 fingers, L_half 5.79
@@ -1176,17 +1191,14 @@ nH; doc/runs/model/) unless named; scratch runs at 5.82 nH.
    to -120.0 dBc/Hz as df/dI_tail grew with the swing's share of the tank.
    phase_noise -112.0 dBc/Hz at ss_hot (limit -105: met); the stretch
    -112 is missed by 0.02 dB.
-3. **Pushing over 20 MHz/V at ss_cold (open).** Failed: CI on 52c33ac
-   gave 21.2 MHz/V at ss_cold, 20.2 at ff_cold, 18.7 at tt and 16.2 at
-   ss_hot (limit 20), against 11.7 to 14.3 before the core was drawn; the
-   low half of the supply range (1.62 to 1.80 V) binds. Cause: with 4 fill
-   fingers and L_half 5.79 nH the swing's capacitance is a larger share of
-   the tank, and at ss_cold the tank on its 1.1 mA tail is voltage-limited,
-   so its swing, and f with it, follow VDD (D20). Tried (pushing bench at
-   ss_cold and ff_cold, 5.82 nH, scratch): a 40-finger tail (1.0 mA) 17.8
-   and 17.2 MHz/V; a 36-finger tail (0.9 mA) 14.7 and 14.0, with the
-   small-signal loop gain at ss_hot, code 0 at 3.16 (R9: 3) and the
-   model's variant at 0.977% at ss_cold. Fix, not yet made: the tail cut,
-   with L_half re-centred on the wider span it gives (f(127) at tt 2.657
-   GHz and f(0) 2.185 GHz at 5.82 nH with 36 fingers, scratch), and every
-   row rerun on it. Listed in signoff/pending with its figure.
+4. **CI over its budget again with the drawn core (open).** Failed: the
+   clean-clone CI run on 6b00d6a took 14,448 s of processor time and 38
+   minutes (doc/runs/ci/record_6b00d6a.txt), against 11,054 s and 30
+   minutes on c45a001. The whole-circuit benches' runs grew by 35 to 65%
+   (dco 338 to 557 s, bracket 788 to 1116, prescale 1802 to 2753, startup
+   1169 to 1818), the bank's and the blocks' own benches by 0 to 8%. A
+   single dco run at tt with the drawn core's first cut (7 fill fingers,
+   5.33 nH) had taken 87.5 s against 81 to 83 s on the schematic (scratch),
+   so the growth is not the extraction's device count alone; the larger
+   swing and its sharper troughs on 4 fingers and 5.79 nH were not run
+   apart from it.
