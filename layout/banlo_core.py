@@ -84,17 +84,17 @@ def draw_strip(d, row, i, m1_lo=None, m1_hi=None):
     """Contacts of strip i: licons, li and mcons over the diffusion, and a
     0.26 um met1 column over them, stretched to m1_lo / m1_hi if given."""
     x = row.xs[i]
-    ys = d.cuts_at("licon", x, row.y0 + 0.08, row.y1 - 0.08)
+    ys = d.cuts_column("licon", x, row.y0 + 0.08, row.y1 - 0.08)
     lo, hi = ys[0] - 0.085 - 0.08, ys[-1] + 0.085 + 0.08
     d.box("li", x - 0.085, lo, x + 0.085, hi)
-    ms = d.cuts_at("mcon", x, lo + 0.03, hi - 0.03)
+    ms = d.cuts_column("mcon", x, lo + 0.03, hi - 0.03)
     a, b = ms[0] - 0.085 - 0.06, ms[-1] + 0.085 + 0.06
     d.box("met1", x - 0.13, min(a, m1_lo) if m1_lo is not None else a,
           x + 0.13, max(b, m1_hi) if m1_hi is not None else b)
     return a, b
 
 
-def draw_row(d, row, ptype, lvt=False, gate="top", gate_bar=True, well=None):
+def draw_row(d, row, ptype, lvt=False, gate="top", well=None):
     """Diffusion, implant, gates (with a bar along `gate` side contacted along
     its length and a met1 bar over it) and every strip's contacts. Returns the
     met1 gate bar (y1, y2) and each strip's met1 column (y1, y2)."""
@@ -139,7 +139,7 @@ def over_bar(d, row, parity, y1, y2):
     through via1s; returns the bar's x span."""
     for i in range(parity, row.nf + 1, 2):
         draw_strip(d, row, i)
-        d.cuts_box("via", row.xs[i] - 0.075, y1 + 0.085, row.xs[i] + 0.075, y2 - 0.085)
+        d.cuts("via", row.xs[i] - 0.075, y1 + 0.085, row.xs[i] + 0.075, y2 - 0.085)
     return row.x0, row.xr
 
 
@@ -148,38 +148,11 @@ def tap_column(d, kind, x1, y1, x2, y2, m1=True):
     li, mcons and met1 along it."""
     d.box("tap", x1, y1, x2, y2)
     d.box("nsdm" if kind == "n" else "psdm", x1 - 0.125, y1 - 0.125, x2 + 0.125, y2 + 0.125)
-    d.cuts_box("licon", x1 + 0.12, y1 + 0.12, x2 - 0.12, y2 - 0.12)
+    d.cuts("licon", x1 + 0.12, y1 + 0.12, x2 - 0.12, y2 - 0.12)
     d.box("li", x1, y1, x2, y2)            # whole: abutting pieces join
     if m1:                                 # 0.1 in: mcons of abutting pieces 0.2 apart
-        d.cuts_box("mcon", x1 + 0.1, y1 + 0.1, x2 - 0.1, y2 - 0.1)
+        d.cuts("mcon", x1 + 0.1, y1 + 0.1, x2 - 0.1, y2 - 0.1)
         d.box("met1", x1, y1, x2, y2)
-
-
-class CoreDrawer(Drawer):
-    def cuts_at(self, cut, x, ylo, yhi):
-        """A column of cuts centred on x between ylo and yhi; their y centres."""
-        from kit import CUTS
-        s, sp, _, _ = CUTS[cut]
-        n = max(1, int((yhi - ylo - s) / (s + sp) + 1e-9) + 1)
-        y0 = (ylo + yhi) / 2 - (n - 1) * (s + sp) / 2
-        ys = [y0 + k * (s + sp) for k in range(n)]
-        for y in ys:
-            self.sq(cut, x, y, s)
-        return ys
-
-    def cuts_row(self, cut, xlo, xhi, y):
-        """A row of cuts centred on y between xlo and xhi; their x centres."""
-        from kit import CUTS
-        s, sp, _, _ = CUTS[cut]
-        n = max(1, int((xhi - xlo - s) / (s + sp) + 1e-9) + 1)
-        x0 = (xlo + xhi) / 2 - (n - 1) * (s + sp) / 2
-        xs = [x0 + k * (s + sp) for k in range(n)]
-        for x in xs:
-            self.sq(cut, x, y, s)
-        return xs
-
-    def cuts_box(self, cut, x1, y1, x2, y2):
-        return self.cuts(cut, x1, y1, x2, y2)
 
 
 # ---------------------------------------------------------------- the pair
@@ -219,12 +192,12 @@ def draw_pair(d):
         d.box("met1", xd - 0.145, yc - 0.115, xd + 0.145, yc + 0.115)
         # gate lead: met1 from the bar's contact out to its rail, via1 there
         gv = via_bot if a else via_top
-        d.box("met1", xd - 0.13, min(yc, gv[0]) - 0.0, xd + 0.13, max(yc, gv[1]))
-        d.cuts_box("via", xd - 0.075, gv[0], xd + 0.075, gv[1])
+        d.box("met1", xd - 0.13, min(yc, gv[0]), xd + 0.13, max(yc, gv[1]))
+        d.cuts("via", xd - 0.075, gv[0], xd + 0.075, gv[1])
         # drain: its strip's column out to the other rail
         dv = via_top if a else via_bot
         draw_strip(d, row, 2 * k + 1, m1_lo=dv[0] if not a else None, m1_hi=dv[1] if a else None)
-        d.cuts_box("via", xd - 0.075, dv[0], xd + 0.075, dv[1])
+        d.cuts("via", xd - 0.075, dv[0], xd + 0.075, dv[1])
     # sources: every even strip's column through both rails to the ring
     for i in range(0, nf + 1, 2):
         draw_strip(d, row, i, m1_lo=ring_bot - 0.05, m1_hi=ring_top + 0.05)
@@ -262,7 +235,7 @@ def draw_fill(d, side, pair_row, rail, ring):
     tx = (x0 - 0.8, x0 - 0.4) if side == "TP" else (row.xr + 0.4, row.xr + 0.8)
     well = (min(x0, tx[0]) - 0.18, y0 - 0.18, max(row.xr, tx[1]) + 0.18, y0 + w + 0.18)
     g_m1, gx = draw_row(d, row, ptype=True, gate=gate, well=well)
-    d.cuts_box("via", gx[0] + 0.1, g_m1[0] + 0.04, gx[1] - 0.1, g_m1[1] - 0.04)
+    d.cuts("via", gx[0] + 0.1, g_m1[0] + 0.04, gx[1] - 0.1, g_m1[1] - 0.04)
     d.box("met2", gx[0], rail[0], gx[1], rail[1])
     to = vss_y[0] if gate == "top" else vss_y[1]
     for i in range(nf + 1):
@@ -294,7 +267,7 @@ def main(argv):
     ly = db.Layout()
     ly.dbu = 0.001
     top = ly.create_cell("banlo_core")
-    d = CoreDrawer(ly, top)
+    d = Drawer(ly, top)
 
     # ---- pair, fill, rails
     prow, tp_rail, tn_rail, ring = draw_pair(d)
@@ -326,7 +299,7 @@ def main(argv):
     taps = [(vdd_well[0] + 0.35, vdd_well[0] + 0.75), (vdd_well[2] - 0.75, vdd_well[2] - 0.35)]
     for a, b in taps:
         tap_column(d, "n", a, Y_XMS, b, xmt.y1 + 0.8)
-        d.cuts_box("via", a + 0.05, vdd_m2[0] + 0.1, b - 0.05, vdd_m2[1] - 0.1)
+        d.cuts("via", a + 0.05, vdd_m2[0] + 0.1, b - 0.05, vdd_m2[1] - 0.1)
     d.box("met2", taps[0][0], vdd_m2[0], taps[1][1], vdd_m2[1])
     # n-taps within 15 um of every p-diffusion (latch-up, LU.3): a strip over
     # the tail's gate bar (tap and li, joined to the end columns), and a
@@ -334,7 +307,7 @@ def main(argv):
     tap_column(d, "n", taps[0][0], xmt.y1 + 0.8, taps[1][1], xmt.y1 + 1.2, m1=False)
     for a in (xms.x0 - 3.7, xms.xr + 0.6):
         tap_column(d, "n", a, Y_XMS, a + 0.4, Y_XMS + W_XMS)
-        d.cuts_box("via", a + 0.05, vdd_m2[0] + 0.1, a + 0.35, vdd_m2[1] - 0.1)
+        d.cuts("via", a + 0.05, vdd_m2[0] + 0.1, a + 0.35, vdd_m2[1] - 0.1)
 
     # ---- EN inverter left of XMS: XMIP in the VDD well, XMIN under it in the
     # substrate (its source column into the guard ring's top side)
@@ -374,7 +347,7 @@ def main(argv):
     ctaps = [(nc_well[0] + 0.35, nc_well[0] + 0.75), (nc_well[2] - 0.75, nc_well[2] - 0.35)]
     for a, b in ctaps:
         tap_column(d, "n", a, xmc.y0, b, xmc.y1)
-        d.cuts_box("via", a + 0.05, nc_c[0] + 0.1, b - 0.05, nc_c[1] - 0.1)
+        d.cuts("via", a + 0.05, nc_c[0] + 0.1, b - 0.05, nc_c[1] - 0.1)
         # on up as tap and li only, under the CT bar, to a strip over the row
         tap_column(d, "n", a, xmc.y1, b, xmc.y1 + 1.0, m1=False)
     tap_column(d, "n", ctaps[0][0], xmc.y1 + 1.0, ctaps[1][1], xmc.y1 + 1.4, m1=False)

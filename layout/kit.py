@@ -35,6 +35,16 @@ def um(v):
     return int(round(v * 1000))
 
 
+def centres(cut, lo, hi):
+    """Centres of as many `cut`s as fit between lo and hi at their least
+    spacing, the run centred; at least one."""
+    s, sp, _, _ = CUTS[cut]
+    lo, hi = min(lo, hi), max(lo, hi)
+    n = max(1, int((hi - lo - s) / (s + sp) + 1e-9) + 1)
+    c0 = (lo + hi) / 2 - ((n - 1) * (s + sp)) / 2
+    return [c0 + k * (s + sp) for k in range(n)]
+
+
 class Drawer:
     def __init__(self, layout, cell):
         self.ly, self.cell = layout, cell
@@ -53,17 +63,26 @@ class Drawer:
     def cuts(self, cut, x1, y1, x2, y2):
         """An array of `cut` centred in the box (x1, y1, x2, y2), at its
         least spacing; at least one cut. Returns the number drawn."""
-        s, sp, _, _ = CUTS[cut]
-        x1, x2 = min(x1, x2), max(x1, x2)
-        y1, y2 = min(y1, y2), max(y1, y2)
-        nx = max(1, int((x2 - x1 - s) / (s + sp) + 1e-9) + 1)
-        ny = max(1, int((y2 - y1 - s) / (s + sp) + 1e-9) + 1)
-        x0 = (x1 + x2) / 2 - ((nx - 1) * (s + sp)) / 2
-        y0 = (y1 + y2) / 2 - ((ny - 1) * (s + sp)) / 2
-        for i in range(nx):
-            for j in range(ny):
-                self.sq(cut, x0 + i * (s + sp), y0 + j * (s + sp), s)
-        return nx * ny
+        s = CUTS[cut][0]
+        xs, ys = centres(cut, x1, x2), centres(cut, y1, y2)
+        for x in xs:
+            for y in ys:
+                self.sq(cut, x, y, s)
+        return len(xs) * len(ys)
+
+    def cuts_column(self, cut, x, ylo, yhi):
+        """A column of `cut` on x between ylo and yhi; their y centres."""
+        ys = centres(cut, ylo, yhi)
+        for y in ys:
+            self.sq(cut, x, y, CUTS[cut][0])
+        return ys
+
+    def cuts_row(self, cut, xlo, xhi, y):
+        """A row of `cut` on y between xlo and xhi; their x centres."""
+        xs = centres(cut, xlo, xhi)
+        for x in xs:
+            self.sq(cut, x, y, CUTS[cut][0])
+        return xs
 
     def via_stack(self, lo, hi, x1, y1, x2, y2):
         """Metal lo to metal hi ("li", "met1" .. "met4") through every cut

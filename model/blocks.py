@@ -117,10 +117,12 @@ def whole(workdir, header, netlist, codes=(0, 64, 127), iref_runs=(), l_half=Non
         seedctl = f.read()
     with open(os.path.join(ROOT, "benches", "lib", "banlo_top.spice")) as f:
         harness = f.read()
-    if l_half is not None and abs(harness_lh(text=harness) / l_half - 1) > 1e-9:
-        raise ngspice.SimulationError(
-            "the harness's inductor is %.4g nH, the core runs took %.4g nH: the harness "
-            "changed during the run" % (harness_lh(text=harness) * 1e9, l_half * 1e9))
+    if l_half is not None:
+        lh_now = harness_lh(text=harness)
+        if abs(lh_now / l_half - 1) > 1e-9:
+            raise ngspice.SimulationError(
+                "the harness's inductor is %.4g nH, the core runs took %.4g nH: the harness "
+                "changed during the run" % (lh_now * 1e9, l_half * 1e9))
     with open(os.path.join(ngspice.DECKS, "whole_run.inc")) as f:
         one_run = f.read()
     harness = harness.replace("$ROOT", ROOT)
