@@ -1,6 +1,6 @@
 banlo bank mismatch: bit steps, carries and the unit at 2.44 GHz
 * The whole banlo_bank driven by banlo_drivers and biased by banlo_bias, as
-* in the macro (IBIAS 50 uA from a bench current source with 1 Mohm beside
+* in the macro (IBIAS 50 uA from a bench current source with 20 Mohm beside
 * it, EN high through 1 kohm), D pins static through 1 kohm. Tank nodes at
 * 0.7 V DC, driven in antiphase (0.5 V ac a side). One operating point and
 * one .ac point at 2.44 GHz a code; no transient. Run with --samples N: each
@@ -30,7 +30,7 @@ banlo bank mismatch: bit steps, carries and the unit at 2.44 GHz
 .param d0=1 d1=1 d2=1 d3=1 d4=1 d5=1 d6=1
 VDD vdd 0 dc {vdd}
 IREF vdd ibias 50u
-RREF vdd ibias 1meg
+RREF vdd ibias 20meg
 VEN ens 0 dc {vdd}
 REN ens en 1k
 XBIAS vdd 0 ibias en vbp vbc vbn voff vkp vcmb banlo_bias

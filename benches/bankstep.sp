@@ -1,6 +1,6 @@
 banlo bank code step: bit 6 switched in and out, off-node recovery on the real bias
 * The whole banlo_bank driven by banlo_drivers and biased by banlo_bias, as
-* in the macro: IBIAS 50 uA from a bench current source with 1 Mohm beside
+* in the macro: IBIAS 50 uA from a bench current source with 20 Mohm beside
 * it, EN high through 1 kohm, VOFF and VKP (with their own decaps) from the
 * bias block alone. D6 is driven through 1 kohm with 0.2 ns edges: low at
 * 10 ns (bit 6's 64 units in: both nodes of each pulled to VSS), high at
@@ -23,7 +23,7 @@ banlo bank code step: bit 6 switched in and out, off-node recovery on the real b
 .param t_dn=10n t_up=40n
 VDD vdd 0 dc {vdd}
 IREF vdd ibias 50u
-RREF vdd ibias 1meg
+RREF vdd ibias 20meg
 VEN ens 0 dc {vdd}
 REN ens en 1k
 XBIAS vdd 0 ibias en vbp vbc vbn voff vkp vcmb banlo_bias

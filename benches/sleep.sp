@@ -4,8 +4,8 @@ sleep: whole DCO asleep (EN low), supply current beyond the reference, and each 
 * Two circuits run side by side in each run:
 *  - the macro itself (cells/banlo_dco.spice in the harness below, fed by
 *    VDD): sleep_t<T>_c<C>_ua, VDD's current (the macro, the 50 uA IBIAS
-*    source and that source's 1 Mohm) less the 50 uA reference. The
-*    reference's 1 Mohm (about 1.2 uA) stays counted;
+*    source and that source's 20 Mohm) less the 50 uA reference. The
+*    reference's 20 Mohm stays counted;
 *  - a bench copy of banlo_dco's wiring (below; the same blocks on the same
 *    input pins, its own supply VDDC) with a zero-volt sense source in each
 *    block's supply: each block's share, <block>_t<T>_c<C>_ua, and their sum
@@ -48,7 +48,7 @@ sleep: whole DCO asleep (EN low), supply current beyond the reference, and each 
 * means differed by 0.03 uA (scratch, the same probe). The operating point
 * holds no ripple: the divider's DC current is drawn from VDDL.
 * Harness: as benches/lib/banlo_top.spice (1 kohm logic sources, the 50 uA
-* reference with 1 Mohm from VDD, the lumped inductor, the divider's latch
+* reference with 20 Mohm from VDD, the lumped inductor, the divider's latch
 * pair on the CML, 50 fF on DIV16), but with DC sources on the D and TEST
 * pins, set by the parameters test and dall.
 * No start-up seed: nothing oscillates.
@@ -67,7 +67,7 @@ XIND TP CT TN banlo_tb_inductor lh={lh}
 XLOAD VDDL VSS OUTP OUTN cml_latch_load
 CDIV DIV16 VSS 50f
 IREF VDD IBIAS 50u
-RREF VDD IBIAS 1meg
+RREF VDD IBIAS 20meg
 VEN ENS VSS dc 0
 REN ENS EN 1k
 VTEST TESTS VSS dc {test*vdd}
@@ -100,7 +100,7 @@ VSDIV VDDC VDD_DIV 0
 VSDUM VDDC VDD_DUM 0
 VSREF VDDC VDD_REF 0
 IREFC VDD_REF CIBIAS 50u
-RREFC VDD_REF CIBIAS 1meg
+RREFC VDD_REF CIBIAS 20meg
 XCBIAS VDD_BIAS VSS CIBIAS EN CVBP CVBC CVBN CVOFF CVKP CVCMB banlo_bias
 * the tail filter on the core's sense source, as it was inside the core
 XCFILT VDD_CORE VSS CVBP CVBC EN CVBPF CVBCF banlo_tailfilter
@@ -242,7 +242,7 @@ foreach s 0 1127
   echo "restorers_t{$tlev}_c{$clev}_ua = $&urs"
   echo "div16_t{$tlev}_c{$clev}_ua = $&udiv"
   echo "clkdummy_t{$tlev}_c{$clev}_ua = $&udum"
-  echo "iref_1meg_t{$tlev}_c{$clev}_ua = $&urref"
+  echo "iref_shunt_t{$tlev}_c{$clev}_ua = $&urref"
   echo "sleep_mean_t{$tlev}_c{$clev}_ua = $&uam"
   echo "blocks_sum_t{$tlev}_c{$clev}_ua = $&usum"
   echo "blocks_vs_macro_t{$tlev}_c{$clev}_ua = $&dsum"

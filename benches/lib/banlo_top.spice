@@ -18,8 +18,9 @@
 * f(0) at the ff corner, 125 C, 1.62 V some 37 MHz under 2.36 GHz
 * (doc/design-notes.md, frequency plan on the drawn core).
 * Sources are 1.8 V-style logic through 1 kohm with 100 ps edges; IBIAS is a
-* 50 uA bench current source with 1 Mohm in parallel, drawn from VDD so that
-* the supply current counts it; the CML drives the PLL divider's first latch
+* 50 uA bench current source with 20 Mohm in parallel (a cascoded source, the
+* datasheet's operating condition), drawn from VDD so that the supply current
+* counts it; the CML drives the PLL divider's first latch
 * pair (cml_latch_load, its own supply apart: VDDL) and DIV16 drives 50 fF.
 .param en0=0 cfrom=-1 tstep=1 seedts=100p iref=50u
 .param cf={cfrom < 0 ? code : cfrom}
@@ -49,7 +50,7 @@ XIND TP CT TN banlo_tb_inductor lh={lh}
 XLOAD VDDL VSS OUTP OUTN cml_latch_load
 CDIV DIV16 VSS 50f
 IREF VDD IBIAS {iref}
-RREF VDD IBIAS 1meg
+RREF VDD IBIAS 20meg
 VEN ENS VSS pwl(0 {en0*vdd} {ten} {en0*vdd} {ten+100p} {vdd})
 REN ENS EN 1k
 VTEST TESTS VSS {test*vdd}

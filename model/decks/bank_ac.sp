@@ -1,7 +1,7 @@
 banlo model: the extracted bank's admittance per side at 2.44 GHz, code 127 and each bit alone in
 * Block run of the model (model/bench.py fills the @...@ fields). The whole
 * banlo_bank driven by banlo_drivers and biased by banlo_bias, as in the
-* macro (as the bankcap bench): IBIAS 50 uA with 1 Mohm beside it, EN high
+* macro (as the bankcap bench): IBIAS 50 uA with 20 Mohm beside it, EN high
 * through 1 kohm, D pins static through 1 kohm. Tank nodes at 0.7 V DC,
 * driven in antiphase, 0.5 V ac a side. Per side Y = I/V of that side's
 * source. Printed: code 127 (every unit out) G and C a side, and for each

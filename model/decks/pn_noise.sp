@@ -24,7 +24,7 @@ pn_noise: small-signal runs of the whole DCO for the phase-noise estimate (model
 .include $ROOT/benches/lib/banlo_top.spice
 XB2 VDD VSS IB2 VDD VBP2 VBC2 VBN2 VOFF2 VKP2 VCMB2 banlo_bias
 IREF2 VDD IB2 dc 50u ac 0
-RREF2 VDD IB2 1meg
+RREF2 VDD IB2 20meg
 XF2 VDD VSS VBP2 VBC2 VDD VBPF2 VBCF2 banlo_tailfilter
 XC2 VDD VSS P2 N2 CT2 VBPF2 VBCF2 VDD banlo_core
 LT1 CT2S P2 1m

@@ -30,7 +30,7 @@ banlo_dco (cells/banlo_dco.spice):
 |---|---|---|
 | VDD, VSS | supply | 1.62 to 1.98 V |
 | IBIAS | in | 50 uA reference current into the macro (from VDD) |
-| EN | in | 1.8 V CMOS enable; low: every block off (sleep) |
+| EN | in | 1.8 V CMOS enable; low: every block off (sleep). Raise EN after VDD and IBIAS are up: the start-up figures are timed from that edge (Sleep and wake) |
 | TEST | in | 1.8 V CMOS; high: restorers' outputs and the divide-by-16 run |
 | D6..D0 | in | 1.8 V CMOS frequency code, D6 the MSB; the frequency rises with the code (a bank unit is in when its bit is 0) |
 | TP, TN, CT | analog | tank inductor: two halves TP-CT and CT-TN, off the macro |
@@ -56,12 +56,23 @@ banlo_selftest (rtl/banlo_selftest.sv, standard cells):
 |---|---|
 | supply | 1.62 to 1.98 V |
 | temperature | -40 to 125 C |
-| reference | 50 uA into IBIAS |
+| reference | 50 uA into IBIAS from a source of 20 Mohm or more (a cascoded current source), as the benches apply it. A softer source adds its own supply dependence, times df/dIBIAS (the model's table), to the pushing |
 | inductor | two halves TP-CT and CT-TN of 5.79 nH each, uncoupled (k = 0): 11.58 nH differential between TP and TN; each half with its series loss for Q 10 at 2.44 GHz (the bench model, benches/lib/banlo_tank.spice). A centre-tapped spiral whose halves couple (k > 0) has a differential inductance of 2 L_half (1 + k): for the same tank, its halves must be 5.79 / (1 + k) nH |
 | loads | OUTP/OUTN into the PLL divider's latch pair; DIV16 50 fF |
 | corners judged | tt 1.8 V 27 C; ss_hot ss 1.62 V 125 C (res, cap high); ss_cold ss 1.62 V -40 C (high); ff_cold ff 1.98 V -40 C (low); the bracket rows at both ends of supply and temperature at tt, ss and ff |
 
 ## Sleep and wake
+
+**Power-up order.** EN is to be raised after VDD and IBIAS are up; every
+start-up and wake figure here is timed from that edge (the benches start
+from the EN-low operating point and raise EN 5 ns in). With EN already high
+while VDD ramps (EN tied high, or driven from logic on the same supply), the
+tail filter's wake bypass does not open: its timer's capacitor is a PMOS
+gate to VDD and rises with the supply, so the bypass's control never
+switches, and the tail's gate, whose decap is also to VDD, starts at VDD
+with the tail off. The tank then starts only as the tail's filter settles (800 kohm
+and about 6 pF, a 4.8 us time constant), microseconds later, and the
+start-up row fails in that case.
 
 **Sleep (EN low).** The reference leg's sink is open and VBP and VBC are
 pulled to VDD: the core's tail and its series switch are off, and every
