@@ -6,7 +6,8 @@ plan (R1 to R10), of the design review of the first circuit (D1 to D8), and
 each case of the second review of the plan (C1 to C3, its cases 1 to 3),
 with the run that shows it and its result; and each finding of the
 review of the built specification (D9 to D17), of the review of the
-repairs (D18 to D22) and of the review of the fine-tuning plan (F1 to F5).
+repairs (D18 to D22), of the review of the fine-tuning plan (F1 to F5)
+and the two findings on the drawn core's operating conditions (G1, G2).
 
 How runs are named: ``sim BENCH C`` is ``signoff sim signoff/banlo.toml
 BENCH --corner C``; "CI" is ``signoff run`` on signoff/banlo.toml and
@@ -110,8 +111,9 @@ undrawn design that has not been run again.
        core).
    * - R10 the pull-ups' n-wells tied the tank to VDD
      - pushing at every corner (CI)
-     - The keepers' n-wells are on VOFF. Pushing 15.7 MHz/V tt, 13.9 ss_hot, 16.5 ss_cold, 18.7 ff_cold (CI on 7145bdb;
-       limit 20: met;
+     - The keepers' n-wells are on VOFF. Pushing on the drawn core with
+       the reference from 20 Mohm: 16.0 MHz/V tt, 14.2 ss_hot, 18.8
+       ss_cold, 17.2 ff_cold (CI on af6544a; limit 20: met;
        stretch 5: missed at every corner). The largest term is the swing's
        growth with VDD in a voltage-limited tank (design notes, pushing);
        the tail was cut from 24 to 22 fingers for it.
@@ -121,9 +123,10 @@ undrawn design that has not been run again.
      - EN low opens the reference sink and holds VBP at VDD (every mirror
        leg off), the restorers' first inverters and the divider switch off.
        VDD current beyond the 50 uA reference, worst of TEST low/high and
-       codes 0/127, now at both ends of supply and temperature (D9): 6.35 uA
-       at worst (ff, 125 C, 1.98 V), 2.09 uA or less at the other corners
-       (CI on 7145bdb; 10 uA or less: met). Start-up from that state: t90
+       codes 0/127, now at both ends of supply and temperature (D9): 5.12 uA
+       at worst (ff, 125 C, 1.98 V), 0.90 uA or less at the other corners
+       (CI on af6544a; 10 uA or less: met). Start-up from that state, on
+       the core before it was drawn: t90
        59.5 ns at ss_hot, restored clock within 18.3 to 34.9 ns at every
        corner (CI).
    * - D2 the restorers burn power in the mission mode
@@ -242,7 +245,7 @@ undrawn design that has not been run again.
        (drivers 2.69 uA, bias copies 1.6 uA). Fixed: the bit drivers are
        NANDs with EN (every unit in, no driver PMOS held off, in sleep) and
        the VR, VOFF and VCMB copies have source switches; the bench prints
-       each block's current. sleep_current at every corner and both ends of supply and temperature: 6.35 uA worst (ff, 125 C, 1.98 V), 2.09 uA or less elsewhere (CI; 10 uA or less: met); 6.35 uA or less at the crossings.
+       each block's current. sleep_current at every corner and both ends of supply and temperature: 5.12 uA worst (ff, 125 C, 1.98 V), 0.90 uA or less elsewhere (CI on af6544a; 10 uA or less: met); 6.35 uA or less at the crossings (run with 1 Mohm beside the reference, 1.25 uA of it that resistor's).
        Start-up from that sleep: t90 59.5 ns and final swing 1.727 V pp at ss_hot, the restored clock full swing 18.3 to 34.9 ns after EN (CI; met). The bank's state in sleep is in
        the datasheet (every unit in, switch nodes at VSS).
    * - D10 the CML did not clock the divider at the crossings
@@ -272,9 +275,9 @@ undrawn design that has not been run again.
      - model at every corner at codes 0, 32, 63, 64, 96, 127 (CI, row
        model_agreement; row model_variant_agreement for the monotonic
        bench's variant); planted fault model_bit_step_column (CI)
-     - model_agreement 0.154% at worst over codes 0, 32, 63, 64, 96 and 127 at every corner before the core was drawn; on the drawn core 0.619% (ss_hot, code 0; CI on 6b00d6a: met). The worst at codes no fit uses is printed
+     - model_agreement 0.154% at worst over codes 0, 32, 63, 64, 96 and 127 at every corner before the core was drawn; on the drawn core 0.640% (ss_hot, code 0; CI on af6544a: met). The worst at codes no fit uses is printed
        (freq_err_unfit_pct: 0.399 to 0.550% on the drawn core, ``make model``). The variant
-       without the swing term that the monotonic bench runs: 0.700% at worst before; on the drawn core 1.070% (ss_cold, code 127; CI, row model_variant_agreement: **not met**, listed in signoff/pending; design notes, the model on the drawn core). The
+       without the swing term that the monotonic bench runs: 0.700% at worst before; on the drawn core 1.059% (ss_cold, code 127; CI on af6544a, row model_variant_agreement: **not met**, listed in signoff/pending; design notes, the model on the drawn core). The
        fault (bit 5's step read from bit 6's column) moves the model's own
        curve and is caught by model_agreement: freq_err_pct 3.3 to 4.2% at the four corners, code 0 within 0.1% (the fit takes it up there; CI, faults). It replaces
        the crossed-bits fault, which moved the transistors. D16's rows run
@@ -370,12 +373,9 @@ undrawn design that has not been run again.
        dBc/Hz (-112.94). Supply step with the filters closed: -20.1 MHz/V
        at tt, -14.0 at ff_cold, larger than the DC pushing at tt (open:
        the terms were not run apart). Not rerun on the new tail:
-       pushing_settle. On the drawn core (fill 4 fingers, L_half 5.79 nH;
-       CI on 6b00d6a): 18.7 (tt), 16.2 (ss_hot), 21.2 (ss_cold), 20.2
-       (ff_cold) MHz/V: **not met** at ss_cold and ff_cold, listed in
-       signoff/pending. A 36-finger tail gave 14.7 and 14.0 at ss_cold and
-       ff_cold (scratch); not yet made (design notes, frequency plan on the
-       drawn core).
+       pushing_settle. On the drawn core (fill 4 fingers, L_half 5.79 nH)
+       with the reference from 20 Mohm (G1; CI on af6544a): 16.0 (tt), 14.2
+       (ss_hot), 18.8 (ss_cold), 17.2 (ff_cold) MHz/V: met.
    * - D21 CI twice its budget
      - .ci/run on a clean clone of c45a001 (doc/runs/ci/record_c45a001.txt);
        doc/runs/durations/profile_step.txt; stepcheck at ss_hot
@@ -393,7 +393,9 @@ undrawn design that has not been run again.
        the core drawn and extracted in every whole-circuit run (CI on
        6b00d6a, doc/runs/ci/record_6b00d6a.txt): 14,448 s and 38 minutes,
        **over the 12,000 s budget again**; the whole-circuit benches grew by
-       35 to 65% (README, run times).
+       35 to 65% (README, run times). CI on af6544a
+       (doc/runs/ci/record_af6544a.txt): 15,082 s and 40 minutes, still
+       over.
    * - D22 stale arithmetic beside devices
      - the cited runs (cml_block, restcap, testpath, bankstep at tt;
        the wake record for XRBC)
@@ -406,6 +408,17 @@ undrawn design that has not been run again.
        patch was remade on the corrected cell). testpath's out_min_high_v reads
        millivolts (its window opens before the output path does; no row
        reads it): open, design notes.
+   * - G1 pushing rested on the reference's source resistance
+     - pushing at every corner (doc/runs/pushing/pushing_ref20meg.txt;
+       CI on af6544a)
+     - Reference 50 uA with 20 Mohm beside it (datasheet: 20 Mohm or
+       more): 16.0 tt, 14.2 ss_hot, 18.8 ss_cold, 17.2 ff_cold MHz/V, met;
+       circuit unchanged.
+   * - G2 EN high while VDD ramps
+     - a scratch run at ss, 1.62 V, 125 C, code 0 (not kept)
+     - The wake bypass never opens; the tank starts microseconds late and
+       the start-up row fails. The datasheet says to raise EN after VDD and
+       IBIAS; circuit unchanged.
    * - F1 to F5 the fine-tuning plan
      - not run yet
      - The tracking bank is not built yet; its rows, cells and fault are

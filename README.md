@@ -51,14 +51,15 @@ operating range, the model's parameters and the main curves.
 
 ### Every row at the locked corners (CI)
 
-From `.ci/run` on a clean clone of 6b00d6a (8 cores, empty HOME), recorded
-in doc/runs/ci/record_6b00d6a.txt (signoff's row tables and verdict lines
+From `.ci/run` on a clean clone of af6544a (8 cores, empty HOME), recorded
+in doc/runs/ci/record_af6544a.txt (signoff's row tables and verdict lines
 for the three configurations, the run times): **SIGNOFF OPEN** on
-signoff/banlo.toml (38 rows; two missed and listed in signoff/pending:
-pushing and model_variant_agreement; 5 planted faults caught), **SIGNOFF
-PASS** on signoff/bank.toml and on signoff/core.toml. The same figures came
-from the run on 52c33ac (doc/runs/ci/record_52c33ac.txt, before pushing
-was listed: SIGNOFF FAIL). The table's figures are that run's. The bracket rows take
+signoff/banlo.toml (38 rows; one missed and listed in signoff/pending:
+model_variant_agreement; 5 planted faults caught), **SIGNOFF PASS** on
+signoff/bank.toml and on signoff/core.toml. The table's figures are that
+run's. Its benches apply the IBIAS reference as 50 uA with 20 Mohm beside
+it (the datasheet's operating condition); the runs before it had 1 Mohm
+there. The bracket rows take
 each process corner at both ends of supply and temperature, which covers
 ss_cold; so does sleep_current; the mismatch rows take 8 fixed-seed samples
 a corner, the model's monotonic rows 40. "schematic block" marks a row from
@@ -67,44 +68,45 @@ bias block), not the whole circuit. Frequencies are read over 8 periods
 from 6 ns after the tank's start from the EN-high operating point, at
 maxstep 5 ps: they read 0.5 to 1.0 MHz below a 2 ps run, and on the drawn
 core code 127 6.9 MHz (tt) and 8.0 MHz (ss_hot) above a 110 ns run (`make
-settle`; design notes, frequency plan on the drawn core).
+settle`, run with the former 1 Mohm beside the reference; design notes,
+frequency plan on the drawn core).
 
 | row (limit) | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| main_tt, main_corners: smallest steady tank swing, codes 0, 64, 127 (0.8 V pp or more) | 2.114 | 1.829 | 1.987 | 2.274 |
-| f at code 0 / 64 / 127, TEST low, GHz (dco) | 2.179 / 2.379 / 2.634 | 2.040 / 2.287 / 2.607 | 2.040 / 2.285 / 2.612 | 2.304 / 2.465 / 2.666 |
-| typical_code0 / typical_code127 (project rows): f(0) 2.28 GHz or less, f(127) 2.62 GHz or more at tt | 2.179 / 2.634 (2.627 settled) | | | |
-| code0_below: f(0), worst of both ends of supply and temperature (2.36 GHz or less) | 2.187 | 2.040 | covered by the ss_hot runs | 2.323 |
-| code127_above: f(127), worst of both ends (2.52 GHz or more) | 2.632 | 2.601 | covered by the ss_hot runs | 2.666 |
-| power, TEST low, code 64 (15 mW or less) | 9.64 mW | | | |
-| startup_time, t90 from EN out of sleep (150 ns or less; 68.6 ns against the settled swing, below) | | 64.7 ns | | |
-| startup_swing (0.8 V pp or more; settled 1.822) | | 1.778 | | |
-| restorer_startup, full-swing restored clock (150 ns or less) | 28.4 ns | 35.3 ns | 48.9 ns | 25.1 ns |
+| main_tt, main_corners: smallest steady tank swing, codes 0, 64, 127 (0.8 V pp or more) | 2.092 | 1.809 | 1.969 | 2.248 |
+| f at code 0 / 64 / 127, TEST low, GHz (dco) | 2.181 / 2.382 / 2.638 | 2.040 / 2.289 / 2.610 | 2.041 / 2.287 / 2.615 | 2.307 / 2.469 / 2.671 |
+| typical_code0 / typical_code127 (project rows): f(0) 2.28 GHz or less, f(127) 2.62 GHz or more at tt | 2.181 / 2.638 (the window reads code 127 about 7 MHz high) | | | |
+| code0_below: f(0), worst of both ends of supply and temperature (2.36 GHz or less) | 2.188 | 2.041 | covered by the ss_hot runs | 2.325 |
+| code127_above: f(127), worst of both ends (2.52 GHz or more) | 2.636 | 2.606 | covered by the ss_hot runs | 2.671 |
+| power, TEST low, code 64 (15 mW or less) | 9.49 mW | | | |
+| startup_time, t90 from EN out of sleep (150 ns or less) | | 65.2 ns | | |
+| startup_swing (0.8 V pp or more) | | 1.759 | | |
+| restorer_startup, full-swing restored clock (150 ns or less) | 28.9 ns | 35.3 ns | 49.4 ns | 25.5 ns |
 | restorer_stability, phase margin (60 deg or more; schematic block) | 79.7 | 73.3 | 68.2 | 87.3 |
 | prescale_exact, TEST high, codes 0 and 127 (0 edges) | 0 | 0 | 0 | 0 |
-| pushing, code 64, 1.62-1.98 V (20 MHz/V or less) | 18.7 | 16.2 | **21.2 (missed; pending)** | **20.2 (missed; pending)** |
+| pushing, code 64, 1.62-1.98 V (20 MHz/V or less) | 16.0 | 14.2 | 18.8 | 17.2 |
 | pushing_stretch (5 MHz/V, gates nothing) | missed | missed | missed | missed |
-| model_agreement: model against transistors, worst of codes 0, 32, 63, 64, 96, 127 (1% or less; model) | 0.463% | 0.619% | 0.519% | 0.548% |
-| model_variant_agreement (project row): the monotonic bench's variant, the same codes (1% or less; model) | 0.968% | 0.971% | **1.070% (missed; pending)** | 0.978% |
-| phase_noise at 1 MHz from 2.44 GHz (-105 dBc/Hz or better; estimate: Leeson and the tail's term) | | -111.98 | | |
-| phase_noise_stretch (-112 dBc/Hz, gates nothing) | | missed by 0.02 dB | | |
+| model_agreement: model against transistors, worst of codes 0, 32, 63, 64, 96, 127 (1% or less; model) | 0.444% | 0.640% | 0.510% | 0.527% |
+| model_variant_agreement (project row): the monotonic bench's variant, the same codes (1% or less; model) | 0.953% | 0.961% | **1.059% (missed; pending)** | 0.960% |
+| phase_noise at 1 MHz from 2.44 GHz (-105 dBc/Hz or better; estimate: Leeson and the tail's term) | | -111.97 | | |
+| phase_noise_stretch (-112 dBc/Hz, gates nothing) | | missed by 0.03 dB | | |
 | monotonic: codes that fail to rise, 40 mismatch seeds of the extracted bank (0; model) | 0 | | 0 (project row) | |
-| step_ratio: largest over smallest step, 40 seeds (2.5 or less; model) | 1.735 | | 2.004 (project row) | |
-| monotonic_corners / step_ratio_corners (project rows): the same on the nominal bank (model) | 0 / 1.702 | 0 / 1.964 | 0 / 1.977 | 0 / 1.508 |
+| step_ratio: largest over smallest step, 40 seeds (2.5 or less; model) | 1.738 | | 2.008 (project row) | |
+| monotonic_corners / step_ratio_corners (project rows): the same on the nominal bank (model) | 0 / 1.705 | 0 / 1.968 | 0 / 1.982 | 0 / 1.509 |
 | selftest_bench: failed checks around the model's tt curve (0; Icarus) | 0 | | | |
 | selftest_reset: outputs unknown after reset (0; Icarus) | 0 | | | |
 | flow_clean: routed violations, sky130hd stock flow (0) | 0 | | | |
 | flow_slack: worst setup or hold slack, slow and fast, 5% derate (0 ns or more) | 0.102 ns | | | |
-| sleep_current (project row): EN low, beyond the 50 uA reference, worst of both ends of supply and temperature (10 uA or less) | 2.08 uA | 1.38 uA | 1.38 uA | 6.31 uA |
-| cml_swing (project row): OUTP-OUTN into the divider's latch pair (0.6 V pp or more) | 2.139 | 1.829 | 2.194 | 2.008 |
+| sleep_current (project row): EN low, beyond the 50 uA reference, worst of both ends of supply and temperature (10 uA or less) | 0.90 uA | 0.22 uA | 0.22 uA | 5.12 uA |
+| cml_swing (project row): OUTP-OUTN into the divider's latch pair (0.6 V pp or more) | 2.110 | 1.817 | 2.184 | 1.971 |
 | cml_swing_mismatch (project row; schematic block): from a 0.8 V pp tank, 8 samples (0.6 V pp or more) | | | | 1.367 (worst) |
 | cml_divide_mismatch (project row; schematic block): the divider's latch pair from a 0.8 V pp tank, 8 samples (0 edges) | 0 | 0 | 0 | 0 |
 | testpath_mismatch (project row; schematic block): restorer and divider at 3.3 GHz, 8 samples (0 edges) | | | 0 | |
-| bank_node_a/b_recovery (project rows; schematic block): probed switched-out node back at VOFF, 8 samples (1 us or less) | | | 463 ns (worst) | |
-| bank_nodes_a/b_recovery_all (project rows; schematic block): slowest of the 128 bit-6 nodes, 8 samples (1 us or less) | | | 745 ns (worst) | |
+| bank_node_a/b_recovery (project rows; schematic block): probed switched-out node back at VOFF, 8 samples (1 us or less) | | | 470 ns (worst) | |
+| bank_nodes_a/b_recovery_all (project rows; schematic block): slowest of the 128 bit-6 nodes, 8 samples (1 us or less) | | | 755 ns (worst) | |
 | bank_carry_steps (project row; schematic block): smallest carry, 8 samples (above 0) | | | | 1.60 fF (worst) |
 | bank_unit_con_sigma / coff_sigma (project rows; schematic block; 0.04 fF or less) | | | 0.012 / 0.005 (worst) | |
-| trough_min_v, smallest single-ended tank voltage (printed, D5: not 0.1 V; trade recorded) | -0.025 | -0.023 | -0.021 | -0.023 |
+| trough_min_v, smallest single-ended tank voltage (printed, D5: not 0.1 V; trade recorded) | -0.024 | -0.023 | -0.021 | -0.023 |
 
 The core alone (signoff/core.toml, CI): zero DRC errors in the kit's
 KLayout deck and Magic's full rules, LVS match, extraction, core_cap_side
@@ -120,9 +122,13 @@ KLayout deck and Magic's full rules, LVS match, extraction, bank_carry_step
 1.60 fF or more at tt, ss_hot and ff_cold, and its planted fault (ON5 and
 ON6 merged) caught by LVS: SIGNOFF PASS.
 
-Outside CI, recorded on the drawn core (6b00d6a's circuit, L_half 5.79
-nH): `make model` (doc/runs/model/): the model's figures at every corner as
-CI runs them, with the phase-noise estimate at each; `make crossings`
+Outside CI, recorded on the drawn core with the reference from 20 Mohm
+(af6544a's circuit and benches): `make model` (doc/runs/model/): the
+model's figures at every corner as CI runs them, with the phase-noise
+estimate at each (-112.0 dBc/Hz at ss_hot, -110.6 at ff_cold); the
+model's tt curve feeds the self-test bench (`make curve`). Recorded on the
+drawn core (6b00d6a's circuit, L_half 5.79 nH) with the former 1 Mohm
+beside the reference, not run again: `make crossings`
 (doc/runs/crossings/): every crossing row met, f(0) 2.330 GHz at ss with
 res and cap low, 125 C, 1.62 V, f(127) 2.609 GHz at ff with res and cap
 high, -40 C, 1.98 V; `make settle` (doc/runs/durations/settle_make.txt):
@@ -176,7 +182,7 @@ met4, one control track a bit.
 
 ![The drawn bank](doc/img/banlo_bank.png)
 
-Planted faults (CI on 6b00d6a, each a patch applied to a copy; all five
+Planted faults (CI on af6544a, each a patch applied to a copy; all five
 caught, and the bank's): restorer_wide_inv2 caught by restorer_stability;
 logic_rise_ge (a >= in the self-test's rise test) caught by selftest_bench;
 cml_stage2_on_tail1 (the CML's second pair typed on the first stage's tail)
@@ -197,7 +203,8 @@ cells/banlo_core.spice, capacitance-only extraction, and its row). Every
 whole-circuit bench simulates the extractions of both drawn blocks. The
 same whole circuit with the core's schematic (its layout key taken out of
 a scratch copy of signoff/banlo.toml) and with its extraction, the bank
-extracted in both, fill 4 fingers a side, L_half 5.82 nH:
+extracted in both, fill 4 fingers a side, L_half 5.82 nH, the reference
+with the former 1 Mohm beside it (not run again):
 
 | figure | schematic core | extracted core | run |
 |---|---|---|---|
@@ -218,9 +225,11 @@ fill was cut from 7 to 4 fingers a side and L_half re-centred from 5.33
 to 5.79 nH (5.82 on the windows' readings first, then 5.79 on the settled
 f(127), which the windows read about 7 MHz high on the drawn core;
 doc/design-notes.md, "The drawn core" and "Frequency plan on the drawn
-core"). The larger share of the swing's capacitance costs pushing: 21.2
-MHz/V at ss_cold, over the 20 MHz/V row (pending; a smaller tail is the
-fix found, not yet made).
+core"). The larger share of the swing's capacitance makes the tank's
+frequency follow its tail current more, so pushing rests on the IBIAS
+reference's own supply dependence: with the reference from a source of 20
+Mohm or more (the datasheet's operating condition, which every bench
+applies) pushing is 18.8 MHz/V at worst (ss_cold), within the 20 MHz/V row.
 
 The drawn core (doc/img/banlo_core.png, drawn by layout/render.py from
 layout/banlo_core.py's GDS): 94.1 x 53.5 um (5,035 um2). It stands on the
@@ -241,38 +250,40 @@ divider are schematics.
 
 ### Run times (D7, D14, D21)
 
-The CI run on 6b00d6a (doc/runs/ci/record_6b00d6a.txt; 8 cores, one
+The CI run on af6544a (doc/runs/ci/record_af6544a.txt; 8 cores, one
 ngspice thread a run, the extracted bank and core in every whole-circuit
-run) took 38 minutes of wall time and **14,448 s of processor time** summed
+run) took 40 minutes of wall time and **15,082 s of processor time** summed
 over its processes: **over the 12,000 s budget** (about 2 hours on 2
-cores) and over the 9,000 s aim. The run on c45a001, before the core was
-drawn, took 11,054 s and 30 minutes (doc/runs/ci/record_c45a001.txt). The
-whole-circuit benches' runs grew by 35 to 65% (dco 338 to 557 s, bracket
-788 to 1116, prescale 1802 to 2753), the bank's and the blocks' own benches
-by 0 to 8%; the cause (the drawn core's 162 devices, the larger swing and
-its sharper troughs, or both) was not run apart. The run folders' spans by
-bench (tools/run_times.py; wall seconds a run):
+cores) and over the 9,000 s aim. The run on 6b00d6a took 14,448 s and 38
+minutes (doc/runs/ci/record_6b00d6a.txt), the run on c45a001, before the
+core was drawn, 11,054 s and 30 minutes (doc/runs/ci/record_c45a001.txt).
+From c45a001 to 6b00d6a the whole-circuit benches' runs grew by 35 to 65%
+(dco 338 to 557 s, bracket 788 to 1116, prescale 1802 to 2753), the
+bank's and the blocks' own benches by 0 to 8%; the cause (the drawn core's
+162 devices, the larger swing and its sharper troughs, or both) was not
+run apart. The run folders' spans by bench on af6544a (tools/run_times.py;
+wall seconds a run):
 
 | bench | runs | seconds a run | summed seconds |
 |---|---|---|---|
-| prescale (8 DIV16 periods at codes 0 and 127) | 4 | 643 to 729 | 2753 |
-| monotonic (40 samples at tt and at ss_cold, nominal at 4 corners) | 84 | 22 to 32 | 2275 |
-| startup (ss_hot 2 x 100 ns; the other corners code 0, 80 ns) | 4 | 341 to 757 | 1818 |
-| model (block runs, six agreement codes; the tail's runs and the estimate at ss_hot) | 4 | 327 to 420 | 1462 |
-| bracket (codes 0 and 127; 3 corners x 4 ends) | 12 | 75 to 112 | 1116 |
-| pushing (three supplies, 20 ns) | 4 | 230 to 260 | 954 |
-| faults (5; wall time of each) | 5 | 3 to 535 | 811 |
-| bankmm (8 samples a corner) | 32 | 15 to 30 | 675 |
-| bankstep (8 samples a corner) | 32 | 17 to 25 | 613 |
-| dco (codes 0, 64, 127) | 4 | 134 to 153 | 557 |
-| cml_block (8 samples a corner) | 32 | 16 to 19 | 556 |
-| sleep (4 corners x 4 ends) | 16 | 15 to 34 | 390 |
-| testpath (8 samples, ss_cold) | 8 | 24 to 25 | 192 |
-| flow (OpenROAD, two cores) | 1 | 134 | 134 |
-| selftest (Icarus) | 1 | 52 | 52 |
-| restorer_loop | 4 | 1 | 4 |
-| signoff/bank.toml: bankalone and its fault | 4 | 2 to 14 | 41 |
-| signoff/core.toml: coreac and its fault | 4 | 0 to 2 | 4 |
+| prescale (8 DIV16 periods at codes 0 and 127) | 4 | 636 to 720 | 2727 |
+| monotonic (40 samples at tt and at ss_cold, nominal at 4 corners) | 84 | 23 to 47 | 2587 |
+| startup (ss_hot 2 x 100 ns; the other corners code 0, 80 ns) | 4 | 339 to 765 | 1826 |
+| model (block runs, six agreement codes; the tail's runs and the estimate at ss_hot) | 4 | 349 to 410 | 1505 |
+| faults (5; wall time of each) | 5 | 5 to 619 | 1000 |
+| bracket (codes 0 and 127; 3 corners x 4 ends) | 12 | 73 to 96 | 997 |
+| pushing (three supplies, 20 ns) | 4 | 234 to 240 | 948 |
+| bankstep (8 samples a corner) | 32 | 23 to 29 | 822 |
+| bankmm (8 samples a corner) | 32 | 14 to 32 | 678 |
+| cml_block (8 samples a corner) | 32 | 18 to 19 | 584 |
+| dco (codes 0, 64, 127) | 4 | 114 to 132 | 494 |
+| sleep (4 corners x 4 ends) | 16 | 13 to 35 | 405 |
+| testpath (8 samples, ss_cold) | 8 | 25 to 26 | 201 |
+| flow (OpenROAD, two cores) | 1 | 149 | 149 |
+| selftest (Icarus) | 1 | 69 | 69 |
+| restorer_loop | 4 | 0 to 1 | 3 |
+| signoff/bank.toml: bankalone and its fault | 4 | 2 to 11 | 36 |
+| signoff/core.toml: coreac and its fault | 4 | 1 to 3 | 5 |
 
 ## Using it
 

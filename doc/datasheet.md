@@ -86,8 +86,8 @@ and gate near 0 V) carry nothing. The tank nodes rest at 0.08 to 0.23 V;
 only the IBIAS diode carries the 50 uA reference. The current beyond the
 reference is given by the row sleep_current at every corner and both ends
 of supply and temperature (CI); at its worst corner (ff, 125 C, 1.98 V) the
-sleep bench splits it by block: restorers 3.2, divider 1.2, the bench's own
-1 Mohm beside IBIAS 1.25, core 0.3 to 0.5, bias 0.2 uA.
+sleep bench splits it by block (CI on af6544a, 5.12 uA in all): restorers
+3.23, divider 1.23, core 0.45, bias 0.14, the reference's 20 Mohm 0.06 uA.
 
 **The first microsecond after EN** (code 127, TEST high; `make wake`:
 `signoff sim signoff/banlo.toml wake --corner C` for C = ss_hot, ss_cold,
@@ -122,23 +122,23 @@ margin to the limit, source and run.
 
 | row | limit | worst | unit | where | margin | source | run |
 |---|---|---|---|---|---|---|---|
-| main_tt: smallest steady tank swing, codes 0, 64, 127 | >= 0.8 | 2.114 | V pp | tt | +1.314 V | extracted | CI, dco |
-| main_corners: the same at every corner | >= 0.8 | 1.829 | V pp | ss_hot | +1.029 V | extracted | CI, dco |
-| power: TEST low, code 64, 1.8 V, 27 C | <= 15 | 9.64 | mW | tt | 5.36 mW | extracted | CI, dco |
-| code0_below: f(0), every corner, both ends of supply and temperature | <= 2.36 | 2.3228 | GHz | ff, 125 C, 1.62 V | 37.2 MHz (1.6%) | extracted | CI, bracket |
-| code127_above: f(127), the same | >= 2.52 | 2.6015 | GHz | ss, 125 C, 1.98 V | 81.5 MHz (3.2%; about 73.5 on the settled figure, the window reading code 127 about 8 MHz high) | extracted | CI, bracket |
-| startup_time: EN to 90% of the final swing, ss_hot 1.62 V | <= 150 | 64.7 (68.6 against the settled swing) | ns | ss_hot, code 0 | 81.4 ns on the settled figure | extracted | CI, startup |
-| startup_swing: final swing after EN | >= 0.8 | 1.778 (settled 1.822) | V pp | ss_hot | +0.978 V | extracted | CI, startup |
-| restorer_startup: EN to a full-swing restored clock | <= 150 | 48.9 | ns | ss_cold | 101 ns | extracted | CI, startup |
+| main_tt: smallest steady tank swing, codes 0, 64, 127 | >= 0.8 | 2.092 | V pp | tt | +1.292 V | extracted | CI, dco |
+| main_corners: the same at every corner | >= 0.8 | 1.809 | V pp | ss_hot | +1.009 V | extracted | CI, dco |
+| power: TEST low, code 64, 1.8 V, 27 C | <= 15 | 9.49 | mW | tt | 5.51 mW | extracted | CI, dco |
+| code0_below: f(0), every corner, both ends of supply and temperature | <= 2.36 | 2.3249 | GHz | ff, 125 C, 1.62 V | 35.1 MHz (1.5%) | extracted | CI, bracket |
+| code127_above: f(127), the same | >= 2.52 | 2.6055 | GHz | ss, 125 C, 1.98 V | 85.5 MHz (3.4%; the window reads code 127 about 8 MHz high at ss_hot, `make settle`) | extracted | CI, bracket |
+| startup_time: EN to 90% of the final swing, ss_hot 1.62 V | <= 150 | 65.2 | ns | ss_hot, code 0 | 84.8 ns (the window reads t90 about 4 ns early, `make startup_envelope`) | extracted | CI, startup |
+| startup_swing: final swing after EN | >= 0.8 | 1.759 | V pp | ss_hot | +0.959 V (the window reads the swing about 2% low) | extracted | CI, startup |
+| restorer_startup: EN to a full-swing restored clock | <= 150 | 49.4 | ns | ss_cold | 100.6 ns | extracted | CI, startup |
 | restorer_stability: phase margin of the restorer's self-bias loop | >= 60 | 68.2 | deg | ss_cold | +8.2 deg | schematic block (restorer) | CI, restorer_loop |
 | prescale_exact: DIV16 edges against 16 tank edges, TEST high, codes 0 and 127 | 0 | 0 | edges | every corner | met | extracted | CI, prescale |
-| pushing: code 64, 1.62 to 1.98 V | <= 20 | **21.23 (not met; pending)** | MHz/V | ss_cold | missed by 1.23 MHz/V (20.24 at ff_cold also over) | extracted | CI, pushing |
-| pushing_stretch (gates nothing) | <= 5 | 21.23 | MHz/V | ss_cold | missed by 16.2 | extracted | CI, pushing |
-| model_agreement: model against transistors, codes 0, 32, 63, 64, 96, 127 | <= 1 | 0.619 | % | ss_hot | 0.381 points | model and extracted | CI, model |
-| phase_noise: 1 MHz from 2.44 GHz (Leeson and the tail's term) | <= -105 | -111.98 | dBc/Hz | ss_hot | 7.0 dB | estimate (model) | CI, model |
-| phase_noise_stretch (gates nothing) | <= -112 | -111.98 | dBc/Hz | ss_hot | missed by 0.02 dB | estimate (model) | CI, model |
+| pushing: code 64, 1.62 to 1.98 V | <= 20 | 18.82 | MHz/V | ss_cold | 1.18 MHz/V (17.19 at ff_cold) | extracted | CI, pushing |
+| pushing_stretch (gates nothing) | <= 5 | 18.82 | MHz/V | ss_cold | missed by 13.8 | extracted | CI, pushing |
+| model_agreement: model against transistors, codes 0, 32, 63, 64, 96, 127 | <= 1 | 0.640 | % | ss_hot | 0.360 points | model and extracted | CI, model |
+| phase_noise: 1 MHz from 2.44 GHz (Leeson and the tail's term) | <= -105 | -111.97 | dBc/Hz | ss_hot | 7.0 dB | estimate (model) | CI, model |
+| phase_noise_stretch (gates nothing) | <= -112 | -111.97 | dBc/Hz | ss_hot | missed by 0.03 dB | estimate (model) | CI, model |
 | monotonic: codes that fail to rise, 40 mismatch seeds of the bank | 0 | 0 | codes | tt, 40 seeds | met | model (bank extracted, each seed) | CI, monotonic |
-| step_ratio: largest over smallest step, 40 seeds | <= 2.5 | 1.735 |  | tt, seed 14 | 0.765 | model (bank extracted, each seed) | CI, monotonic |
+| step_ratio: largest over smallest step, 40 seeds | <= 2.5 | 1.738 |  | tt, seed 14 | 0.762 | model (bank extracted, each seed) | CI, monotonic |
 | selftest_bench: failed checks of the bench around the model | 0 | 0 | checks | tt curve | met | RTL, Icarus | CI, selftest |
 | selftest_reset: outputs unknown after reset | 0 | 0 | outputs |  | met | RTL, Icarus | CI, selftest |
 | flow_clean: routed DRC, antenna and routing violations | 0 | 0 | violations |  | met | OpenROAD flow, sky130hd | CI, flow |
@@ -148,20 +148,20 @@ The project's own rows (signoff/banlo.toml and signoff/bank.toml):
 
 | row | limit | worst | unit | where | margin | source | run |
 |---|---|---|---|---|---|---|---|
-| typical_code0: f(0), tt, 1.8 V, 27 C | <= 2.28 | 2.1790 | GHz | tt | 101 MHz | extracted | CI, dco |
-| typical_code127: f(127), tt, 1.8 V, 27 C | >= 2.62 | 2.6345 | GHz | tt | 14.5 MHz in the window; 6.8 MHz on the settled figure (2626.8 MHz, `make settle`) | extracted | CI, dco |
-| model_variant_agreement: the monotonic bench's model variant against transistors, the same codes | <= 1 | **1.070 (not met; pending)** | % | ss_cold | missed by 0.070 points | model and extracted | CI, model |
+| typical_code0: f(0), tt, 1.8 V, 27 C | <= 2.28 | 2.1806 | GHz | tt | 99 MHz | extracted | CI, dco |
+| typical_code127: f(127), tt, 1.8 V, 27 C | >= 2.62 | 2.6381 | GHz | tt | 18.1 MHz in the window, which reads code 127 about 7 MHz high (`make settle`) | extracted | CI, dco |
+| model_variant_agreement: the monotonic bench's model variant against transistors, the same codes | <= 1 | **1.059 (not met; pending)** | % | ss_cold | missed by 0.059 points | model and extracted | CI, model |
 | monotonic_ss_cold: codes that fail to rise, 40 seeds, ss_cold | 0 | 0 | codes | ss_cold, 40 seeds | met | model (bank extracted, each seed) | CI, monotonic |
-| step_ratio_ss_cold: largest over smallest step, 40 seeds, ss_cold | <= 2.5 | 2.004 |  | ss_cold, seed 14 | 0.496 | model (bank extracted, each seed) | CI, monotonic |
-| sleep_current: EN low, beyond the 50 uA reference, every corner at both ends of supply and temperature | <= 10 | 6.31 | uA | ff, 125 C, 1.98 V | 3.69 uA | extracted | CI, sleep |
-| cml_swing: OUTP-OUTN into the divider's latch pair, codes 0, 64, 127 | >= 0.6 | 1.829 | V pp | ss_hot | +1.229 V | extracted | CI, dco |
+| step_ratio_ss_cold: largest over smallest step, 40 seeds, ss_cold | <= 2.5 | 2.008 |  | ss_cold, seed 14 | 0.492 | model (bank extracted, each seed) | CI, monotonic |
+| sleep_current: EN low, beyond the 50 uA reference, every corner at both ends of supply and temperature | <= 10 | 5.12 | uA | ff, 125 C, 1.98 V | 4.88 uA | extracted | CI, sleep |
+| cml_swing: OUTP-OUTN into the divider's latch pair, codes 0, 64, 127 | >= 0.6 | 1.817 | V pp | ss_hot | +1.217 V | extracted | CI, dco |
 | cml_swing_mismatch: from a 0.8 V pp tank, 8 samples, every corner | >= 0.6 | 1.367 | V pp | ff_cold | +0.767 V | schematic block (CML) | CI, cml_block |
 | cml_divide_mismatch: the divider's latch pair from a 0.8 V pp tank, input edges off a divide-by-2, 8 samples, every corner | 0 | 0 | edges | every corner | met | schematic block (CML and latch pair) | CI, cml_block |
 | testpath_mismatch: restorer and divider at 3.3 GHz, 0.2 V, 8 samples | 0 | 0 | edges | ss_cold | met | schematic block (restorer, divider) | CI, testpath |
-| bank_node_a/b_recovery: probed switched-out node back at VOFF, 8 samples | <= 1000 | 463 | ns | ss_cold | 537 ns | schematic block (extracted bank on the bias block) | CI, bankstep |
-| bank_nodes_a/b_recovery_all: slowest of the 128 bit-6 nodes, 8 samples | <= 1000 | 745 | ns | ss_cold | 255 ns | schematic block (extracted bank on the bias block) | CI, bankstep |
-| monotonic_corners / step_ratio_corners: the model on the nominal bank, every corner | 0 / <= 2.5 | 0 / 1.977 |  | ss_cold | met / 0.523 | model (bank extracted) | CI, monotonic |
-| bank_carry_steps: smallest carry of either side, 8 samples | > 0 | 1.598 | fF | ff_cold | 1.599 fF | schematic block (extracted bank on the bias block) | CI, bankmm |
+| bank_node_a/b_recovery: probed switched-out node back at VOFF, 8 samples | <= 1000 | 470 | ns | ss_cold | 530 ns | schematic block (extracted bank on the bias block) | CI, bankstep |
+| bank_nodes_a/b_recovery_all: slowest of the 128 bit-6 nodes, 8 samples | <= 1000 | 755 | ns | ss_cold | 245 ns | schematic block (extracted bank on the bias block) | CI, bankstep |
+| monotonic_corners / step_ratio_corners: the model on the nominal bank, every corner | 0 / <= 2.5 | 0 / 1.982 |  | ss_cold | met / 0.518 | model (bank extracted) | CI, monotonic |
+| bank_carry_steps: smallest carry of either side, 8 samples | > 0 | 1.598 | fF | ff_cold | 1.598 fF | schematic block (extracted bank on the bias block) | CI, bankmm |
 | bank_unit_con_sigma / coff_sigma: one unit's spread, 8 samples | <= 0.04 | 0.0123 / 0.0047 | fF | ss_cold | 0.0277 fF | schematic block (extracted bank on the bias block) | CI, bankmm |
 | bank_carry_step (signoff/bank.toml): the bank alone | > 0 | 1.595 | fF | ff_cold | 1.595 fF | extracted bank alone | CI, bankalone |
 | core_cap_side (signoff/core.toml): the drawn core's capacitance a side at 2.44 GHz, on bench bias, tt / ss_hot / ff_cold | 305 to 355 | 324.6 (328.8 tt, 328.2 ff_cold) | fF | ss_hot | 19.6 fF to the low end, 26.2 to the high | extracted core alone | CI, coreac |
@@ -169,10 +169,11 @@ The project's own rows (signoff/banlo.toml and signoff/bank.toml):
 The drawn bank (signoff/bank.toml, CI) and the drawn core
 (signoff/core.toml, CI): zero DRC errors each (the kit's KLayout deck and
 Magic's full rules), LVS match, extraction, each one's planted layout
-fault caught by LVS; SIGNOFF PASS. The whole project on 6b00d6a: SIGNOFF
-OPEN on signoff/banlo.toml, with pushing and model_variant_agreement
-missed and listed in signoff/pending (doc/runs/ci/record_6b00d6a.txt, the
-clean-clone CI run on 6b00d6a).
+fault caught by LVS; SIGNOFF PASS. The whole project on af6544a: SIGNOFF
+OPEN on signoff/banlo.toml, with model_variant_agreement missed and listed
+in signoff/pending (doc/runs/ci/record_af6544a.txt, the clean-clone CI run
+on af6544a). Its benches apply the reference as in the operating
+conditions (50 uA, 20 Mohm beside it).
 "extracted" in these tables means the whole circuit as transistors with the
 drawn bank's and the drawn core's extractions (each run's cells.spice holds
 "banlo_bank, extracted by Magic" and "banlo_core, extracted by Magic"); signoff's own table labels these rows "met on the
@@ -188,7 +189,7 @@ shaded (`make model`, doc/runs/model/).
 
 ![Step against code](img/dsh_step_code.png)
 
-The model's step f(c+1) - f(c) at each corner without mismatch (tt 2.68 to 4.63, ss_hot 3.07 to 6.13, ss_cold 3.08 to 6.22, ff_cold 2.26 to 3.44 MHz;
+The model's step f(c+1) - f(c) at each corner without mismatch (tt 2.68 to 4.62, ss_hot 3.07 to 6.14, ss_cold 3.08 to 6.20, ff_cold 2.26 to 3.45 MHz;
 `make model`). Each corner's largest step over 2.5 is dotted; the
 step_ratio row itself is judged over 40 mismatch seeds (`make monotonic`).
 
@@ -196,7 +197,7 @@ step_ratio row itself is judged over 40 mismatch seeds (`make monotonic`).
 
 Phase noise, an estimate (Leeson from .noise at the operating point, with
 the tail current's noise turned into frequency noise), at each corner at
-the code nearest 2.44 GHz, ss_hot bold (-111.98 dBc/Hz at 1 MHz), with the
+the code nearest 2.44 GHz, ss_hot bold (-111.97 dBc/Hz at 1 MHz), with the
 -105 limit and the -112 stretch at 1 MHz (`make model`). Below about
 300 kHz the tail's flicker noise, through its filter, rises over Leeson.
 
@@ -210,7 +211,9 @@ startup_envelope`: `signoff sim signoff/banlo.toml startup_long --corner
 ss_hot`, doc/runs/startup/startup_long_ss_hot.txt). Code 0 settles at
 1.822 V pp, within 1% from 200 ns after EN. The startup rows read CI's
 100 ns run with its final swing from 87 ns: t90 64.7 ns and 1.778 V pp,
-3.9 ns early and 2.4% low against the settled figures.
+3.9 ns early and 2.4% low against the settled figures. That long run had
+the former 1 Mohm beside the reference; on 20 Mohm CI reads 65.2 ns and
+1.759 V pp (not run long).
 
 ![The drawn bank](img/banlo_bank.png)
 
@@ -234,26 +237,26 @@ Its parameters at each corner come from block runs in the model bench
 | parameter | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
 | L_half, nH | 5.79 | 5.79 | 5.79 | 5.79 |
-| C_loads TP / TN, fF | 26.0 / 26.0 | 25.8 / 25.8 | 25.3 / 25.3 | 26.5 / 26.5 |
+| C_loads TP / TN, fF | 26.0 / 26.0 | 25.7 / 25.7 | 25.3 / 25.3 | 26.4 / 26.4 |
 | C_bank(127) TP / TN, fF | 253.0 / 274.2 | 279.4 / 300.7 | 271.8 / 293.9 | 227.7 / 248.6 |
 | C_bank(0) TP / TN, .ac, fF | 569.3 / 583.6 | 703.7 / 718.2 | 704.3 / 718.7 | 456.6 / 470.9 |
 | dC_swing at code 0, TP / TN, fF | -1.9 / -4.6 | -2.4 / -4.6 | -2.2 / -5.2 | -1.6 / -3.9 |
 | dC_swing at code 127, TP / TN, fF | -8.2 / -8.3 | -9.6 / -9.8 | -9.6 / -9.7 | -6.9 / -6.9 |
-| C_core at codes 0 / 127 (the drawn core, its straps in), fF | 307.7 / 349.5 | 287.2 / 336.1 | 289.7 / 343.1 | 328.5 / 359.2 |
-| core run swing at codes 0 / 127, V pp | 2.159 / 2.602 | 1.950 / 2.511 | 2.081 / 2.609 | 2.290 / 2.692 |
-| f(0) / f(64) / f(127), model, GHz | 2.1788 / 2.3721 / 2.6223 | 2.0525 / 2.2806 / 2.5986 | 2.0499 / 2.2793 / 2.5998 | 2.2988 / 2.4580 / 2.6518 |
-| f(0) / f(64) / f(127), transistors (extracted), GHz | 2.1790 / 2.3793 / 2.6345 | 2.0399 / 2.2875 / 2.6071 | 2.0404 / 2.2855 / 2.6123 | 2.3038 / 2.4649 / 2.6664 |
-| model error at codes 0 / 32 / 63 / 64 / 96 / 127, % | -0.008 / -0.187 / -0.293 / -0.303 / -0.450 / -0.463 | +0.619 / +0.079 / -0.285 / -0.302 / -0.550 / -0.329 | +0.467 / +0.026 / -0.258 / -0.271 / -0.519 / -0.477 | -0.219 / -0.245 / -0.272 / -0.279 / -0.399 / -0.548 |
-| worst at codes no fit uses (32, 63, 64, 96), % | 0.450 | 0.550 | 0.519 | 0.399 |
-| the monotonic bench's variant (no dC_swing): worst error, % | 0.968 | 0.971 | 1.070 (limit 1: not met, pending) | 0.978 |
-| step ratio, no mismatch (with / without dC_swing) | 1.722 / 1.702 | 1.997 / 1.964 | 2.007 / 1.977 | 1.521 / 1.508 |
-| phase-noise estimate at 1 MHz: code, F, loaded Q | 83, 10.86, 8.47 | 99, 10.07, 8.41 | 99, 12.47, 8.55 | 57, 11.99, 8.54 |
-| Leeson term / tail's term / total at 1 MHz, dBc/Hz (estimate) | -113.9 / -116.4 / -112.0 | -112.7 / -120.0 / -112.0 | -114.6 / -119.7 / -113.4 | -114.7 / -112.8 / -110.6 |
-| tail current's noise at 1 MHz, pA/sqrt(Hz) | 17.9 | 17.1 | 16.8 | 18.7 |
-| df/dI_tail, MHz/mA (code 64) | -120.3 | -82.6 | -87.5 | -173.5 |
-| df/dIBIAS at DC, MHz/uA (code 64) | -2.59 | -1.69 | -1.85 | -3.29 |
-| gain from IBIAS to the tail current at 1 MHz (22 at DC) | 0.53 | 0.44 | 0.47 | 0.63 |
-| IBIAS noise at 1 MHz that alone gives -115 dBc/Hz, pA/sqrt(Hz) | 39 | 68 | 61 | 23 |
+| C_core at codes 0 / 127 (the drawn core, its straps in), fF | 306.0 / 347.5 | 286.3 / 334.5 | 288.8 / 341.6 | 326.0 / 357.0 |
+| core run swing at codes 0 / 127, V pp | 2.139 / 2.573 | 1.933 / 2.490 | 2.065 / 2.589 | 2.264 / 2.655 |
+| f(0) / f(64) / f(127), model, GHz | 2.1809 / 2.3749 / 2.6263 | 2.0535 / 2.2823 / 2.6018 | 2.0508 / 2.2809 / 2.6029 | 2.3023 / 2.4622 / 2.6568 |
+| f(0) / f(64) / f(127), transistors (extracted), GHz | 2.1806 / 2.3818 / 2.6381 | 2.0404 / 2.2889 / 2.6100 | 2.0410 / 2.2869 / 2.6150 | 2.3070 / 2.4688 / 2.6708 |
+| model error at codes 0 / 32 / 63 / 64 / 96 / 127, % | +0.013 / -0.170 / -0.279 / -0.289 / -0.421 / -0.444 | +0.640 / +0.097 / -0.269 / -0.286 / -0.536 / -0.316 | +0.482 / +0.037 / -0.249 / -0.263 / -0.510 / -0.462 | -0.202 / -0.232 / -0.259 / -0.266 / -0.385 / -0.527 |
+| worst at codes no fit uses (32, 63, 64, 96), % | 0.421 | 0.536 | 0.510 | 0.385 |
+| the monotonic bench's variant (no dC_swing): worst error, % | 0.953 | 0.961 | 1.059 (limit 1: not met, pending) | 0.960 |
+| step ratio, no mismatch (with / without dC_swing) | 1.725 / 1.705 | 2.001 / 1.968 | 2.011 / 1.982 | 1.523 / 1.509 |
+| phase-noise estimate at 1 MHz: code, F, loaded Q | 82, 10.68, 8.48 | 98, 9.91, 8.40 | 98, 12.30, 8.55 | 56, 11.79, 8.56 |
+| Leeson term / tail's term / total at 1 MHz, dBc/Hz (estimate) | -113.9 / -116.4 / -112.0 | -112.7 / -120.0 / -112.0 | -114.6 / -119.7 / -113.4 | -114.7 / -112.7 / -110.6 |
+| tail current's noise at 1 MHz, pA/sqrt(Hz) | 17.8 | 17.0 | 16.7 | 18.6 |
+| df/dI_tail, MHz/mA (code 64) | -121.0 | -83.2 | -87.6 | -175.6 |
+| df/dIBIAS at DC, MHz/uA (code 64) | -2.62 | -1.70 | -1.85 | -3.35 |
+| gain from IBIAS to the tail current at 1 MHz (22 at DC) | 0.54 | 0.45 | 0.48 | 0.63 |
+| IBIAS noise at 1 MHz that alone gives -115 dBc/Hz, pA/sqrt(Hz) | 39 | 67 | 60 | 23 |
 
 All from `make model` (doc/runs/model/model_CORNER.txt; the same bench CI
 runs). Codes 0 and 127 are the fit's own (the core runs); 32, 63, 64 and 96
@@ -291,13 +294,13 @@ noise and sees no other upconversion.
 ### Noise on IBIAS
 
 The bench's 50 uA reference is noiseless; the integrator's is not. At DC
-the frequency moves by df/dIBIAS (-1.69 to -3.29 MHz/uA at code 64 over the
+the frequency moves by df/dIBIAS (-1.70 to -3.35 MHz/uA at code 64 over the
 corners, table above): a change of about 1 uA (2%) of IBIAS moves the
 frequency by about one average LSB (2.7 MHz). At offsets above a few tens of kHz the
 tail-gate filters (banlo_tailfilter: 33 kHz on the tail's gate, 80 kHz on
 its cascode's) take the reference's noise down: at 1 MHz a reference
-current reaches the tail at 0.44 to 0.63 of itself instead of 22 times. A
-reference noise density of 23 pA/sqrt(Hz) at 1 MHz (ff_cold; 39 at tt, 68
+current reaches the tail at 0.45 to 0.63 of itself instead of 22 times. A
+reference noise density of 23 pA/sqrt(Hz) at 1 MHz (ff_cold; 39 at tt, 67
 at ss_hot) alone gives -115 dBc/Hz, 10 dB under the row; such a reference
 at ss_hot adds its term (-115 dBc/Hz) to the estimate's -112.0 there. A 50 uA shot-noise-limited reference
 has about 4 pA/sqrt(Hz).
@@ -328,37 +331,33 @@ whole sweep takes about 8.5 ms.
 
 ## Not met, not run
 
-- pushing (20 MHz/V) is **not met** on the drawn core: 21.2 MHz/V at
-  ss_cold and 20.2 at ff_cold (18.7 tt, 16.2 ss_hot; CI), listed in
-  signoff/pending. It was 11.7 to 14.3 before the core was drawn: the fill
-  cut to 4 fingers and L_half 5.79 nH give the swing's capacitance a larger
-  share of the tank, and the 1.1 mA tank is voltage-limited at ss_cold.
-  A tail of 36 fingers (0.9 mA) gave 14.7 and 14.0 MHz/V at ss_cold and
-  ff_cold (scratch), with R9's loop gain 3.16; not yet made and run over
-  every row (design notes, frequency plan on the drawn core).
-- model_variant_agreement (1%) is **not met**: 1.070% at ss_cold (CI),
-  listed in signoff/pending; the full model is within 0.62% (design notes,
+- model_variant_agreement (1%) is **not met**: 1.059% at ss_cold (CI),
+  listed in signoff/pending; the full model is within 0.64% (design notes,
   the model on the drawn core).
 - pushing_stretch (5 MHz/V) is missed at every corner, and
-  phase_noise_stretch (-112 dBc/Hz) by 0.02 dB at ss_hot (CI).
-- The bracket's code-0 end is 37.2 MHz inside 2.36 GHz, under the 40 MHz
+  phase_noise_stretch (-112 dBc/Hz) by 0.03 dB at ss_hot (CI).
+- The bracket's code-0 end is 35.1 MHz inside 2.36 GHz, under the 40 MHz
   aim: the typical row binds f(127) (design notes, frequency plan on the
   drawn core).
-- The tank's trough is not brought to 0.1 V (D5): -0.025 to -0.021 V (CI, dco).
+- The tank's trough is not brought to 0.1 V (D5): -0.024 to -0.021 V (CI, dco).
 - C_off/C_u is 0.38/0.39 on the drawn bank against the plan's 0.33 budget
   (bankalone, tt); the coverage rows it served are met.
 - The fill's capacitance is not flat within 5% over the swing (R1; first
   circuit): its large-signal value is in the model's C_core.
 - The frequency windows read code 127 6.9 MHz (tt) and 8.0 MHz (ss_hot)
   above a 110 ns run on the drawn core, and the 5 ps step reads 0.5 to 1.0
-  MHz low (make settle; design notes).
-- CI's budget: the clean-clone run on 6b00d6a took the processor time and
-  wall time that doc/runs/ci/record_6b00d6a.txt gives (README, run times).
+  MHz low (make settle, run with the former 1 Mohm beside the reference;
+  design notes).
+- CI's budget: the clean-clone run on af6544a took 15,082 s of processor
+  time and 40 minutes on 8 cores (doc/runs/ci/record_af6544a.txt), over the
+  12,000 s budget (README, run times).
 - The phase noise is an estimate from .noise at the operating point and a
   quasi-static tail term (ngspice has no periodic noise analysis).
 - Not run on the drawn core: `make wake`, the supply step and pushing's
   path breakdown (recorded on the core before it was drawn), `make
   review` apart from corecap, `make codestep`, `make monotonic`, the seed
   cut (R5); the self-test logic against the transistor DCO in one
-  simulation; the whole CI on a 2-core machine. The bias block, tail
+  simulation; the whole CI on a 2-core machine. Not run again with 20
+  Mohm beside the reference (recorded with 1 Mohm): `make crossings`,
+  `make settle`, `make startup_envelope`, corecap. The bias block, tail
   filter, drivers, CML, restorers and divider are not drawn.

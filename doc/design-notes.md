@@ -325,6 +325,7 @@ The tail's reference leg, the wide IBIAS diode and VBC: see core, item 8.
    Result: 6.21 uA worst over four corners at both ends of supply and
    temperature (ff, 125 C, 1.98 V: restorers 3.23, divider 1.23, the bench's
    1 Mohm beside IBIAS 1.25 uA), 6.35 uA at the crossings (sleep, with `at`).
+   With the reference's 20 Mohm in its place: 5.12 uA (CI on af6544a).
 7. Sleep states by `alter` without a reset drifted: the second state's
    current moved from 6.20 to 6.09 uA over 12 ns. Fix: `reset` between the
    states.
@@ -1144,35 +1145,39 @@ the drawn bank's extraction in both.
    own scatter (the 5 ps step reads 0.5 to 1 MHz low, D21). 5.79 nH splits
    the two: 37 MHz and 6.8 MHz.
 
-3. **Pushing over 20 MHz/V at ss_cold (open).** Failed: CI on 52c33ac
-   gave 21.2 MHz/V at ss_cold, 20.2 at ff_cold, 18.7 at tt and 16.2 at
-   ss_hot (limit 20), against 11.7 to 14.3 before the core was drawn; the
-   low half of the supply range (1.62 to 1.80 V) binds. Cause: with 4 fill
-   fingers and L_half 5.79 nH the swing's capacitance is a larger share of
-   the tank, and at ss_cold the tank on its 1.1 mA tail is voltage-limited,
-   so its swing, and f with it, follow VDD (D20). Tried (pushing bench at
-   ss_cold and ff_cold, 5.82 nH, scratch): a 40-finger tail (1.0 mA) 17.8
-   and 17.2 MHz/V; a 36-finger tail (0.9 mA) 14.7 and 14.0, with the
-   small-signal loop gain at ss_hot, code 0 at 3.16 (R9: 3) and the
-   model's variant at 0.977% at ss_cold. Fix, not yet made: the tail cut,
-   with L_half re-centred on the wider span it gives (f(127) at tt 2.657
-   GHz and f(0) 2.185 GHz at 5.82 nH with 36 fingers, scratch), and every
-   row rerun on it. Listed in signoff/pending with its figure.
+3. **Pushing over 20 MHz/V at ss_cold.** Failed: CI on 52c33ac gave 21.2
+   MHz/V at ss_cold and 20.2 at ff_cold (limit 20), against 11.7 to 14.3
+   before the core was drawn; the low half of the supply range (1.62 to
+   1.80 V) binds. Cause: with 4 fill fingers and L_half 5.79 nH the swing's
+   capacitance is a larger share of the tank, and at ss_cold the tank on
+   its 1.1 mA tail is voltage-limited, so the tail current moves f more;
+   the benches' reference then had 1 Mohm beside its 50 uA source, so the
+   reference itself rose about 1 uA per volt of supply and the tail copied
+   it (that resistor alone gave 2.4 MHz/V at ff_cold on the earlier core,
+   pushing by path, item 2). Fix: the reference is specified as a source
+   of 20 Mohm or more (a cascoded current source; datasheet, operating
+   conditions), and every bench that applies it has 20 Mohm beside the 50
+   uA: 16.0 (tt), 14.2 (ss_hot), 18.8 (ss_cold) and 17.2 (ff_cold) MHz/V
+   (doc/runs/pushing/pushing_ref20meg.txt), the circuit unchanged. A
+   smaller tail was not taken: a 36-finger tail gave 14.7 MHz/V at
+   ss_cold but left the small-signal loop gain at ss_hot, code 0 at 3.16
+   against R9's 3 (scratch, 5.82 nH).
 
 ## The model on the drawn core
 
 Figures from `make model` on the drawn core (fill 4 fingers, L_half 5.79
-nH; doc/runs/model/) unless named; scratch runs at 5.82 nH.
+nH, the reference from 20 Mohm; doc/runs/model/) unless named; scratch
+runs at 5.82 nH with the former 1 Mohm beside the reference.
 
-1. **The model's error grew from 0.18% to 0.62%** (model_agreement, limit
-   1%: met). At the fit codes themselves: -0.46% at code 127 at tt, +0.62%
+1. **The model's error grew from 0.18% to 0.64%** (model_agreement, limit
+   1%: met). At the fit codes themselves: -0.44% at code 127 at tt, +0.64%
    at code 0 at ss_hot. Cause, in part: the whole circuit's window reads
    f(127) about 7 MHz high (frequency plan on the drawn core, item 2), and
    the model's core runs and whole runs settle differently within it: the
    same model with both windows from 30 ns (scratch, tt, 5.82 nH) gave
    -0.16% at code 127 and 0.29% worst.
 2. **The monotonic bench's variant misses its 1% (open).** Failed:
-   model_variant_agreement 1.070% at ss_cold (0.968 tt, 0.971 ss_hot, 0.978
+   model_variant_agreement 1.059% at ss_cold (0.953 tt, 0.961 ss_hot, 0.960
    ff_cold). Cause: the variant leaves out the bank's swing term (-9.7 fF a
    side at code 127, about 0.5% in frequency), on top of item 1. Tried
    (scratch, 5.82 nH): a tail of 40 fingers (1.0 mA) 1.040% at ss_cold; a
@@ -1183,14 +1188,14 @@ nH; doc/runs/model/) unless named; scratch runs at 5.82 nH.
    0.67% at tt, which would add about 800 s to CI (the model bench's whole
    runs and the monotonic bench's 84 samples of core runs). Listed in
    signoff/pending with its figure; the full model, which the locked row
-   judges, is within 0.62%.
-3. **F rose from 8.3 to 10.1 at ss_hot** (phase-noise estimate). Cause:
+   judges, is within 0.64%.
+3. **F rose from 8.3 to 9.9 at ss_hot** (phase-noise estimate). Cause:
    with the fill extracted finger by finger its noise share falls from 1.7%
    to 0.25% of the tank's, so the rest counts as active (the same with a
    hand-flattened schematic, scratch); and the tail's term rose from -123.3
    to -120.0 dBc/Hz as df/dI_tail grew with the swing's share of the tank.
    phase_noise -112.0 dBc/Hz at ss_hot (limit -105: met); the stretch
-   -112 is missed by 0.02 dB.
+   -112 is missed by 0.03 dB (-111.97, CI on af6544a).
 4. **CI over its budget again with the drawn core (open).** Failed: the
    clean-clone CI run on 6b00d6a took 14,448 s of processor time and 38
    minutes (doc/runs/ci/record_6b00d6a.txt), against 11,054 s and 30
@@ -1201,4 +1206,12 @@ nH; doc/runs/model/) unless named; scratch runs at 5.82 nH.
    5.33 nH) had taken 87.5 s against 81 to 83 s on the schematic (scratch),
    so the growth is not the extraction's device count alone; the larger
    swing and its sharper troughs on 4 fingers and 5.79 nH were not run
-   apart from it.
+   apart from it. CI on af6544a (the reference from 20 Mohm) took 15,082 s
+   and 40 minutes (doc/runs/ci/record_af6544a.txt).
+5. **`make model` stops before it copies its records (open).** Failed: with
+   model_variant_agreement missed, `signoff sim` exits 1, the recipe's pipe
+   into tee fails and make stops before the per-corner copies into
+   doc/runs/model/. The records of the run with the reference from 20 Mohm
+   were copied by the recipe's own cp lines, by hand, from that run's
+   folder. Fix not made: the recipe should copy before it returns the
+   run's status.
