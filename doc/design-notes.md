@@ -1212,6 +1212,6 @@ runs at 5.82 nH with the former 1 Mohm beside the reference.
    model_variant_agreement missed, `signoff sim` exits 1, the recipe's pipe
    into tee fails and make stops before the per-corner copies into
    doc/runs/model/. The records of the run with the reference from 20 Mohm
-   were copied by the recipe's own cp lines, by hand, from that run's
+   were copied with the recipe's own cp lines from that run's
    folder. Fix not made: the recipe should copy before it returns the
    run's status.
