@@ -25,12 +25,7 @@ banlo bank capacitance table at 2.44 GHz, on the real bias
 * was solver residue and moved C_off unit by unit (design notes, bank).
 .option num_threads=1 reltol=1e-7 vntol=1e-12 abstol=1e-16
 .param d0=1 d1=1 d2=1 d3=1 d4=1 d5=1 d6=1
-VDD vdd 0 dc {vdd}
-IREF vdd ibias 50u
-RREF vdd ibias 20meg
-VEN ens 0 dc {vdd}
-REN ens en 1k
-XBIAS vdd 0 ibias en vbp vbc vbn voff vkp vcmb banlo_bias
+.include $ROOT/benches/lib/bias_en.inc
 VD0 s0 0 dc {d0*vdd}
 VD1 s1 0 dc {d1*vdd}
 VD2 s2 0 dc {d2*vdd}

@@ -21,12 +21,7 @@ banlo bank code step: bit 6 switched in and out, off-node recovery on the real b
 * every bit-6 unit xb6u0..xb6u63, and node A of bit 0's unit xb0u0.
 .option num_threads=1
 .param t_dn=10n t_up=40n
-VDD vdd 0 dc {vdd}
-IREF vdd ibias 50u
-RREF vdd ibias 20meg
-VEN ens 0 dc {vdd}
-REN ens en 1k
-XBIAS vdd 0 ibias en vbp vbc vbn voff vkp vcmb banlo_bias
+.include $ROOT/benches/lib/bias_en.inc
 VD6 s6 0 pwl(0 {vdd} {t_dn} {vdd} {t_dn+0.2n} 0 {t_up} 0 {t_up+0.2n} {vdd})
 RD6 s6 d6 1k
 RDH vdd dh 1k

@@ -14,7 +14,7 @@ banlo model: the extracted bank's admittance per side at 2.44 GHz, code 127 and 
 .include @NETLIST@
 .option num_threads=1 reltol=1e-7 vntol=1e-12 abstol=1e-16
 .param d0=1 d1=1 d2=1 d3=1 d4=1 d5=1 d6=1
-.include @ROOT@/model/decks/bias_en.inc
+.include @ROOT@/benches/lib/bias_en.inc
 VTP tp 0 dc 0.7 ac 0.5
 VTN tn 0 dc 0.7 ac 0.5 180
 .include @ROOT@/model/decks/bank_drive.inc

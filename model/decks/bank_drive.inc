@@ -1,6 +1,6 @@
 * Included by the model's bank decks: the D pins as static logic levels
 * d0..d6 (parameters of the including deck) through 1 kohm, banlo_drivers,
-* and the bank on tp and tn, biased by banlo_bias (bias_en.inc).
+* and the bank on tp and tn, biased by banlo_bias (benches/lib/bias_en.inc).
 VD0 s0 0 dc {d0*vdd}
 VD1 s1 0 dc {d1*vdd}
 VD2 s2 0 dc {d2*vdd}

@@ -13,7 +13,7 @@ banlo model: the extracted bank at one code, large signal, per side
 .include @NETLIST@
 .option num_threads=1
 .param fs=@F@e9 amp=@AMP@
-.include @ROOT@/model/decks/bias_en.inc
+.include @ROOT@/benches/lib/bias_en.inc
 VTP tp 0 dc 0.65 sin(0.65 {amp} {fs} 0 0 0)
 VTN tn 0 dc 0.65 sin(0.65 {amp} {fs} 0 0 180)
 .param code=@CODE@

@@ -25,7 +25,7 @@ banlo model: the core's large-signal capacitance, from a core run with a known c
 .include @ROOT@/benches/lib/cml_latch_load.spice
 .option num_threads=1
 .param lh=@LH@ tst=@TEST@
-.include @ROOT@/model/decks/bias_en.inc
+.include @ROOT@/benches/lib/bias_en.inc
 XFILT vdd 0 vbp vbc en vbpf vbcf banlo_tailfilter
 XCORE vdd 0 tp tn ct vbpf vbcf en banlo_core
 XIND tp ct tn banlo_tb_inductor lh={lh}

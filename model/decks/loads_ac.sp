@@ -10,7 +10,7 @@ banlo model: the tank's loads other than the core and the bank, per side at 2.44
 .include @ROOT@/benches/lib/cml_latch_load.spice
 .option num_threads=1
 .param tst=@TEST@
-.include @ROOT@/model/decks/bias_en.inc
+.include @ROOT@/benches/lib/bias_en.inc
 VTP tp 0 dc 0.65 ac 0.5
 VTN tn 0 dc 0.65 ac 0.5 180
 .include @ROOT@/model/decks/tank_loads.inc

@@ -2,7 +2,7 @@
 * the bank, on tp and tn: the CML buffer into the PLL divider's latch pair
 * (its own supply VDDL), both restorers (the prescaler behind the TP one,
 * the clock dummy behind the TN one) with TEST at the including deck's
-* parameter tst (0 or 1) through 1 kohm; biased by banlo_bias (bias_en.inc).
+* parameter tst (0 or 1) through 1 kohm; biased by banlo_bias (benches/lib/bias_en.inc).
 VDDL vddl 0 dc {vdd}
 VTEST tests 0 dc {tst*vdd}
 RTEST tests test 1k
