@@ -395,7 +395,8 @@ undrawn design that has not been run again.
        **over the 12,000 s budget again**; the whole-circuit benches grew by
        35 to 65% (README, run times). CI on af6544a
        (doc/runs/ci/record_af6544a.txt): 15,082 s and 40 minutes, still
-       over.
+       over; CI on 0f9068d, the same figures: 21,059 s and 55 minutes
+       (every bench about 40% longer, unchanged ones too).
    * - D22 stale arithmetic beside devices
      - the cited runs (cml_block, restcap, testpath, bankstep at tt;
        the wake record for XRBC)

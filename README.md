@@ -57,7 +57,9 @@ for the three configurations, the run times): **SIGNOFF OPEN** on
 signoff/banlo.toml (38 rows; one missed and listed in signoff/pending:
 model_variant_agreement; 5 planted faults caught), **SIGNOFF PASS** on
 signoff/bank.toml and on signoff/core.toml. The table's figures are that
-run's. Its benches apply the IBIAS reference as 50 uA with 20 Mohm beside
+run's. The clean-clone run on 0f9068d (doc/runs/ci/record_0f9068d.txt; the
+bank's benches and the model take their bias from one shared include)
+gave the same row table and the same verdicts. Its benches apply the IBIAS reference as 50 uA with 20 Mohm beside
 it (the datasheet's operating condition); the runs before it had 1 Mohm
 there. The bracket rows take
 each process corner at both ends of supply and temperature, which covers
@@ -257,6 +259,11 @@ over its processes: **over the 12,000 s budget** (about 2 hours on 2
 cores) and over the 9,000 s aim. The run on 6b00d6a took 14,448 s and 38
 minutes (doc/runs/ci/record_6b00d6a.txt), the run on c45a001, before the
 core was drawn, 11,054 s and 30 minutes (doc/runs/ci/record_c45a001.txt).
+The run on 0f9068d, with every figure the same as af6544a's, took 21,059 s
+and 55 minutes (doc/runs/ci/record_0f9068d.txt): every bench's runs were
+about 40% longer, the Icarus self-test (69 to 84 s) and the flow (149 to
+183 s), which nothing in between touched, among them; the machine's own
+speed is the likely cause, not shown apart.
 From c45a001 to 6b00d6a the whole-circuit benches' runs grew by 35 to 65%
 (dco 338 to 557 s, bracket 788 to 1116, prescale 1802 to 2753), the
 bank's and the blocks' own benches by 0 to 8%; the cause (the drawn core's

@@ -349,8 +349,10 @@ whole sweep takes about 8.5 ms.
   MHz low (make settle, run with the former 1 Mohm beside the reference;
   design notes).
 - CI's budget: the clean-clone run on af6544a took 15,082 s of processor
-  time and 40 minutes on 8 cores (doc/runs/ci/record_af6544a.txt), over the
-  12,000 s budget (README, run times).
+  time and 40 minutes on 8 cores (doc/runs/ci/record_af6544a.txt), and the
+  run on 0f9068d, with the same figures, 21,059 s and 55 minutes
+  (doc/runs/ci/record_0f9068d.txt): over the 12,000 s budget (README, run
+  times).
 - The phase noise is an estimate from .noise at the operating point and a
   quasi-static tail term (ngspice has no periodic noise analysis).
 - Not run on the drawn core: `make wake`, the supply step and pushing's

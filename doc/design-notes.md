@@ -1207,7 +1207,10 @@ runs at 5.82 nH with the former 1 Mohm beside the reference.
    so the growth is not the extraction's device count alone; the larger
    swing and its sharper troughs on 4 fingers and 5.79 nH were not run
    apart from it. CI on af6544a (the reference from 20 Mohm) took 15,082 s
-   and 40 minutes (doc/runs/ci/record_af6544a.txt).
+   and 40 minutes (doc/runs/ci/record_af6544a.txt); CI on 0f9068d, with
+   the same figures, 21,059 s and 55 minutes (doc/runs/ci/record_0f9068d.txt),
+   every bench's runs about 40% longer, the Icarus self-test and the flow,
+   which no change touched, among them.
 5. **`make model` stops before it copies its records (open).** Failed: with
    model_variant_agreement missed, `signoff sim` exits 1, the recipe's pipe
    into tee fails and make stops before the per-corner copies into
